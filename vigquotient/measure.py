@@ -1,0 +1,122 @@
+# ============================================================================
+# measure.py  figures from ngspice data files
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.15
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Rows of a wrdata file, as an array with the given number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != columns or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {columns} finite numbers, read {line.strip()[:60]}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return np.array(rows)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin (deg) and unity-gain frequency (Hz) of a loop gain T(f).
+
+    T is taken with the sign that makes it large and positive at low
+    frequency, so the margin is 180 deg plus its phase where |T| first
+    falls through one.
+    """
+    frequency = np.asarray(frequency, float)
+    loop_gain = np.asarray(loop_gain, complex)
+    if frequency.size != loop_gain.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("loop gain needs rising frequencies, one value each")
+    if loop_gain[0].real <= 0 or abs(loop_gain[0]) <= 1:
+        raise MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {loop_gain[0]:.3g}, not above one and positive")
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below one")
+    after = below[0]
+    before = after - 1
+    share = math.log(magnitude[before]) / (math.log(magnitude[before]) - math.log(magnitude[after]))
+    log_crossing = math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before]))
+    crossing_phase = phase[before] + share * (phase[after] - phase[before])
+    return 180.0 + crossing_phase, math.exp(log_crossing)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settle_time(time, value, final, band, start=0.0):
+    """Time from start until value last enters final +- band and stays."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.size != value.size or time.size < 2:
+        raise MeasureError("settling needs matching time and value rows")
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if outside.size and outside[-1] == time.size - 1:
+        raise MeasureError(f"still outside +-{band:g} of {final:g} at the end of the run")
+    if not outside.size:
+        return max(time[0] - start, 0.0)
+    return time[outside[-1] + 1] - start
+
+
+# ----------------------------------------------------------------------------
+# Transfer error
+# ----------------------------------------------------------------------------
+
+def ideal_quotient(divisor, dividend):
+    divisor = np.asarray(divisor, float)
+    if np.any(divisor <= 0):
+        raise MeasureError("divisor must be positive")
+    return FULL_SCALE * np.asarray(dividend, float) / divisor
+
+
+def error_pct_fs(divisor, dividend, output):
+    """Worst |V_o - 0.15 V_C/V_B| over the points, in % of full scale."""
+    output = np.asarray(output, float)
+    if output.size == 0 or not np.all(np.isfinite(output)):
+        raise MeasureError("no finite outputs to judge")
+    return float(np.max(np.abs(output - ideal_quotient(divisor, dividend)))) / FULL_SCALE * 100
+
+
+# ----------------------------------------------------------------------------
+# Gain trim
+# ----------------------------------------------------------------------------
+
+def pick_trim(slopes, target):
+    """The code whose slope lies nearest the target; the lower code on a tie."""
+    if not slopes:
+        raise MeasureError("no trim codes measured")
+    for code, slope in slopes.items():
+        if not math.isfinite(slope):
+            raise MeasureError(f"trim code {code} has no slope")
+    return min(sorted(slopes), key=lambda code: abs(slopes[code] - target))
