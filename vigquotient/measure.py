@@ -2,6 +2,7 @@
 # measure.py  figures from ngspice data files
 # ============================================================================
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -120,3 +121,78 @@ def pick_trim(slopes, target):
         if not math.isfinite(slope):
             raise MeasureError(f"trim code {code} has no slope")
     return min(sorted(slopes), key=lambda code: abs(slopes[code] - target))
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+
+def bandwidth(frequency, response):
+    """Frequency (Hz) where |response| first falls 3 dB below its first value."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response, complex))
+    if frequency.size != magnitude.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("response needs rising frequencies, one value each")
+    if magnitude[0] <= 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    limit = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < limit)[0]
+    if below.size == 0:
+        raise MeasureError("response never falls 3 dB")
+    after = below[0]
+    before = after - 1
+    share = (magnitude[before] - limit) / (magnitude[before] - magnitude[after])
+    return math.exp(math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before])))
+
+
+# ----------------------------------------------------------------------------
+# Three-point gain
+# ----------------------------------------------------------------------------
+
+def fitted_slope(inputs, outputs):
+    """Least-squares slope of outputs against inputs."""
+    inputs = np.asarray(inputs, float)
+    outputs = np.asarray(outputs, float)
+    if inputs.size != outputs.size or inputs.size < 2:
+        raise MeasureError("a slope needs two or more matching points")
+    spread = np.sum((inputs - inputs.mean()) ** 2)
+    if spread <= 0:
+        raise MeasureError("inputs do not differ")
+    return float(np.sum((inputs - inputs.mean()) * (outputs - outputs.mean())) / spread)
+
+
+def gain_error_pct(test_gain, normal_gain):
+    if normal_gain == 0:
+        raise MeasureError("normal gain is zero")
+    return abs(test_gain - normal_gain) / abs(normal_gain) * 100
+
+
+# ----------------------------------------------------------------------------
+# Printed values
+# ----------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def printed_values(text):
+    """{name: value} of the 'name = number' lines of a log; a repeated name keeps its last value."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return found
+
+
+def worst(values, names):
+    """Largest of the named values; each must be there and finite."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"values not printed: {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) for name in names):
+        raise MeasureError("a value to compare is not finite")
+    return max(values[name] for name in names)

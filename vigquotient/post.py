@@ -5,14 +5,24 @@ import os
 import sys
 from pathlib import Path
 
-from vigquotient import measure
+import numpy as np
+
+from vigquotient import measure, squarer
+from vigquotient.measure import FULL_SCALE, MeasureError
 
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
+        raise MeasureError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def run_log():
+    path = run_folder() / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no run log")
+    return measure.printed_values(path.read_text())
 
 
 def loop(name):
@@ -23,16 +33,74 @@ def loop(name):
     print(f"ugf_mhz = {crossing / 1e6:.4f}")
 
 
-COMMANDS = {"loop": loop}
+def startup(*names):
+    """Worst settling time to 1% of full scale over the start-up cases."""
+    times = {}
+    if not names:
+        raise MeasureError("no start-up runs named")
+    for case, name in enumerate(names, 1):
+        table = measure.read_table(run_folder() / name, 2)
+        times[name] = measure.settle_time(table[:, 0], table[:, 1], table[-1, 1], 0.01 * FULL_SCALE)
+        print(f"settle_case{case}_us = {times[name] * 1e6:.3f}")
+    print(f"settle_us = {max(times.values()) * 1e6:.3f}")
+
+
+def testmode():
+    values = run_log()
+    points = {}
+    for mode in ("normal", "test"):
+        names = [f"{mode}_{kind}_{level}" for kind in ("vc", "vo") for level in ("low", "mid", "high")]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasureError(f"values not printed: {', '.join(missing)}")
+        inputs = [values[f"{mode}_vc_{level}"] for level in ("low", "mid", "high")]
+        outputs = [values[f"{mode}_vo_{level}"] for level in ("low", "mid", "high")]
+        points[mode] = measure.fitted_slope(inputs, outputs)
+    print(f"normal_gain = {points['normal']:.5f}")
+    print(f"test_gain = {points['test']:.5f}")
+    print(f"gain_error_pct = {measure.gain_error_pct(points['test'], points['normal']):.4f}")
+
+
+def supply():
+    """Output change between 3.0 and 3.6 V, the worse of the two cases."""
+    values = run_log()
+    changes = {}
+    for case in (1, 2):
+        low, high = f"low_case{case}", f"high_case{case}"
+        if low not in values or high not in values:
+            raise MeasureError(f"case {case} was not measured")
+        changes[f"change_case{case}"] = abs(values[high] - values[low]) / FULL_SCALE * 100
+        print(f"change_case{case} = {changes[f'change_case{case}']:.4f}")
+    print(f"change_pct_fs = {measure.worst(changes, list(changes)):.4f}")
+
+
+def squarer_bow(name):
+    """Threshold, K and the identity's bow from one squarer's I-V."""
+    table = measure.read_table(run_folder() / name, 2)
+    gate, current = table[:, 0], table[:, 1]
+    vt = squarer.threshold(gate, current)
+    k = float(np.interp(vt + 0.3, gate, current)) / 0.09
+    print(f"vt_v = {vt - 0.48:.4f}")
+    print(f"k_ua_v2 = {k * 1e6:.3f}")
+    for label, offset in (("", 0.0), ("_offset", 0.01)):
+        ratios = squarer.gain_ratios(gate, current, vt, offset)
+        gain, error = squarer.centred_trim(ratios)
+        print(f"ratio_high_vb{label} = {ratios[-1] / ratios[0]:.4f}")
+        print(f"centred_gain{label} = {gain:.4f}")
+        print(f"centred_slope{label}_mv = {gain * ratios[4] * 90:.3f}")
+        print(f"bow{label}_pct_fs = {error:.3f}")
+
+
+COMMANDS = {"squarer": squarer_bow, "loop": loop, "startup": startup, "testmode": testmode, "supply": supply}
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in COMMANDS:
-        print(f"usage: post.py {{{'|'.join(COMMANDS)}}} FILE", file=sys.stderr)
+    if not arguments or arguments[0] not in COMMANDS:
+        print(f"usage: post.py {{{'|'.join(COMMANDS)}}} ...", file=sys.stderr)
         return 2
     try:
         COMMANDS[arguments[0]](*arguments[1:])
-    except measure.MeasureError as error:
+    except (MeasureError, TypeError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
     return 0

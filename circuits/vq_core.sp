@@ -1,0 +1,87 @@
+* ============================================================================
+* vq_core.sp  divisor and dividend squaring pairs, mirrors, trim
+* ============================================================================
+.subckt vq_core VCP VCN GA GB N VS TRIM3 TRIM2 TRIM1 TRIM0 IBN VDD VSS
+
+* ----------------------------------------------------------------------------
+* Squaring pairs
+* ----------------------------------------------------------------------------
+* L = 10u keeps square law from 0.15 to 0.86 V of overdrive; K is about
+* 26 uA/V2 at tt. The four squarers and the threshold reference's unit
+* squarer share one geometry and one source node.
+xdivisor_a   sum_p  GA   VS  VSS  sg13_hv_nmos w=6u l=10u
+xdivisor_b   sum_n  GB   VS  VSS  sg13_hv_nmos w=6u l=10u
+xdividend_p  sum_p  VCP  VS  VSS  sg13_hv_nmos w=6u l=10u
+xdividend_n  sum_n  VCN  VS  VSS  sg13_hv_nmos w=6u l=10u
+
+* ----------------------------------------------------------------------------
+* Gain trim
+* ----------------------------------------------------------------------------
+* Segments add 1, 2, 4 and 8% of the dividend K. W/L = 0.006 per percent at
+* L = 80u keeps every segment wider than 0.45u.
+xtrim_p0     seg_p0 VCP  VS  VSS  sg13_hv_nmos w=0.48u l=80u
+xtrim_p1     seg_p1 VCP  VS  VSS  sg13_hv_nmos w=0.96u l=80u
+xtrim_p2     seg_p2 VCP  VS  VSS  sg13_hv_nmos w=1.92u l=80u
+xtrim_p3     seg_p3 VCP  VS  VSS  sg13_hv_nmos w=3.84u l=80u
+xtrim_n0     seg_n0 VCN  VS  VSS  sg13_hv_nmos w=0.48u l=80u
+xtrim_n1     seg_n1 VCN  VS  VSS  sg13_hv_nmos w=0.96u l=80u
+xtrim_n2     seg_n2 VCN  VS  VSS  sg13_hv_nmos w=1.92u l=80u
+xtrim_n3     seg_n3 VCN  VS  VSS  sg13_hv_nmos w=3.84u l=80u
+
+* segment switches
+xswitch_p0   sum_p  TRIM0 seg_p0 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_p1   sum_p  TRIM1 seg_p1 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_p2   sum_p  TRIM2 seg_p2 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_p3   sum_p  TRIM3 seg_p3 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n0   sum_n  TRIM0 seg_n0 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n1   sum_n  TRIM1 seg_n1 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n2   sum_n  TRIM2 seg_n2 VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n3   sum_n  TRIM3 seg_n3 VSS sg13_hv_nmos w=1u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Cascode bias
+* ----------------------------------------------------------------------------
+* Wide-swing cascodes hold both sides of each mirror at the same drain
+* voltage, so the mirrors copy without the 3 to 4% error of their drain swing.
+xbias_n      IBN    IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
+xbias_sink   cas_p  IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
+xbias_p      cas_p  cas_p VDD VDD  sg13_hv_pmos w=6u  l=6u
+
+* ----------------------------------------------------------------------------
+* PMOS mirror of the (A, C+) sum into N
+* ----------------------------------------------------------------------------
+xpos_in      pos_in  sum_p VDD  VDD  sg13_hv_pmos w=16u l=2u
+xpos_in_cas  sum_p   cas_p pos_in VDD sg13_hv_pmos w=16u l=1u
+xpos_out     pos_out sum_p VDD  VDD  sg13_hv_pmos w=16u l=2u
+xpos_out_cas N       cas_p pos_out VDD sg13_hv_pmos w=16u l=1u
+
+* ----------------------------------------------------------------------------
+* PMOS mirror of the (B, C-) sum into the turn-around
+* ----------------------------------------------------------------------------
+xneg_in      neg_in  sum_n VDD  VDD  sg13_hv_pmos w=16u l=2u
+xneg_in_cas  sum_n   cas_p neg_in VDD sg13_hv_pmos w=16u l=1u
+xneg_out     neg_out sum_n VDD  VDD  sg13_hv_pmos w=16u l=2u
+xneg_out_cas turn    cas_p neg_out VDD sg13_hv_pmos w=16u l=1u
+
+* ----------------------------------------------------------------------------
+* NMOS turn-around, subtracts at N
+* ----------------------------------------------------------------------------
+xturn_in     turn_s  turn  VSS  VSS  sg13_hv_nmos w=8u  l=2u
+xturn_in_cas turn    IBN   turn_s VSS sg13_hv_nmos w=8u l=1u
+xturn_out    out_s   turn  VSS  VSS  sg13_hv_nmos w=8u  l=2u
+xturn_out_cas N      IBN   out_s VSS sg13_hv_nmos w=8u  l=1u
+
+* ----------------------------------------------------------------------------
+* Loop capacitance at N
+* ----------------------------------------------------------------------------
+* Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N), to about
+* 2.5 MHz where K is lowest at V_B = 0.3 V.
+xcap_n       N      VSS  cap_cmim w=20u l=20u
+
+* wire loads
+xw_sum_p     sum_p  VSS cparasitic c=15f
+xw_sum_n     sum_n  VSS cparasitic c=15f
+xw_turn      turn   VSS cparasitic c=10f
+xw_n         N      VSS cparasitic c=20f
+xw_vs        VS     VSS cparasitic c=20f
+.ends vq_core

@@ -1,0 +1,81 @@
+* ============================================================================
+* vq_vtref.sp  threshold reference and source-node shunt
+* ============================================================================
+.subckt vq_vtref VREF VCM VCP VCN VTG VS IBN VDD VSS
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+xbias_n      IBN    IBN    VSS  VSS  sg13_hv_nmos w=4u  l=4u
+xbias_sink   pref   IBN    VSS  VSS  sg13_hv_nmos w=4u  l=4u
+xbias_p      pref   pref   VDD  VDD  sg13_hv_pmos w=8u  l=4u
+
+* tails, 4 uA each
+xtail_one    tail_one pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
+xtail_two    tail_two pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
+
+* unit squarer feed
+* 0.1 uA puts VTG about 10 mV above the squarers' extrapolated threshold
+* at tt, which straightens the measured mobility bow.
+xfeed        VTG    pref   VDD  VDD  sg13_hv_pmos w=0.8u l=40u
+
+* ----------------------------------------------------------------------------
+* Unit squarer
+* ----------------------------------------------------------------------------
+xunit        VTG    VTG    VS   VSS  sg13_hv_nmos w=6u  l=10u
+
+* ----------------------------------------------------------------------------
+* V_C common-mode sense
+* ----------------------------------------------------------------------------
+* 500 kOhm each side draws 0.6 uA at full V_C, a 0.1% gain loss through a
+* 1 kOhm source, which the trim absorbs.
+xsense_p     VCP    vcmc   VSS  rhigh w=0.5u l=180u
+xsense_n     VCN    vcmc   VSS  rhigh w=0.5u l=180u
+
+* ----------------------------------------------------------------------------
+* Difference amplifier, VTG - VREF = VCMC - VCM
+* ----------------------------------------------------------------------------
+* Degenerated PMOS pairs: 0.6 MOhm between the sources drops gm to about
+* 3 uS, so 3 pF of compensation sets the loop near 1 MHz and the output
+* still slews at 0.6 V/us during start-up.
+xone_a       amp_a  VTG    src_one_a VDD sg13_hv_pmos w=20u l=4u
+xone_b       amp_b  VREF   src_one_b VDD sg13_hv_pmos w=20u l=4u
+xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=110u
+xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=110u
+xtwo_a       amp_b  VCMC   src_two_a VDD sg13_hv_pmos w=20u l=4u
+xtwo_b       amp_a  VCM    src_two_b VDD sg13_hv_pmos w=20u l=4u
+xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=110u
+xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=110u
+
+* mirror load
+xload_a      amp_a  amp_a  load_a VSS sg13_hv_nmos w=20u l=2u
+xload_b      amp_b  amp_a  load_b VSS sg13_hv_nmos w=20u l=2u
+xdeg_load_a  load_a VSS    VSS  rhigh w=0.5u l=23u
+xdeg_load_b  load_b VSS    VSS  rhigh w=0.5u l=23u
+
+* compensation
+xcomp        amp_b  VSS    cap_cmim w=32u l=32u
+
+* ----------------------------------------------------------------------------
+* Shunt at VS
+* ----------------------------------------------------------------------------
+* Sinks every squarer's current, 10 to 50 uA, and stays saturated at
+* VS = 0.3 V.
+xshunt       VS     amp_b  VSS  VSS  sg13_hv_nmos w=20u l=2u
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* Charges VTG with about 5 uA until it passes 0.8 V, then the sense device
+* turns the path off. The feed alone would take several us.
+xkick_src    kick   pref   VDD  VDD  sg13_hv_pmos w=4u  l=2u
+xkick        VTG    kick_on kick VSS sg13_hv_nmos w=2u  l=0.5u
+xsense       kick_on VTG   VSS  VSS  sg13_hv_nmos w=2u  l=1u
+xsense_load  kick_on VSS   VDD  VDD  sg13_hv_pmos w=0.5u l=100u
+
+* wire loads
+xw_vtg       VTG    VSS cparasitic c=20f
+xw_vs        VS     VSS cparasitic c=20f
+xw_amp_a     amp_a  VSS cparasitic c=5f
+xw_vcmc      vcmc   VSS cparasitic c=5f
+.ends vq_vtref

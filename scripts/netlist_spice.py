@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+# ============================================================================
+# netlist_spice.py  synthesised Verilog netlist to SPICE subcircuit
+# ============================================================================
+
+import os
+import re
+import sys
+
+CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+POWER = {"VDD": "VDDD", "VSS": "VSS"}
+CONSTANT = {"1'b0": "VSS", "1'b1": "VDDD", "1'h0": "VSS", "1'h1": "VDDD"}
+
+IDENT = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
+NET = rf"(?:{IDENT}(?:\s*\[\d+\])?|1'[bh][01])"
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------------
+def read_cell_ports(path):
+    ports = {}
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    index = 0
+    while index < len(lines):
+        fields = lines[index].split()
+        index += 1
+        if not fields or fields[0].lower() != ".subckt":
+            continue
+        while index < len(lines) and lines[index].startswith("+"):
+            fields += lines[index][1:].split()
+            index += 1
+        ports[fields[1]] = [f for f in fields[2:] if "=" not in f]
+    return ports
+
+
+# ----------------------------------------------------------------------------
+# Verilog netlist
+# ----------------------------------------------------------------------------
+def statements(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    for statement in text.split(";"):
+        statement = " ".join(statement.split())
+        if statement:
+            yield statement
+
+
+def net_name(token):
+    token = token.strip()
+    if token in CONSTANT:
+        return CONSTANT[token]
+    if token.startswith("\\"):
+        token = token[1:]
+    match = re.fullmatch(r"(\S+?)\s*\[(\d+)\]", token)
+    if match:
+        token = f"{match.group(1)}_{match.group(2)}"
+    name = re.sub(r"[^A-Za-z0-9_]", "_", token)
+    return name
+
+
+def parse_netlist(path):
+    module = None
+    ports = []
+    instances = []
+    aliases = []
+    with open(path) as handle:
+        text = handle.read()
+
+    for statement in statements(text):
+        if statement == "endmodule":
+            continue
+        if statement.startswith("endmodule "):
+            statement = statement[len("endmodule "):]
+
+        match = re.fullmatch(rf"module ({IDENT}) ?\((.*)\)", statement)
+        if match:
+            if module is not None:
+                raise NetlistError(f"second module {match.group(1)}: flatten before writing")
+            module = net_name(match.group(1))
+            ports = [net_name(p) for p in match.group(2).split(",") if p.strip()]
+            continue
+
+        if re.fullmatch(rf"(input|output|inout|wire)( \[\d+:\d+\])? {IDENT}", statement):
+            continue
+
+        match = re.fullmatch(rf"assign ({NET}) = ({NET})", statement)
+        if match:
+            aliases.append((net_name(match.group(1)), net_name(match.group(2))))
+            continue
+
+        match = re.fullmatch(rf"({IDENT}) ({IDENT}) \((.*)\)", statement)
+        if match:
+            cell, name, body = match.groups()
+            pins = {}
+            for connection in re.split(r",\s*(?=\.)", body.strip()):
+                pin = re.fullmatch(rf"\.({IDENT}) ?\(\s*({NET})?\s*\)", connection.strip())
+                if not pin:
+                    raise NetlistError(f"unparsed connection '{connection}' of {name}")
+                pins[pin.group(1)] = net_name(pin.group(2)) if pin.group(2) else None
+            instances.append((cell, net_name(name), pins))
+            continue
+
+        raise NetlistError(f"unparsed netlist line: '{statement}'")
+
+    if module is None:
+        raise NetlistError("no module found")
+    return module, ports, instances, aliases
+
+
+# ----------------------------------------------------------------------------
+# Net merging
+# ----------------------------------------------------------------------------
+def resolve_aliases(ports, aliases):
+    fixed = set(ports) | {"VDDD", "VSS"}
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for left, right in aliases:
+        a, b = root(left), root(right)
+        if a == b:
+            continue
+        if a in fixed and b in fixed:
+            raise NetlistError(f"assign joins two fixed nets {a} and {b}: needs a buffer cell")
+        if a in fixed:
+            parent[b] = a
+        else:
+            parent[a] = b
+    return root
+
+
+# ----------------------------------------------------------------------------
+# SPICE writer
+# ----------------------------------------------------------------------------
+def write_spice(source, target, module, ports, instances, root, cell_ports):
+    lines = [
+        f"* Generated by scripts/netlist_spice.py from {source}, do not edit",
+        f"* Cells are {os.path.basename(CELL_SPICE)} instances with their SPICE pin order",
+        "",
+        f".subckt {module} {' '.join(ports)} VDDD VSS",
+    ]
+    for cell, name, pins in instances:
+        if cell not in cell_ports:
+            raise NetlistError(f"cell {cell} of instance {name} is not in the kit's SPICE")
+        order = cell_ports[cell]
+        unknown = set(pins) - set(order)
+        if unknown:
+            raise NetlistError(f"instance {name}: {cell} has no pin {', '.join(sorted(unknown))}")
+        nets = []
+        for pin in order:
+            if pin in POWER and pin not in pins:
+                nets.append(POWER[pin])
+            elif pins.get(pin) is None:
+                nets.append(f"{name}_{pin}_open")
+            else:
+                nets.append(root(pins[pin]))
+        lines.append(f"x{name} {' '.join(nets)} {cell}")
+    lines += [".ends", ""]
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: netlist_spice.py NETLIST.v OUTPUT.sp", file=sys.stderr)
+        return 2
+    source, target = argv[1], argv[2]
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("netlist_spice: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    try:
+        cell_ports = read_cell_ports(os.path.join(pdk_root, CELL_SPICE))
+        module, ports, instances, aliases = parse_netlist(source)
+        root = resolve_aliases(ports, aliases)
+        write_spice(source, target, module, ports, instances, root, cell_ports)
+    except (NetlistError, OSError) as error:
+        print(f"netlist_spice: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

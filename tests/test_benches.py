@@ -1,0 +1,110 @@
+# ============================================================================
+# test_benches.py  tests of the command benches' own arithmetic
+# ============================================================================
+import numpy as np
+import pytest
+
+from vigquotient import benches, spice
+from vigquotient.measure import MeasureError
+
+
+def test_slopes_by_code():
+    rows = [(0, 0.0, 0.001), (0, 0.3, 0.085), (1, 0.3, 0.090), (1, 0.0, 0.002)]
+    assert benches.slopes_by_code(rows) == pytest.approx({0: 0.084, 1: 0.088})
+    with pytest.raises(MeasureError):
+        benches.slopes_by_code([(0, 0.0, 0.001)])
+
+
+def test_track_error_uses_only_the_windows():
+    time = np.linspace(0, 10e-6, 101)
+    divisor = np.full(time.shape, 0.5)
+    dividend = np.full(time.shape, 0.3)
+    output = 0.15 * dividend / divisor
+    output[time < 2e-6] += 0.075
+    output[time > 8e-6] += 0.003
+    assert benches.track_error(time, output, divisor, dividend, [(3e-6, 7e-6)]) == pytest.approx(0)
+    assert benches.track_error(time, output, divisor, dividend, [(3e-6, 7e-6), (9e-6, 10e-6)]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        benches.track_error(time, output, divisor, dividend, [(20e-6, 30e-6)])
+
+
+def test_extrapolated_threshold_of_a_square_law():
+    gate = np.linspace(0.5, 2.0, 301)
+    current = 26e-6 * np.clip(gate - 0.72, 0, None) ** 2
+    window = (0.72 + 0.15, 0.72 + 0.86)
+    assert benches.extrapolated_threshold(gate, current, window) == pytest.approx(0.72, abs=1e-4)
+    with pytest.raises(MeasureError):
+        benches.extrapolated_threshold(gate, -current, window)
+
+
+def test_break_net_moves_only_the_named_instances():
+    text = "xpool_a ga ga x VCM n ib VDD VSS vq_pool\nxbuffer n VOUT VOUT ib VDD VSS vq_buffer\n"
+    broken = benches.break_net(text, {"xpool_a"}, "n", "n_pools")
+    assert "xpool_a ga ga x VCM n_pools ib VDD VSS vq_pool" in broken
+    assert "xbuffer n VOUT" in broken
+    with pytest.raises(MeasureError):
+        benches.break_net(text, {"xpool_b"}, "n", "n_pools")
+    with pytest.raises(MeasureError):
+        benches.break_net(text, {"xbuffer"}, "vs", "vs_loop")
+
+
+def test_add_before_ends():
+    text = ".subckt top a b\nr1 a b 1k\n.ends top\n"
+    assert "vinject a b 0\n.ends top" in benches.add_before_ends(text, "top", "vinject a b 0")
+    with pytest.raises(MeasureError):
+        benches.add_before_ends(text, "other", "vinject a b 0")
+
+
+def test_at_conditions_replaces_one_line_each():
+    header = ".lib models mos_ss\n.temp -40\n.param vdd=3.0\n.param vddd=1.08\n"
+    moved = spice.at_conditions(header, temp=27, vdd=3.3)
+    assert ".temp 27" in moved and ".param vdd=3.3" in moved and ".param vddd=1.08" in moved
+    with pytest.raises(MeasureError):
+        spice.at_conditions(".param vdd=3.0\n", temp=27)
+
+
+def test_points_parse_and_refuse():
+    log = "noise\ntrim_point 0 0.09 0.001\ntrim_point 1 0.091 0.001\n"
+    assert spice.points(log, "trim_point", 3) == [(0, 0.09, 0.001), (1, 0.091, 0.001)]
+    with pytest.raises(MeasureError):
+        spice.points(log, "sweep_point", 3)
+    with pytest.raises(MeasureError):
+        spice.points("trim_point 0 x 0.1\n", "trim_point", 3)
+
+
+def test_staircase_holds_each_level_for_one_step():
+    text = benches.staircase([0.3, 0.3, 0.5], start=1e-6, step=1e-6, edge=1e-8)
+    assert text == "pwl(0 0.3 3e-06 0.3 3.01e-06 0.5)"
+    with pytest.raises(MeasureError):
+        benches.staircase([])
+
+
+def test_step_values_take_each_settled_step():
+    time = np.linspace(0, 5e-6, 5001)
+    value = np.where(time < 3.01e-6, 0.01, 0.02)
+    found = benches.step_values(time, value, 2, start=1e-6, step=2e-6)
+    assert found == pytest.approx([0.01, 0.02])
+    moving = value + (time > 4.5e-6) * (time - 4.5e-6) * 2000
+    with pytest.raises(MeasureError):
+        benches.step_values(time, moving, 2, start=1e-6, step=2e-6)
+    with pytest.raises(MeasureError):
+        benches.step_values(time, value, 3, start=1e-6, step=2e-6)
+
+
+def test_nodeset_from_ic():
+    text = "* Intermediate Transient Solution\n.ic v(vbp) = 1.75\n.ic v(xdut.n) = 1.5012\n"
+    assert benches.nodeset_from_ic(text) == ".nodeset v(vbp)=1.75\n.nodeset v(xdut.n)=1.5012\n"
+    with pytest.raises(MeasureError):
+        benches.nodeset_from_ic("* only a comment\n")
+    with pytest.raises(MeasureError):
+        benches.nodeset_from_ic(".ic v(vbp) 1.75\n")
+
+
+def test_steady_supplies():
+    static = ("vsupply        vdd           0  pwl(0 0 1u {vdd})\nvdigital       vddd          0  pwl(0 0 1u {vddd})\n"
+              "vsource_atp   atp_source   0  pwl(0 0 1u {vcm_level + 0.25})\n")
+    steady = benches.steady_supplies(static)
+    assert "vsupply        vdd           0  {vdd}" in steady and "pwl" not in steady
+    assert "atp_source   0  {vcm_level + 0.25}" in steady
+    with pytest.raises(MeasureError):
+        benches.steady_supplies("vsupply vdd 0 {vdd}\n")

@@ -1,0 +1,101 @@
+# vigquotient
+
+vigquotient is an analog divider IP for IHP SG13G2. It computes
+V_o = 0.15 V · V_C / V_B about a 1.5 V common mode, for V_B from 0.3 to
+0.8 V and V_C within ±0.3 V, from −40 to 125 C and 3.0 to 3.6 V. An
+optical-link transmitter uses it to normalise its modulation-amplitude sense by
+its average-power sense. A serial test register lets a production tester force
+V_B and observe inner nodes.
+
+## 1. Design
+
+Four long-channel NMOS squarers (sg13_hv_nmos, 6 µm by 10 µm) share one
+source node VS. A threshold reference holds VTG one squarer threshold above VS,
+so a squarer whose gate sits at VTG + v carries K·v². The dividend pair takes
+its gates from VCP and VCN, with overdrives V_R ± V_C/2 (V_R = VCM − VREF =
+0.3 V), and sinks 2K·V_R·V_C. Three pool-circuit adders drive the divisor pair
+at VTG + V_B ∓ V_o, and it sinks −4K·V_B·V_o. Cascoded PMOS and NMOS mirrors
+sum both pairs at node N, whose only stable level is VCM + V_o, so
+V_o = V_R·V_C/(2V_B). K cancels between matched squarers. A two-stage Miller
+buffer copies N to VOUT.
+
+```
+ VBP,VBN ─┬─[test mux]─► pool X ─ X=VTG+V_B ─┬─► pool A ─ GA ─┐
+ ATP,ATN ─┘         ▲                       └─► pool B ─ GB ─┤
+                lift (VTG, VBN +1 V)                          ▼
+ VCP,VCN ───────────────────────────────────────────► squaring core ─ N ─► buffer ─► VOUT
+ VREF,VCM ─► threshold reference ─ VTG, VS ──────────────────┘      │
+ IBIAS ─► bias ─► every block            N feeds pools A and B ◄────┘
+ TCK,TDI,TLD,TRSTN ─► test register (VDDD) ─► test mux ─► ATO
+```
+
+| Block | File | Function |
+|---|---|---|
+| vq_core | `circuits/vq_core.sp` | squaring pairs, cascoded mirrors, 4-bit gain trim |
+| vq_vtref | `circuits/vq_vtref.sp` | unit squarer, difference amplifier, VS shunt, start-up |
+| vq_pool | `circuits/vq_pool.sp` | pool-circuit adder, three instances |
+| vq_lift | `circuits/vq_lift.sp` | matched PMOS followers for pool X |
+| vq_buffer | `circuits/vq_buffer.sp` | two-stage Miller unity buffer into 2 pF |
+| vq_bias | `circuits/vq_bias.sp` | 10 µA copies of IBIAS |
+| vq_testmux | `circuits/vq_testmux.sp` | level shifters and T-switches |
+| vq_testreg | `logic/vq_testreg.sv` | serial register, synthesised to sg13g2_stdcell |
+| vigquotient | `circuits/vigquotient.sp` | top level, instances only |
+
+## 2. Pins
+
+The pins of the top level follow.
+
+| Pin | Level | Function |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V, 0 V | analog supply and ground |
+| VDDD | 1.08 to 1.32 V | test register supply |
+| VBP, VBN | 1.1 to 1.9 V | divisor V_B = VBP − VBN |
+| VCP, VCN | 1.35 to 1.65 V | dividend V_C = VCP − VCN |
+| VCM, VREF | 1.5 V, 1.2 V | common mode and reference, V_R = VCM − VREF |
+| IBIAS | 10 µA into the pin | bias current |
+| VOUT | VCM ± 0.15 V | output into 2 pF |
+| TRIM3..0 | VDD logic | gain trim, 1% of the dividend K a step |
+| TCK, TDI, TLD, TRSTN, TDO | VDDD logic | test register, see below |
+| ATP, ATN, ATO | analog | forced V_B and observed node |
+
+The register shifts toward bit 0 on TCK, so the first bit shifted in lands in
+bit 0 (FORCE) after four clocks, and TLD copies the word to the mux. TRSTN low
+clears both stages and gives normal mode.
+
+| Bits | Name | Function |
+|---|---|---|
+| 0 | FORCE | pool X reads ATP and ATN in place of VBP and VBN |
+| 3:1 | TAP | ATO observes 0 none, 1 VTG, 2 X, 3 GA, 4 GB, 5 N, 6 VREF, 7 bias |
+
+## 3. Results
+
+Every figure below comes from `signoff sim signoff/vigquotient.toml BENCH
+--corner tt` on the schematic (no layout is drawn yet), at 27 C unless a
+temperature is given. Figures at the other corners are not yet recorded here.
+
+| Row | Limit | tt |
+|---|---|---|
+| RESULTS | | |
+
+Rows not yet met, and parts not yet built, are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## 4. Use
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command), ngspice, Yosys, make and the IHP SG13G2 kit under `PDK_ROOT`.
+Python packages are listed in `requirements.txt`.
+
+| Command | Does |
+|---|---|
+| `make typ` | the whole divider on transistors at typical: trim search, then V_B from 0.3 to 0.8 V at V_C of −0.3, 0 and 0.3 V |
+| `make corners CORNER=slow_cold` | the same sweep at one corner and −40, 27 and 125 C, then the 30-sample offset run |
+| `make testmode` | serial load, forced V_B and the tester's three-point gain |
+| `make test` | pytest, then `signoff run` on each configuration in `signoff/` |
+
+`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+The design review and its coverage are in `doc/design_review.rst`, and the
+device bench and every design failure met so far are in
+`doc/design_notes.rst`.
