@@ -9,7 +9,7 @@ offset: output offset at V_C = 0 and V_B = 0.5 V
 
 .control
 save v(vout) v(vcm)
-tran 100n 10u
+tran 100n 10u 0 20n
 let output = v(vout) - v(vcm)
 meas tran vo avg output from=9u to=10u
 let vo_mv = vo * 1000

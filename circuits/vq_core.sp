@@ -19,24 +19,28 @@ xdividend_n  sum_n  VCN  VS  VSS  sg13_hv_nmos w=6u l=10u
 * ----------------------------------------------------------------------------
 * Segments add 1, 2, 4 and 8% of the dividend K. W/L = 0.006 per percent at
 * L = 80u keeps every segment wider than 0.45u.
-xtrim_p0     seg_p0 VCP  VS  VSS  sg13_hv_nmos w=0.48u l=80u
-xtrim_p1     seg_p1 VCP  VS  VSS  sg13_hv_nmos w=0.96u l=80u
-xtrim_p2     seg_p2 VCP  VS  VSS  sg13_hv_nmos w=1.92u l=80u
-xtrim_p3     seg_p3 VCP  VS  VSS  sg13_hv_nmos w=3.84u l=80u
-xtrim_n0     seg_n0 VCN  VS  VSS  sg13_hv_nmos w=0.48u l=80u
-xtrim_n1     seg_n1 VCN  VS  VSS  sg13_hv_nmos w=0.96u l=80u
-xtrim_n2     seg_n2 VCN  VS  VSS  sg13_hv_nmos w=1.92u l=80u
-xtrim_n3     seg_n3 VCN  VS  VSS  sg13_hv_nmos w=3.84u l=80u
+xtrim_p0     sum_p  VCP  seg_p0 VSS sg13_hv_nmos w=0.48u l=80u
+xtrim_p1     sum_p  VCP  seg_p1 VSS sg13_hv_nmos w=0.96u l=80u
+xtrim_p2     sum_p  VCP  seg_p2 VSS sg13_hv_nmos w=1.92u l=80u
+xtrim_p3     sum_p  VCP  seg_p3 VSS sg13_hv_nmos w=3.84u l=80u
+xtrim_n0     sum_n  VCN  seg_n0 VSS sg13_hv_nmos w=0.48u l=80u
+xtrim_n1     sum_n  VCN  seg_n1 VSS sg13_hv_nmos w=0.96u l=80u
+xtrim_n2     sum_n  VCN  seg_n2 VSS sg13_hv_nmos w=1.92u l=80u
+xtrim_n3     sum_n  VCN  seg_n3 VSS sg13_hv_nmos w=3.84u l=80u
 
 * segment switches
-xswitch_p0   sum_p  TRIM0 seg_p0 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_p1   sum_p  TRIM1 seg_p1 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_p2   sum_p  TRIM2 seg_p2 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_p3   sum_p  TRIM3 seg_p3 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_n0   sum_n  TRIM0 seg_n0 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_n1   sum_n  TRIM1 seg_n1 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_n2   sum_n  TRIM2 seg_n2 VSS sg13_hv_nmos w=1u l=0.5u
-xswitch_n3   sum_n  TRIM3 seg_n3 VSS sg13_hv_nmos w=1u l=0.5u
+* Each switch sits at its segment's source. Switched at the drain, an off
+* segment left a floating node that charged far above VDD in simulation; at
+* the source it rests one threshold below the gate. About 3 kOhm of switch
+* against a segment gm of a few uS costs under 2% of its 1% step.
+xswitch_p0   seg_p0 TRIM0 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_p1   seg_p1 TRIM1 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_p2   seg_p2 TRIM2 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_p3   seg_p3 TRIM3 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n0   seg_n0 TRIM0 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n1   seg_n1 TRIM1 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n2   seg_n2 TRIM2 VS     VSS sg13_hv_nmos w=1u l=0.5u
+xswitch_n3   seg_n3 TRIM3 VS     VSS sg13_hv_nmos w=1u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Cascode bias

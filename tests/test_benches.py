@@ -87,6 +87,8 @@ def test_step_values_take_each_settled_step():
     moving = value + (time > 4.5e-6) * (time - 4.5e-6) * 2000
     with pytest.raises(MeasureError):
         benches.step_values(time, moving, 2, start=1e-6, step=2e-6)
+    # A held step is neither read nor judged.
+    assert benches.step_values(time, moving, 2, start=1e-6, step=2e-6, read=[True, False]) == pytest.approx([0.01])
     with pytest.raises(MeasureError):
         benches.step_values(time, value, 3, start=1e-6, step=2e-6)
 
@@ -108,3 +110,44 @@ def test_steady_supplies():
     assert "atp_source   0  {vcm_level + 0.25}" in steady
     with pytest.raises(MeasureError):
         benches.steady_supplies("vsupply vdd 0 {vdd}\n")
+
+
+def test_run_with_steps_retries_only_a_stalled_step(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(deck, folder, name):
+        tried.append(deck)
+        if deck != "50n":
+            raise MeasureError(f"{name}: ngspice failed (Timestep too small)")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert benches.run_with_steps(lambda largest: largest, tmp_path, "deck") == "log"
+    assert tried == ["20n", "50n"]
+
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: (_ for _ in ()).throw(MeasureError("syntax")))
+    with pytest.raises(MeasureError, match="syntax"):
+        benches.run_with_steps(lambda largest: largest, tmp_path, "deck")
+
+
+def test_with_holds_repeats_a_new_dividend_or_shift():
+    points = [(0.3, 0.0, 4, 0.0), (0.35, 0.0, 4, 0.0), (0.3, 0.3, 4, 0.0), (0.3, 0.3, 4, 0.02)]
+    held, read = benches.with_holds(points)
+    hold = benches.HOLD_STEPS
+    assert len(held) == len(points) + 2 * hold
+    assert read.count(True) == len(points)
+    assert [point for point, kept in zip(held, read) if kept] == points
+    assert held[2:2 + hold] == [points[2]] * hold and read[2:2 + hold] == [False] * hold
+    jump = [(0.3, 0.3, 4, 0.0), (0.8, 0.3, 4, 0.0)]
+    assert benches.with_holds(jump)[1] == [True] + [False] * hold + [True]
+
+
+def test_slopes_from_basis_add_the_bit_steps():
+    measured = {0: 0.0850, 1: 0.0859, 2: 0.0868, 4: 0.0886, 8: 0.0922}
+    slopes = benches.slopes_from_basis(measured)
+    assert slopes[0] == pytest.approx(0.0850)
+    assert slopes[5] == pytest.approx(0.0850 + 0.0009 + 0.0036)
+    assert slopes[15] == pytest.approx(0.0850 + 0.0009 + 0.0018 + 0.0036 + 0.0072)
+    assert len(slopes) == 16
+    with pytest.raises(MeasureError):
+        benches.slopes_from_basis({0: 0.085, 1: 0.086})

@@ -29,9 +29,12 @@ def levels(vb=0.5, vc=0.0, code=4, shift=0.0):
 # and then steps its controls, as a tester would. The direct operating-point
 # search has failed at some corners and mismatch samples.
 POWER_UP = 12e-6
-STEP = 1.5e-6
+# ngspice has stopped with 'timestep too small' at a few power-ups and control
+# edges, at one largest step but not at another; each run is tried at these.
+LARGEST_STEPS = ("20n", "50n", "10n")
+STEP = 3e-6
 EDGE = 10e-9
-SETTLED = 0.2e-3
+SETTLED = 0.3e-3
 
 
 def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
@@ -46,10 +49,13 @@ def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.4g} {level:.6g}" for time, level in points) + ")"
 
 
-def step_values(time, value, count, start=POWER_UP, step=STEP, share=0.2):
-    """Mean of value over the last share of each step; a step still moving fails."""
+def step_values(time, value, count, start=POWER_UP, step=STEP, share=0.2, read=None):
+    """Mean of value over the last share of each step read; a read step still moving fails."""
+    read = [True] * count if read is None else list(read)
+    if len(read) != count:
+        raise MeasureError("read mask and step count differ")
     found = []
-    for index in range(count):
+    for index in (index for index in range(count) if read[index]):
         end = start + (index + 1) * step
         keep = (time >= end - share * step) & (time <= end)
         if keep.sum() < 2:
@@ -62,51 +68,99 @@ def step_values(time, value, count, start=POWER_UP, step=STEP, share=0.2):
 
 
 STAIRCASE_BODY = """
-vcontrol_vb   control_vb   0 {divisor}
-vcontrol_vc   control_vc   0 {dividend}
-vcontrol_bit3 control_bit3 0 {bit3}
-vcontrol_bit2 control_bit2 0 {bit2}
-vcontrol_bit1 control_bit1 0 {bit1}
-vcontrol_bit0 control_bit0 0 {bit0}
+vcontrol_vb    control_vb    0 {vb}
+vcontrol_vc    control_vc    0 {vc}
+vcontrol_shift control_shift 0 {shift}
+vcontrol_bit3  control_bit3  0 {bit3}
+vcontrol_bit2  control_bit2  0 {bit2}
+vcontrol_bit1  control_bit1  0 {bit1}
+vcontrol_bit0  control_bit0  0 {bit0}
 .control
 save v(vout) v(vcm)
-tran 100n {stop}
+tran 100n {stop} 0 {largest}
 let output = v(vout) - v(vcm)
 linearize output
 wrdata {file} output
 .endc
 """
+# A large step moves the current into VS, and the threshold loop takes a few
+# us to recover, so a change of V_C or of the shift, or a V_B step larger
+# than the sweep's own, is held for extra steps before it is read.
+HOLD_STEPS = 2
+LARGEST_READ_STEP = 0.1
 
 
-def run_staircase(header, netlist, folder, name, divisors, dividends, codes, shift=0.0):
-    """Settled V_o at each step of the given control levels."""
-    count = len(divisors)
-    if not count == len(dividends) == len(codes):
-        raise MeasureError("staircase levels differ in length")
+def with_holds(points):
+    """Points as (vb, vc, code, shift), each large change held first; returns them and the read mask."""
+    held, read = [], []
+    for index, point in enumerate(points):
+        previous = points[index - 1]
+        if index and ((point[1], point[3]) != (previous[1], previous[3])
+                      or abs(point[0] - previous[0]) > LARGEST_READ_STEP):
+            held += [point] * HOLD_STEPS
+            read += [False] * HOLD_STEPS
+        held.append(point)
+        read.append(True)
+    return held, read
+
+
+def run_with_steps(deck_at, folder, name):
+    """Run a transient deck at the first largest step that finishes."""
+    failures = []
+    for largest in LARGEST_STEPS:
+        try:
+            return spice.run(deck_at(largest), folder, name)
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            failures.append(largest)
+    raise MeasureError(f"{name}: timestep too small at every largest step ({', '.join(failures)})")
+
+
+def run_staircase(header, netlist, folder, name, points):
+    """Settled V_o at each (vb, vc, code, shift) point, in order."""
+    if not points:
+        raise MeasureError("a staircase needs points")
+    held, read = with_holds(points)
+    columns = list(zip(*held))
+    levels_of = {"vb": staircase(list(columns[0])), "vc": staircase(list(columns[1])),
+                 "shift": staircase(list(columns[3]))}
     # Each trim bit gets its own ramp, since a code's bits change at once.
-    bit_levels = {f"bit{bit}": staircase([(code >> bit) & 1 for code in codes]) for bit in range(4)}
-    body = STAIRCASE_BODY.format(divisor=staircase(divisors), dividend=staircase(dividends), **bit_levels,
-                                 stop=f"{POWER_UP + count * STEP:.4g}", file=f"{name}.txt")
+    levels_of.update({f"bit{bit}": staircase([(code >> bit) & 1 for code in columns[2]]) for bit in range(4)})
+    body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * STEP:.4g}", file=f"{name}.txt",
+                                 largest="{largest}")
     static = "\n".join(line for line in (spice.ROOT / "benches/static.inc").read_text().splitlines()
-                       if not line.startswith(("vcontrol_vb ", "vcontrol_vc ", "vcontrol_bit")))
-    deck = spice.divider_deck(name, header, netlist, levels(shift=shift), body, static=static)
-    spice.run(deck, folder, name)
+                       if not line.startswith(("vcontrol_vb ", "vcontrol_vc ", "vcontrol_shift ", "vcontrol_bit")))
+    run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, levels(),
+                                                      body.replace("{largest}", largest), static=static), folder, name)
     table = measure.read_table(folder / f"{name}.txt", 2)
-    return step_values(table[:, 0], table[:, 1], count)
+    return step_values(table[:, 0], table[:, 1], len(held), read=read)
 
 
 # ----------------------------------------------------------------------------
 # Gain trim
 # ----------------------------------------------------------------------------
 
+# The segments add currents, so the slope of any code is that of code 0 plus
+# the steps that its bits add, and five codes give all sixteen.
+TRIM_BASIS = (0, 1, 2, 4, 8)
+
+
 def trim_search(header, netlist, folder):
     """The code whose slope at V_B = 0.5 V, 27 C and 3.3 V is nearest the target."""
-    codes = [code for code in TRIM_CODES for _ in (0, 1)]
-    dividends = [0.0, 0.3] * len(TRIM_CODES)
-    outputs = run_staircase(spice.at_conditions(header, temp=27, vdd=3.3), netlist, folder, "trim",
-                            [0.5] * len(codes), dividends, codes)
-    slopes = slopes_by_code(zip(codes, dividends, outputs))
+    points = [(0.5, dividend, code, 0.0) for dividend in (0.0, 0.3) for code in TRIM_BASIS]
+    outputs = run_staircase(spice.at_conditions(header, temp=27, vdd=3.3), netlist, folder, "trim", points)
+    measured = slopes_by_code((code, dividend, output) for (_, dividend, code, _), output in zip(points, outputs))
+    slopes = slopes_from_basis(measured)
     return measure.pick_trim(slopes, TRIM_TARGET_SLOPE), slopes
+
+
+def slopes_from_basis(measured):
+    """Slopes of codes 0 to 15 from those of codes 0, 1, 2, 4 and 8."""
+    if sorted(measured) != sorted(TRIM_BASIS):
+        raise MeasureError(f"trim basis measured codes {sorted(measured)}")
+    steps = [measured[1 << bit] - measured[0] for bit in range(4)]
+    return {code: measured[0] + sum(steps[bit] for bit in range(4) if code >> bit & 1) for code in TRIM_CODES}
 
 
 def slopes_by_code(table):
@@ -125,33 +179,29 @@ def slopes_by_code(table):
 # ----------------------------------------------------------------------------
 # Transfer
 # ----------------------------------------------------------------------------
-
-def grid(divisors, dividends):
-    points = [(divisor, dividend) for divisor in divisors for dividend in dividends]
-    return [point[0] for point in points], [point[1] for point in points]
+# V_B steps inside each V_C, then the V_C common mode moved by -20 and +20 mV
+# at the corners of the range.
+SHIFTS = (-0.02, 0.02)
 
 
 def transfer():
     header, netlist, folder = spice.environment()
     code, slopes = trim_search(header, netlist, folder)
-    divisors, dividends = grid(DIVISOR_POINTS, DIVIDEND_POINTS)
-    outputs = run_staircase(header, netlist, folder, "sweep", divisors, dividends, [code] * len(divisors))
-    error = measure.error_pct_fs(divisors, dividends, outputs)
+    points = [(divisor, dividend, code, 0.0) for dividend in DIVIDEND_POINTS for divisor in DIVISOR_POINTS]
+    points += [(divisor, dividend, code, shift) for shift in SHIFTS for dividend in (-0.3, 0.3) for divisor in (0.3, 0.8)]
+    outputs = run_staircase(header, netlist, folder, "sweep", points)
+    divisors, dividends, _, shifts = (np.array(column) for column in zip(*points))
+    plain = shifts == 0
+    error = measure.error_pct_fs(divisors[plain], dividends[plain], outputs[plain])
+    moved = measure.error_pct_fs(divisors[~plain], dividends[~plain], outputs[~plain])
 
-    shifted = []
-    for name, shift in (("shift_down", -0.02), ("shift_up", 0.02)):
-        corner_divisors, corner_dividends = grid([0.3, 0.8], [-0.3, 0.3])
-        moved = run_staircase(header, netlist, folder, name, corner_divisors, corner_dividends,
-                              [code] * len(corner_divisors), shift)
-        shifted.append(measure.error_pct_fs(corner_divisors, corner_dividends, moved))
-
-    worst = int(np.argmax(np.abs(outputs - measure.ideal_quotient(divisors, dividends))))
+    worst = int(np.argmax(np.abs(outputs[plain] - measure.ideal_quotient(divisors[plain], dividends[plain]))))
     print(f"trim_code = {code}")
     print(f"trim_slope_mv = {slopes[code] * 1000:.3f}")
     print(f"error_pct_fs = {error:.3f}")
-    print(f"cm_error_pct_fs = {max(shifted):.3f}")
-    print(f"worst_vb = {divisors[worst]:.2f}")
-    print(f"worst_vc = {dividends[worst]:.2f}")
+    print(f"cm_error_pct_fs = {moved:.3f}")
+    print(f"worst_vb = {divisors[plain][worst]:.2f}")
+    print(f"worst_vc = {dividends[plain][worst]:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -163,7 +213,7 @@ vcontrol_vb   control_vb   0 pwl(0 0.3 12u 0.3 62u 0.8 112u 0.3)
 vcontrol_vc   control_vc   0 pwl(0 0.3 62u 0.3 63u -0.3)
 .control
 save v(vout) v(vcm) v(vbp) v(vbn) v(vcp) v(vcn)
-tran 20n 112u
+tran 20n 112u 0 {largest}
 let output = v(vout) - v(vcm)
 let divisor = v(vbp) - v(vbn)
 let dividend = v(vcp) - v(vcn)
@@ -190,9 +240,9 @@ def function():
     code, _ = trim_search(header, netlist, folder)
     static = "\n".join(line for line in (spice.ROOT / "benches/static.inc").read_text().splitlines()
                        if not line.startswith(("vcontrol_vb ", "vcontrol_vc ")))
-    deck = spice.divider_deck("function transient", header, netlist, levels(0.3, 0.3, code), FUNCTION_BODY,
-                              static=static)
-    spice.run(deck, folder, "function")
+    run_with_steps(lambda largest: spice.divider_deck("function transient", header, netlist, levels(0.3, 0.3, code),
+                                                      FUNCTION_BODY.replace("{largest}", largest), static=static),
+                   folder, "function")
     table = measure.read_table(folder / "function.txt", 6)
     error = track_error(table[:, 0], table[:, 1], table[:, 3], table[:, 5], FUNCTION_WINDOWS)
     print(f"trim_code = {code}")
@@ -205,7 +255,7 @@ def function():
 
 POWER_UP_BODY = """
 .control
-tran 100n {stop}
+tran 100n {stop} 0 {largest}
 wrnodev {file}
 .endc
 """
@@ -224,8 +274,9 @@ STEADY = steady_supplies((spice.ROOT / "benches/static.inc").read_text())
 
 def power_up_nodeset(header, netlist, folder, name, parameters, top=None):
     """A .nodeset of every node, taken at the end of a power-up transient."""
-    body = POWER_UP_BODY.format(stop=f"{POWER_UP:.4g}", file=f"{name}.ic")
-    spice.run(spice.divider_deck(name, header, netlist, parameters, body, top=top), folder, name)
+    body = POWER_UP_BODY.format(stop=f"{POWER_UP:.4g}", file=f"{name}.ic", largest="{largest}")
+    run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, parameters,
+                                                      body.replace("{largest}", largest), top=top), folder, name)
     return nodeset_from_ic((folder / f"{name}.ic").read_text())
 
 
