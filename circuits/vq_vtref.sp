@@ -15,9 +15,10 @@ xtail_one    tail_one pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
 xtail_two    tail_two pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
 
 * unit squarer feed
-* 0.4 uA into four squarer widths puts VTG about 10 mV above the squarers'
-* extrapolated threshold at tt, which straightens the measured mobility bow.
-xfeed        VTG    pref   VDD  VDD  sg13_hv_pmos w=0.8u l=10u
+* 0.36 uA into four squarer widths puts VTG a few mV above the squarers'
+* extrapolated threshold at 27 C, which straightens the measured mobility bow
+* and centres the threshold error over -40 to 125 C.
+xfeed        VTG    pref   VDD  VDD  sg13_hv_pmos w=0.72u l=10u
 
 * ----------------------------------------------------------------------------
 * Unit squarer
@@ -40,18 +41,18 @@ xsense_n     VCN    vcmc   VSS  rhigh w=0.5u l=180u
 * ----------------------------------------------------------------------------
 * Difference amplifier, VTG - VREF = VCMC - VCM
 * ----------------------------------------------------------------------------
-* Degenerated PMOS pairs: 1.4 MOhm between the sources drops gm to about
-* 1.5 uS, so 1.5 pF of compensation sets the loop near 0.5 MHz and the output
-* still slews at about 1 V/us during start-up.
+* Degenerated PMOS pairs: about 2 MOhm between the sources drops gm near
+* 1 uS, so 1.5 pF of compensation keeps the loop under the VTG pole while the
+* output still slews at about 1 V/us during start-up.
 * The VTG-side pair is kept small, since its gate loads the VTG pole.
 xone_a       amp_a  VTG    src_one_a VDD sg13_hv_pmos w=10u l=2u
 xone_b       amp_b  VREF   src_one_b VDD sg13_hv_pmos w=10u l=2u
-xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=220u
-xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=220u
+xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=300u
+xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=300u
 xtwo_a       amp_b  VCMC   src_two_a VDD sg13_hv_pmos w=10u l=2u
 xtwo_b       amp_a  VCM    src_two_b VDD sg13_hv_pmos w=10u l=2u
-xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=220u
-xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=220u
+xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=300u
+xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=300u
 
 * mirror load
 xload_a      amp_a  amp_a  load_a VSS sg13_hv_nmos w=20u l=2u

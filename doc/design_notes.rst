@@ -93,22 +93,30 @@ VTG sat 15 mV below the extrapolated threshold and the gain at V_B = 0.8 V
 fell to 0.80 of that at 0.3 V. The feed is now 0.1 uA (W/L of 0.02 against
 the 2.0 of its reference), which gives +9 mV.
 
-2.4 Operating point of the whole divider
-----------------------------------------
+2.4 Floating trim segments
+--------------------------
 
-ngspice's direct operating-point search failed for the whole divider at some
-corners and in 3 to 15 of 30 mismatch samples (Newton and gmin stepping
-diverge into NaN, and source stepping ends in "timestep too small"). The
-blocks alone converge. Two bench faults made it worse and were fixed: bench
-levels from behavioural sources, which source stepping does not scale, and
-command decks that had no supply source at all. The benches now power the
-divider up in a transient, as on a real bench, and take static points from a
-staircase of control levels, or take a node set from the end of the power-up
-before an ac analysis. A 10 GOhm shunt on every node (``rshunt``) and no gmin
-stepping are set for every run. The cause inside the circuit is not found
-yet and stays open.
+The trim switches first sat at the segments' drains. An off segment then left
+its drain node tied only to reverse-biased junctions, and in simulation it
+charged to about 8 V during power-up. ngspice's operating-point search failed
+for the whole divider at some corners and in 3 to 15 of 30 mismatch samples,
+and transients stopped with 'timestep too small'. The switches now sit at the
+segments' sources, where an off segment rests one threshold below its gate.
+All 30 offset samples at tt then ran (offset bench).
 
-2.5 Supply source with both dc and pwl values
+2.5 Bench levels during the operating-point search
+--------------------------------------------------
+
+Three bench faults were found while the operating point failed. Levels made by
+behavioural sources were not scaled by ngspice's source stepping, command decks
+had no supply source, and fixed input levels forward-biased the mux wells
+while the supply ramped. Every bench now powers the divider up with all its
+levels ramped from zero in 1 us, takes static points from a staircase of
+control levels in the same transient, and takes a node set from the end of the
+power-up before an ac analysis. A run that stops with 'timestep too small' is
+repeated at a largest step of 50 ns and then 10 ns.
+
+2.6 Supply source with both dc and pwl values
 ---------------------------------------------
 
 A supply given both a dc value and a ramp made ngspice start the transient
@@ -116,15 +124,54 @@ from the dc operating point and then drop the supply to zero, so every
 staircase failed at about 2 us. Transients now use the ramp alone, and the
 ac passes use a steady copy of the same bench levels.
 
-2.6 Start-up time
+2.7 Threshold loop margin
+-------------------------
+
+Broken at the shunt gate inside the whole divider, the threshold loop first
+had 23 to 32 degrees at tt (vtref bench, V_B = 0.8 V), with its second pole
+at VTG near 250 kHz. The unit squarer was made four squarers wide at four
+times the feed, which keeps the current density and raises that pole, and
+the amplifier's VTG-side pair was shrunk from 20/4 um to 10/2 um. The margin
+rose to 45 degrees. Doubling the pairs' degeneration then halved the
+amplifier's gm without slowing its slew, and the margin is 50 to 65 degrees
+at tt (-40 and 125 C).
+
+2.8 Settling after input steps
+------------------------------
+
+A step of V_B or V_C changes the current into VS, and the threshold loop
+restores VS with a time constant near 0.5 us, so the output carries a tail of
+up to a quarter of the step (transfer bench, tt). The staircase holds each
+point 3 us, holds a step of V_C, of the common mode or a V_B jump above 0.1 V
+for two more steps, and fails a read step that still moves by more than
+0.3 mV over its last 0.6 us.
+
+2.9 Start-up time
 -----------------
 
-After a 1 us supply ramp the output settles within 1% of full scale in 7.6 us
-at tt and 125 C (startup bench), against 5 us. VTG overshoots to 2.7 V while
-the shunt amplifier slews its output up from zero, and the threshold loop
-then rings for about 3 us. This stays open in ``signoff/pending``.
+The output must settle within 1% of full scale 5 us after the start of a 1 us
+supply ramp. Three designs were measured by the startup bench at tt, worst
+over -40 and 125 C, V_B of 0.3 and 0.8 V, V_C of +-0.3 V and VDDD ramped or
+held at 0 V.
 
-2.7 Pool systematic error
+=====  =============================================================  =======
+Try    Design                                                         Worst
+=====  =============================================================  =======
+1      first cut, 1.5 pF on the shunt amplifier                       7.64 us
+2      unit squarer four widths, smaller and more degenerated         6.13 us
+       amplifier pairs (2.7), trim switches at the sources (2.4)
+3      try 2 with a fixed 4 uA sink at VS to hold it down early       6.89 us
+=====  =============================================================  =======
+
+Try 3 was taken out again. In the worst case (-40 C, V_B = 0.3 V) VTG runs
+up to 2.9 V while the shunt amplifier slews its output from zero, then falls
+to 0.87 V when the shunt catches up. The start-up path only acts below about
+0.8 V, so the last 0.3 V of VTG is charged by the 0.4 uA feed alone, which
+takes about 2 us. A start-up path that releases nearer the target, or a
+larger feed with a wider unit squarer, is the next step. The row stays open
+in ``signoff/pending`` with its best figure, 6.13 us.
+
+2.10 Pool systematic error
 -------------------------
 
 The pool's open-loop gain is about 40 dB, so OUT - IN - (P - M) reaches
@@ -132,7 +179,7 @@ The pool's open-loop gain is about 40 dB, so OUT - IN - (P - M) reaches
 cascodes on the pair drains need room that pool X does not have with a 1 V
 lift. This stays open.
 
-2.8 Register latch in simulation
+2.11 Register latch in simulation
 --------------------------------
 
 At reltol = 1e-4 a slow data edge flipped the slave latch of

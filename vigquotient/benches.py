@@ -32,7 +32,7 @@ POWER_UP = 12e-6
 # ngspice has stopped with 'timestep too small' at a few power-ups and control
 # edges, at one largest step but not at another; each run is tried at these.
 LARGEST_STEPS = ("20n", "50n", "10n")
-STEP = 3e-6
+STEP = 4e-6
 EDGE = 10e-9
 SETTLED = 0.3e-3
 

@@ -69,13 +69,28 @@ clears both stages and gives normal mode.
 
 ## 3. Results
 
-Every figure below comes from `signoff sim signoff/vigquotient.toml BENCH
---corner tt` on the schematic (no layout is drawn yet), at 27 C unless a
-temperature is given. Figures at the other corners are not yet recorded here.
+The table gives the figures of the typical corner (tt, 3.3 V). Each comes from
+`signoff sim signoff/vigquotient.toml BENCH --corner tt` on the schematic with
+estimated wire loads, since no block is drawn yet. A range covers the row's
+own points (-40 and 125 C, and V_B of 0.3 and 0.8 V where the row has them).
+Figures at the slow and fast corners are printed by `signoff run` and are not
+yet recorded here.
 
-| Row | Limit | tt |
-|---|---|---|
-| RESULTS | | |
+| Row | Bench | Limit | tt, schematic |
+|---|---|---|---|
+| quotient_error | transfer | ≤ 8% FS | 3.42 to 7.27% FS (trim code 4) |
+| function_typ | function | ≤ 8% FS | 5.53% FS |
+| bandwidth | bandwidth | ≥ 2 MHz | 7.8 to 14.6 MHz |
+| loop_phase_margin | loop | ≥ 45° | 49.8° to 80.7° |
+| offset_sigma | offset | ≤ 4 mV | 3.92 mV (30 samples) |
+| startup | startup | ≤ 5 µs | 3.7 to 6.13 µs, open |
+| testmode_gain | testmode | ≤ 1% | 0.001% |
+| supply_current | supply | ≤ 0.65 mA | 0.443 mA |
+| supply_sensitivity (stretch) | supply | ≤ 2% FS | 2.46% FS |
+| buffer_phase_margin | buffer | ≥ 45° | 72° to 73° |
+| pool_phase_margin | pool | ≥ 45° | 96°, read high by the single-injection bench |
+| vtref_phase_margin | vtref | ≥ 45° | 49.7° to 64.8° |
+| vtref_error | vtref | ≤ 20 mV | -9.0 to 18.1 mV |
 
 Rows not yet met, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints.
