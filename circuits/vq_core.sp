@@ -78,9 +78,10 @@ xturn_out_cas N      IBN   out_s VSS sg13_hv_nmos w=8u  l=1u
 * ----------------------------------------------------------------------------
 * Loop capacitance at N
 * ----------------------------------------------------------------------------
-* Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N), to about
-* 2.5 MHz where K is lowest at V_B = 0.3 V.
-xcap_n       N      VSS  cap_cmim w=20u l=20u
+* Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N). With
+* 1.2 pF the fastest case (ff, -40 C, V_B = 0.8 V) keeps its phase margin and
+* the slowest (ss, 125 C, V_B = 0.3 V) still has twice the 2 MHz bandwidth.
+xcap_n       N      VSS  cap_cmim w=28u l=28u
 
 * wire loads
 xw_sum_p     sum_p  VSS cparasitic c=15f

@@ -15,10 +15,10 @@ xtail_one    tail_one pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
 xtail_two    tail_two pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
 
 * unit squarer feed
-* 0.36 uA into four squarer widths puts VTG a few mV above the squarers'
-* extrapolated threshold at 27 C, which straightens the measured mobility bow
-* and centres the threshold error over -40 to 125 C.
-xfeed        VTG    pref   VDD  VDD  sg13_hv_pmos w=0.72u l=10u
+* 0.4 uA into four squarer widths puts VTG about 10 mV above the squarers'
+* extrapolated threshold at 27 C, which straightens the measured mobility bow.
+* The feed is fixed, so VTG - VS rises with temperature (-9 to +21 mV).
+xfeed        VTG    pref   VDD  VDD  sg13_hv_pmos w=0.8u  l=10u
 
 * ----------------------------------------------------------------------------
 * Unit squarer

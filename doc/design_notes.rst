@@ -171,7 +171,24 @@ takes about 2 us. A start-up path that releases nearer the target, or a
 larger feed with a wider unit squarer, is the next step. The row stays open
 in ``signoff/pending`` with its best figure, 6.13 us.
 
-2.10 Pool systematic error
+2.10 Corner misses of the first whole run
+-----------------------------------------
+
+The first ``signoff run`` over all three corners, on the schematic, missed
+three rows beside the start-up time. The divider loop kept 42.4 degrees at
+fast_hot, -40 C and V_B = 0.8 V, where K is highest. C_N was raised from 0.6
+to 1.2 pF, which gave 60.1 degrees there (loop bench). The threshold loop
+kept 43.7 degrees at fast_hot and 125 C. The amplifier's degeneration was
+raised again by a third, which gave 47.9 degrees there and 54.7 to 70.2
+degrees at tt (vtref bench). The threshold error reached 21.4 mV at
+slow_cold and 125 C, because the fixed feed leaves VTG - VS rising with
+temperature. Cutting the feed by 10% centred the error at -15.5 to 16.0 mV
+over slow_cold and fast_hot (vtref bench), but the smaller offset let the
+mobility bow back, and the function row reached 8.32% FS at slow_cold
+(function bench). The feed was put back, since the main function matters
+more, and the threshold error stays open until the feed tracks temperature.
+
+2.11 Pool systematic error
 -------------------------
 
 The pool's open-loop gain is about 40 dB, so OUT - IN - (P - M) reaches
@@ -179,7 +196,7 @@ The pool's open-loop gain is about 40 dB, so OUT - IN - (P - M) reaches
 cascodes on the pair drains need room that pool X does not have with a 1 V
 lift. This stays open.
 
-2.11 Register latch in simulation
+2.12 Register latch in simulation
 --------------------------------
 
 At reltol = 1e-4 a slow data edge flipped the slave latch of

@@ -79,12 +79,30 @@ def test_staircase_holds_each_level_for_one_step():
         benches.staircase([])
 
 
+def test_settled_value_of_an_exponential_tail():
+    final, tau, spacing = 0.1, 1e-6, 0.8e-6
+    samples = [final - 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
+    assert benches.settled_value(*samples) == pytest.approx(final, abs=1e-7)
+    rising = [final + 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
+    assert benches.settled_value(*rising) == pytest.approx(final, abs=1e-7)
+    assert benches.settled_value(0.1, 0.1, 0.10001) == pytest.approx(0.10001)
+
+
+def test_settled_value_refuses_drift_and_ringing():
+    with pytest.raises(MeasureError):
+        benches.settled_value(0.100, 0.101, 0.102)
+    with pytest.raises(MeasureError):
+        benches.settled_value(0.100, 0.101, 0.1005)
+    with pytest.raises(MeasureError):
+        benches.settled_value(0.08, 0.09, 0.099)
+
+
 def test_step_values_take_each_settled_step():
     time = np.linspace(0, 5e-6, 5001)
     value = np.where(time < 3.01e-6, 0.01, 0.02)
     found = benches.step_values(time, value, 2, start=1e-6, step=2e-6)
     assert found == pytest.approx([0.01, 0.02])
-    moving = value + (time > 4.5e-6) * (time - 4.5e-6) * 2000
+    moving = value + (time > 4.0e-6) * (time - 4.0e-6) * 2000
     with pytest.raises(MeasureError):
         benches.step_values(time, moving, 2, start=1e-6, step=2e-6)
     # A held step is neither read nor judged.

@@ -34,7 +34,6 @@ POWER_UP = 12e-6
 LARGEST_STEPS = ("20n", "50n", "10n")
 STEP = 4e-6
 EDGE = 10e-9
-SETTLED = 0.3e-3
 
 
 def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
@@ -49,21 +48,38 @@ def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.4g} {level:.6g}" for time, level in points) + ")"
 
 
-def step_values(time, value, count, start=POWER_UP, step=STEP, share=0.2, read=None):
-    """Mean of value over the last share of each step read; a read step still moving fails."""
+def settled_value(first, second, third, spacing_free_limit=0.05e-3, largest_correction=2e-3):
+    """Final value of an exponential tail from three equally spaced samples.
+
+    A tail still moving is taken to its limit, v3 + d2 r / (1 - r) with
+    r = d2 / d1. A tail that does not shrink by a steady ratio fails.
+    """
+    first_step, second_step = second - first, third - second
+    if abs(second_step) <= spacing_free_limit:
+        return third
+    ratio = second_step / first_step if first_step else float("inf")
+    if not 0 < ratio < 0.9:
+        raise MeasureError(f"output is not settling (steps {first_step * 1000:.3f} and {second_step * 1000:.3f} mV)")
+    correction = second_step * ratio / (1 - ratio)
+    if abs(correction) > largest_correction:
+        raise MeasureError(f"output is {correction * 1000:.2f} mV from its final value at the end of a step")
+    return third + correction
+
+
+def step_values(time, value, count, start=POWER_UP, step=STEP, read=None):
+    """Settled value at the end of each step read, from samples at 0.6, 0.8 and 1.0 of the step."""
     read = [True] * count if read is None else list(read)
     if len(read) != count:
         raise MeasureError("read mask and step count differ")
+    if time[0] > start or time[-1] < start + count * step * (1 - 1e-6):
+        raise MeasureError("the transient does not cover every step")
     found = []
     for index in (index for index in range(count) if read[index]):
-        end = start + (index + 1) * step
-        keep = (time >= end - share * step) & (time <= end)
-        if keep.sum() < 2:
-            raise MeasureError(f"step {index} has fewer than two samples")
-        window = value[keep]
-        if abs(window[-1] - window[0]) > SETTLED:
-            raise MeasureError(f"step {index} still moves by {abs(window[-1] - window[0]) * 1000:.2f} mV")
-        found.append(float(window.mean()))
+        ends = [start + (index + share) * step for share in (0.6, 0.8, 1.0 - 1e-3)]
+        try:
+            found.append(settled_value(*np.interp(ends, time, value)))
+        except MeasureError as error:
+            raise MeasureError(f"step {index}: {error}") from None
     return np.array(found)
 
 
