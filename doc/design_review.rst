@@ -131,14 +131,18 @@ built, and stands in ``signoff/pending``.
        block alone overstates it.
      - serious
      - The vtref bench breaks the loop at the shunt gate inside the whole
-       divider, at V_B of 0.3 and 0.8 V, and reports the worse.
+       divider, at V_B of 0.3 and 0.8 V, and reports the worse. The case
+       held: 23 to 32 degrees at first, 48 degrees or more after the VTG
+       pole was raised and the amplifier's gm lowered.
      - vtref bench (vtref_phase_margin)
    * - C2
      - The fastest divider loop is 16.7 MHz, not 13 MHz, so 45 MHz poles
        leave 39 degrees.
      - serious
-     - The pools were designed for 60 MHz or more. The loop bench measures
-       the assembled loop at both K extremes.
+     - The pools were designed for 60 MHz or more, and the loop bench
+       measures the assembled loop at both K extremes. The case held: the
+       first whole run gave 42.4 degrees at fast_hot, -40 C, V_B = 0.8 V.
+       C_N was doubled to 1.2 pF, which gave 60 degrees there.
      - loop bench (loop_phase_margin)
    * - C3
      - The test-mode gain passes with a dead force path when VBP - VBN

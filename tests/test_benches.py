@@ -88,11 +88,18 @@ def test_settled_value_of_an_exponential_tail():
     assert benches.settled_value(0.1, 0.1, 0.10001) == pytest.approx(0.10001)
 
 
-def test_settled_value_refuses_drift_and_ringing():
+def test_settled_value_of_a_damped_ring():
+    # Samples of final + a r^k with r = -0.25 converge to final.
+    final, a, r = 0.1, 0.0008, -0.25
+    samples = [final + a * r**k for k in range(3)]
+    assert benches.settled_value(*samples) == pytest.approx(final, abs=1e-9)
+
+
+def test_settled_value_refuses_drift_and_growth():
     with pytest.raises(MeasureError):
         benches.settled_value(0.100, 0.101, 0.102)
     with pytest.raises(MeasureError):
-        benches.settled_value(0.100, 0.101, 0.1005)
+        benches.settled_value(0.100, 0.101, 0.1)
     with pytest.raises(MeasureError):
         benches.settled_value(0.08, 0.09, 0.099)
 

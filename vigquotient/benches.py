@@ -52,13 +52,14 @@ def settled_value(first, second, third, spacing_free_limit=0.05e-3, largest_corr
     """Final value of an exponential tail from three equally spaced samples.
 
     A tail still moving is taken to its limit, v3 + d2 r / (1 - r) with
-    r = d2 / d1. A tail that does not shrink by a steady ratio fails.
+    r = d2 / d1, which holds for a damped ring (r < 0) too. A tail that does
+    not shrink by a steady ratio fails.
     """
     first_step, second_step = second - first, third - second
     if abs(second_step) <= spacing_free_limit:
         return third
     ratio = second_step / first_step if first_step else float("inf")
-    if not 0 < ratio < 0.9:
+    if not 0 < abs(ratio) < 0.9:
         raise MeasureError(f"output is not settling (steps {first_step * 1000:.3f} and {second_step * 1000:.3f} mV)")
     correction = second_step * ratio / (1 - ratio)
     if abs(correction) > largest_correction:
