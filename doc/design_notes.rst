@@ -168,8 +168,10 @@ up to 2.9 V while the shunt amplifier slews its output from zero, then falls
 to 0.87 V when the shunt catches up. The start-up path only acts below about
 0.8 V, so the last 0.3 V of VTG is charged by the 0.4 uA feed alone, which
 takes about 2 us. A start-up path that releases nearer the target, or a
-larger feed with a wider unit squarer, is the next step. The row stays open
-in ``signoff/pending`` with its best figure, 6.13 us.
+larger feed with a wider unit squarer, is the next step. The changes for the
+loop margins in 2.10 slowed the threshold loop, and the worst case became
+7.94 us at tt and 10.38 us at slow_cold (startup bench, whole run). The row
+stays open in ``signoff/pending``.
 
 2.10 Corner misses of the first whole run
 -----------------------------------------

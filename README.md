@@ -69,28 +69,34 @@ clears both stages and gives normal mode.
 
 ## 3. Results
 
-The table gives the figures of the typical corner (tt, 3.3 V). Each comes from
-`signoff sim signoff/vigquotient.toml BENCH --corner tt` on the schematic with
-estimated wire loads, since no block is drawn yet. A range covers the row's
-own points (-40 and 125 C, and V_B of 0.3 and 0.8 V where the row has them).
-Figures at the slow and fast corners are printed by `signoff run` and are not
-yet recorded here.
+The table gives each row of the specification over the three corners: tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
+The figures come from one `signoff run signoff/vigquotient.toml` on the
+schematic with estimated wire loads, since no block is drawn yet. A range
+covers the row's own points (-40 and 125 C at every corner, and V_B of 0.3
+and 0.8 V where the row has them). Figures from the model, the logic flow and
+an extracted layout do not exist yet.
 
-| Row | Bench | Limit | tt, schematic |
-|---|---|---|---|
-| quotient_error | transfer | ≤ 8% FS | 3.42 to 7.27% FS (trim code 4) |
-| function_typ | function | ≤ 8% FS | 5.53% FS |
-| bandwidth | bandwidth | ≥ 2 MHz | 7.8 to 14.6 MHz |
-| loop_phase_margin | loop | ≥ 45° | 49.8° to 80.7° |
-| offset_sigma | offset | ≤ 4 mV | 3.92 mV (30 samples) |
-| startup | startup | ≤ 5 µs | 3.7 to 6.13 µs, open |
-| testmode_gain | testmode | ≤ 1% | 0.001% |
-| supply_current | supply | ≤ 0.65 mA | 0.443 mA |
-| supply_sensitivity (stretch) | supply | ≤ 2% FS | 2.46% FS |
-| buffer_phase_margin | buffer | ≥ 45° | 72° to 73° |
-| pool_phase_margin | pool | ≥ 45° | 96°, read high by the single-injection bench |
-| vtref_phase_margin | vtref | ≥ 45° | 49.7° to 64.8° |
-| vtref_error | vtref | ≤ 20 mV | -9.0 to 18.1 mV |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| quotient_error | ≤ 8% FS | 4.48 to 7.19 | 4.92 to 6.52 | 4.06 to 7.82 |
+| function_typ, function | ≤ 8% FS | 5.62 | 8.03, open | 4.93 |
+| bandwidth | ≥ 2 MHz | 3.5 to 6.2 | 2.7 to 4.8 | 4.8 to 8.6 |
+| loop_phase_margin | ≥ 45° | 65 to 85 | 69 to 86 | 60 to 84 |
+| offset_sigma (30 samples) | ≤ 4 mV | 3.91 | 3.82 | 3.99 |
+| startup | ≤ 5 µs | 4.25 to 7.94, open | 5.03 to 10.38, open | 3.61 to 5.63, open |
+| testmode_gain | ≤ 1% | 0.0002 | 0.028 | 0.0002 |
+| supply_current | ≤ 0.65 mA | 0.440 | | |
+| supply_sensitivity (stretch) | ≤ 2% FS | 2.37 | 1.49 | 2.20 |
+| buffer_phase_margin | ≥ 45° | 72 to 73 | 74 to 78 | 66 to 68 |
+| pool_phase_margin | ≥ 45° | 96 | 97 | 95 |
+| vtref_phase_margin | ≥ 45° | 56 to 71 | 63 to 77 | 49 to 65 |
+| vtref_error | ≤ 20 mV | -9.0 to 18.1 | -6.0 to 21.4, open | -11.9 to 14.3 |
+
+The gain trim picked codes 5 to 7. The pool bench breaks its loop with a
+single injection, which reads its margin high. The block benches `buffer`,
+`pool`, `testmux`, `testreg` and `squarer` also run alone with
+`signoff sim signoff/vigquotient.toml BENCH --corner tt`.
 
 Rows not yet met, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints.
