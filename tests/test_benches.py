@@ -28,15 +28,6 @@ def test_track_error_uses_only_the_windows():
         benches.track_error(time, output, divisor, dividend, [(20e-6, 30e-6)])
 
 
-def test_extrapolated_threshold_of_a_square_law():
-    gate = np.linspace(0.5, 2.0, 301)
-    current = 26e-6 * np.clip(gate - 0.72, 0, None) ** 2
-    window = (0.72 + 0.15, 0.72 + 0.86)
-    assert benches.extrapolated_threshold(gate, current, window) == pytest.approx(0.72, abs=1e-4)
-    with pytest.raises(MeasureError):
-        benches.extrapolated_threshold(gate, -current, window)
-
-
 def test_break_net_moves_only_the_named_instances():
     text = "xpool_a ga ga x VCM n ib VDD VSS vq_pool\nxbuffer n VOUT VOUT ib VDD VSS vq_buffer\n"
     broken = benches.break_net(text, {"xpool_a"}, "n", "n_pools")

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from vigquotient import measure, spice
+from vigquotient import measure, spice, squarer
 from vigquotient.measure import FULL_SCALE, MeasureError
 
 # The code is picked where V_o(V_C = 0.3 V) - V_o(0) at V_B = 0.5 V, 27 C and
@@ -431,40 +431,21 @@ let gate = v(xdut.vtg)
 let source = v(xdut.vs)
 echo reference_point $&gate $&source
 alter vreplica_source dc = $&source
-let start = gate + 0.1
-let stop = gate + 0.9
+let start = gate - 0.2
+let stop = gate + 1.0
 dc vreplica_gate $&start $&stop 0.005
 let current = -i(vreplica_drain)
 wrdata replica.txt current
 .endc
 """
-# The squarers work from 0.15 to 0.86 V of overdrive; their threshold is the
-# straight line through sqrt(I) over that range, taken back to zero current.
-FIT_OVERDRIVES = (0.15, 0.86)
-
-
-def extrapolated_threshold(gate, current, window):
-    """Gate voltage where the fitted line of sqrt(I) against gate reaches zero."""
-    keep = (gate >= window[0]) & (gate <= window[1])
-    if keep.sum() < 5:
-        raise MeasureError("fewer than five points in the fit window")
-    if np.any(current[keep] <= 0):
-        raise MeasureError("non-positive current in the fit window")
-    slope, intercept = np.polyfit(gate[keep], np.sqrt(current[keep]), 1)
-    if slope <= 0:
-        raise MeasureError("sqrt(I) does not rise with the gate")
-    return -intercept / slope
-
-
 def threshold_error(header, netlist, folder):
-    """VTG - VS less the replica squarer's extrapolated threshold, at V_B = 0.5 V."""
+    """VTG less the gate voltage at a replica squarer's extrapolated threshold, with its source at VS."""
     nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", levels())
     deck = spice.divider_deck("threshold error", header, netlist, levels(), nodeset + REPLICA_BODY, static=STEADY)
     log = spice.run(deck, folder, "threshold")
     (gate, source), = spice.points(log, "reference_point", 2)
     table = measure.read_table(folder / "replica.txt", 2)
-    threshold = extrapolated_threshold(table[:, 0], table[:, 1], (gate + FIT_OVERDRIVES[0], gate + FIT_OVERDRIVES[1]))
-    return gate - threshold
+    return gate - squarer.threshold(table[:, 0], table[:, 1])
 
 
 COMMANDS = {"transfer": transfer, "function": function, "bandwidth": bandwidth, "loop": divider_loop, "vtref": vtref}
