@@ -189,6 +189,9 @@ over slow_cold and fast_hot (vtref bench), but the smaller offset let the
 mobility bow back, and the function row reached 8.32% FS at slow_cold
 (function bench). The feed was put back, since the main function matters
 more, and the threshold error stays open until the feed tracks temperature.
+The vtref bench then took its threshold from the same fit as the squarer
+bench (over 0.15 to 0.86 V of overdrive above the fitted threshold itself),
+which reads 3 mV higher: -16.2 to 24.9 mV over the three corners.
 
 2.11 Pool systematic error
 -------------------------

@@ -91,7 +91,7 @@ an extracted layout do not exist yet.
 | buffer_phase_margin | ≥ 45° | 72 to 73 | 74 to 78 | 66 to 68 |
 | pool_phase_margin | ≥ 45° | 96 | 97 | 95 |
 | vtref_phase_margin | ≥ 45° | 56 to 71 | 63 to 77 | 49 to 65 |
-| vtref_error | ≤ 20 mV | -9.0 to 18.1 | -6.0 to 21.4, open | -11.9 to 14.3 |
+| vtref_error | ≤ 20 mV | -11.8 to 21.7, open | -7.7 to 24.9, open | -16.2 to 17.1 |
 
 The gain trim picked codes 5 to 7. The pool bench breaks its loop with a
 single injection, which reads its margin high. The block benches `buffer`,
