@@ -167,3 +167,10 @@ def test_slopes_from_basis_add_the_bit_steps():
     assert len(slopes) == 16
     with pytest.raises(MeasureError):
         benches.slopes_from_basis({0: 0.085, 1: 0.086})
+
+
+def test_bench_levels_leave_out_only_the_named_sources():
+    levels = spice.bench_levels(["vcontrol_vb", "vcontrol_bit0"])
+    assert "vcontrol_vc " in levels and "vcontrol_bit1 " in levels
+    assert "vcontrol_vb " not in levels and "vcontrol_bit0 " not in levels
+    assert "vsupply " in spice.bench_levels()

@@ -146,8 +146,7 @@ def run_staircase(header, netlist, folder, name, points):
     levels_of.update({f"bit{bit}": staircase([(code >> bit) & 1 for code in columns[2]]) for bit in range(4)})
     body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * STEP:.4g}", file=f"{name}.txt",
                                  largest="{largest}")
-    static = "\n".join(line for line in (spice.ROOT / "benches/static.inc").read_text().splitlines()
-                       if not line.startswith(("vcontrol_vb ", "vcontrol_vc ", "vcontrol_shift ", "vcontrol_bit")))
+    static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc", "vcontrol_shift"] + [f"vcontrol_bit{bit}" for bit in range(4)])
     run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, levels(),
                                                       body.replace("{largest}", largest), static=static), folder, name)
     table = measure.read_table(folder / f"{name}.txt", 2)
@@ -255,8 +254,7 @@ def track_error(time, output, divisor, dividend, windows):
 def function():
     header, netlist, folder = spice.environment()
     code, _ = trim_search(header, netlist, folder)
-    static = "\n".join(line for line in (spice.ROOT / "benches/static.inc").read_text().splitlines()
-                       if not line.startswith(("vcontrol_vb ", "vcontrol_vc ")))
+    static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc"])
     run_with_steps(lambda largest: spice.divider_deck("function transient", header, netlist, levels(0.3, 0.3, code),
                                                       FUNCTION_BODY.replace("{largest}", largest), static=static),
                    folder, "function")
@@ -286,7 +284,7 @@ def steady_supplies(static):
     return steady
 
 
-STEADY = steady_supplies((spice.ROOT / "benches/static.inc").read_text())
+STEADY = steady_supplies(spice.bench_levels())
 
 
 def power_up_nodeset(header, netlist, folder, name, parameters, top=None):

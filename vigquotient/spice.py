@@ -48,11 +48,17 @@ def at_conditions(header, temp=None, vdd=None):
 # Decks
 # ----------------------------------------------------------------------------
 
+def bench_levels(without=()):
+    """The bench levels of benches/static.inc, less the sources whose names start as given."""
+    lines = (ROOT / "benches/static.inc").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.startswith(tuple(f"{name} " for name in without))) + "\n"
+
+
 def divider_deck(title, header, netlist, parameters, body, top=None, static=None):
     """A deck of the whole divider with its bench sources."""
     top = top if top is not None else (ROOT / "circuits/vigquotient.sp").read_text()
     fixture = (ROOT / "benches/divider.inc").read_text()
-    static = static if static is not None else (ROOT / "benches/static.inc").read_text()
+    static = static if static is not None else bench_levels()
     values = "\n".join(f".param {name}={value}" for name, value in parameters.items())
     return "\n".join([f"* {title}", values, header, netlist, top, fixture, static, body, ".end", ""])
 
