@@ -7,18 +7,37 @@
 * Squaring pairs
 * ----------------------------------------------------------------------------
 * L = 10u keeps square law from 0.15 to 0.86 V of overdrive; K is about
-* 26 uA/V2 at tt. The four squarers and the threshold reference's unit
-* squarer share one geometry and one source node.
-xdivisor_a   sum_p  GA   VS  VSS  sg13_hv_nmos w=6u l=10u
-xdivisor_b   sum_n  GB   VS  VSS  sg13_hv_nmos w=6u l=10u
-xdividend_p  sum_p  VCP  VS  VSS  sg13_hv_nmos w=6u l=10u
-xdividend_n  sum_n  VCN  VS  VSS  sg13_hv_nmos w=6u l=10u
+* 28 uA/V2 a squarer at tt. Each squarer is two units, each unit with its own
+* rppd, and shares its geometry and source node with the unit squarer of the
+* threshold reference.
+* About 4.2 kOhm a 3u unit (2.1 kOhm a squarer) straightens the mobility bow
+* at the 10 mV threshold offset that the reference holds.
+xdivisor_a1  sum_p  GA   deg_a1   VSS  sg13_hv_nmos w=3u l=10u
+xdivisor_a2  sum_p  GA   deg_a2   VSS  sg13_hv_nmos w=3u l=10u
+xdivisor_b1  sum_n  GB   deg_b1   VSS  sg13_hv_nmos w=3u l=10u
+xdivisor_b2  sum_n  GB   deg_b2   VSS  sg13_hv_nmos w=3u l=10u
+xres_a1      deg_a1 VS   VSS  rppd w=2u l=32u
+xres_a2      deg_a2 VS   VSS  rppd w=2u l=32u
+xres_b1      deg_b1 VS   VSS  rppd w=2u l=32u
+xres_b2      deg_b2 VS   VSS  rppd w=2u l=32u
+
+* The dividend units are 0.95 of the divisor units, with W times R kept, so
+* trim code 0 sits below every gain that the corners need.
+xdividend_p1 sum_p  VCP  deg_p1   VSS  sg13_hv_nmos w=2.85u l=10u
+xdividend_p2 sum_p  VCP  deg_p2   VSS  sg13_hv_nmos w=2.85u l=10u
+xdividend_n1 sum_n  VCN  deg_n1   VSS  sg13_hv_nmos w=2.85u l=10u
+xdividend_n2 sum_n  VCN  deg_n2   VSS  sg13_hv_nmos w=2.85u l=10u
+xres_p1      deg_p1 VS   VSS  rppd w=2u l=33.7u
+xres_p2      deg_p2 VS   VSS  rppd w=2u l=33.7u
+xres_n1      deg_n1 VS   VSS  rppd w=2u l=33.7u
+xres_n2      deg_n2 VS   VSS  rppd w=2u l=33.7u
 
 * ----------------------------------------------------------------------------
 * Gain trim
 * ----------------------------------------------------------------------------
-* Segments add 1, 2, 4 and 8% of the dividend K. W/L = 0.006 per percent at
-* L = 80u keeps every segment wider than 0.45u.
+* Segments add 1, 2, 4 and 8% of the divisor K to the dividend's 0.95, so
+* codes 0 to 15 span 0.95 to 1.10. W/L = 0.006 per percent at L = 80u keeps
+* every segment wider than 0.45u.
 xtrim_p0     sum_p  VCP  seg_p0 VSS sg13_hv_nmos w=0.48u l=80u
 xtrim_p1     sum_p  VCP  seg_p1 VSS sg13_hv_nmos w=0.96u l=80u
 xtrim_p2     sum_p  VCP  seg_p2 VSS sg13_hv_nmos w=1.92u l=80u

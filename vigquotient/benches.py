@@ -10,9 +10,10 @@ from vigquotient import measure, spice, squarer
 from vigquotient.measure import FULL_SCALE, MeasureError
 
 # The code is picked where V_o(V_C = 0.3 V) - V_o(0) at V_B = 0.5 V, 27 C and
-# 3.3 V lies nearest this slope. It is 0.981 of the ideal 0.09 V, the point
-# that centres the squarers' measured mobility bow over V_B.
-TRIM_TARGET_SLOPE = 0.0883
+# 3.3 V lies nearest this slope. It is 0.994 of the ideal 0.09 V, the point
+# that centres the degenerated squarers' bow over V_B with VTG 10 mV above
+# the bare threshold (squarer bench, 27 C, every corner within 0.1 mV).
+TRIM_TARGET_SLOPE = 0.0895
 TRIM_CODES = range(16)
 DIVISOR_POINTS = [round(0.30 + 0.05 * step, 2) for step in range(11)]
 DIVIDEND_POINTS = [-0.3, 0.0, 0.3]

@@ -75,20 +75,21 @@ def supply():
 
 
 def squarer_bow(name):
-    """Threshold, K and the identity's bow from one squarer's I-V."""
-    table = measure.read_table(run_folder() / name, 2)
-    gate, current = table[:, 0], table[:, 1]
-    vt = squarer.threshold(gate, current)
-    k = float(np.interp(vt + 0.3, gate, current)) / 0.09
+    """Threshold and K of the bare squarer, and the identity's bow of both."""
+    table = measure.read_table(run_folder() / name, 3)
+    gate, bare, degenerated = table[:, 0], table[:, 1], table[:, 2]
+    vt = squarer.threshold(gate, bare)
+    k = float(np.interp(vt + 0.3, gate, bare)) / 0.09
     print(f"vt_v = {vt - 0.48:.4f}")
     print(f"k_ua_v2 = {k * 1e6:.3f}")
-    for label, offset in (("", 0.0), ("_offset", 0.01)):
-        ratios = squarer.gain_ratios(gate, current, vt, offset)
-        gain, error = squarer.centred_trim(ratios)
-        print(f"ratio_high_vb{label} = {ratios[-1] / ratios[0]:.4f}")
-        print(f"centred_gain{label} = {gain:.4f}")
-        print(f"centred_slope{label}_mv = {gain * ratios[4] * 90:.3f}")
-        print(f"bow{label}_pct_fs = {error:.3f}")
+    for device, current in (("bare", bare), ("degenerated", degenerated)):
+        for label, offset in (("", 0.0), ("_offset", 0.01)):
+            ratios = squarer.gain_ratios(gate, current, vt, offset)
+            gain, error = squarer.centred_trim(ratios)
+            print(f"{device}_ratio_high_vb{label} = {ratios[-1] / ratios[0]:.4f}")
+            print(f"{device}_centred_gain{label} = {gain:.4f}")
+            print(f"{device}_centred_slope{label}_mv = {gain * ratios[4] * 90:.3f}")
+            print(f"{device}_bow{label}_pct_fs = {error:.3f}")
 
 
 COMMANDS = {"squarer": squarer_bow, "loop": loop, "startup": startup, "testmode": testmode, "supply": supply}
