@@ -6,7 +6,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist typ corners testmode test pytest signoff clean
+.PHONY: all netlist typ corners testmode gds layout test pytest signoff clean
 
 all: netlist
 
@@ -28,14 +28,37 @@ build/logic/vq_testreg.sp: logic/vq_testreg.sv logic/synth.tcl scripts/netlist_s
 typ: netlist
 	signoff sim $(CONFIG) transfer --corner tt
 
-# corners: the same sweep at one corner (CORNER=tt, slow_cold or fast_hot),
-# then the fixed-seed mismatch run of the offset.
+# corners: the same sweep at one corner, then the fixed-seed mismatch run.
+# CORNER takes a corner name or slow, typical and fast. TEMP and VDD set one
+# point; with no TEMP the sweep covers -40, 27 and 125 C. SWEEP and MISMATCH
+# name the benches, so a short bench can stand in for a quick check.
+TEMP     ?=
+VDD      ?=
+SWEEP    ?= transfer
+MISMATCH ?= offset
+corner_of = $(or $(filter tt slow_cold fast_hot,$(1)),$(if $(filter slow,$(1)),slow_cold),$(if $(filter typical,$(1)),tt),$(if $(filter fast,$(1)),fast_hot))
+CORNER_NAME = $(call corner_of,$(CORNER))
+POINT = --at temp=$(or $(TEMP),-40,27,125) $(if $(VDD),--at vdd=$(VDD))
+
 corners: netlist
-	signoff sim $(CONFIG) transfer --corner $(CORNER) --at temp=-40,27,125
-	signoff sim $(CONFIG) offset --corner $(CORNER)
+	@test -n "$(CORNER_NAME)" || { echo "make: CORNER=$(CORNER) is none of tt, slow_cold, fast_hot, slow, typical, fast"; exit 2; }
+	$(foreach bench,$(SWEEP),signoff sim $(CONFIG) $(bench) --corner $(CORNER_NAME) $(POINT) &&) true
+	$(foreach bench,$(MISMATCH),signoff sim $(CONFIG) $(bench) --corner $(CORNER_NAME) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) &&) true
 
 testmode: netlist
 	signoff sim $(CONFIG) testmode --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# gds only draws, for CI and the layout fault; layout also signs off the core
+# and runs the transfer bench on the extracted core.
+gds:
+	$(PYTHON) scripts/layout_core.py
+
+layout: gds
+	signoff run signoff/vq_core.toml
+	signoff sim $(CONFIG) transfer --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests

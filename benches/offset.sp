@@ -7,12 +7,17 @@ offset: output offset at V_C = 0 and V_B = 0.5 V
 .include benches/divider.inc
 .include benches/static.inc
 
+* Two windows 3 us apart, both well after the 5 us start-up; the post script
+* refuses a sample whose output still moves between them.
 .control
 save v(vout) v(vcm)
-tran 100n 10u 0 20n
+tran 100n 14u 0 20n
 let output = v(vout) - v(vcm)
-meas tran vo avg output from=9u to=10u
-let vo_mv = vo * 1000
-echo vo_mv = $&vo_mv
+meas tran early avg output from=10u to=11u
+meas tran late  avg output from=13u to=14u
+let early_mv = early * 1000
+let late_mv = late * 1000
+echo early_mv = $&early_mv
+echo late_mv = $&late_mv
 .endc
 .end

@@ -3,18 +3,25 @@ vq_pool loop gain, error and current with vq_lift difference error
 * pool.sp  loop gain and error of vq_pool, error of vq_lift
 * ============================================================================
 
-* supplies and bias
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
 * Pool A has its own supply so that idd_ua reads that pool alone.
 vdd      vdd     0       dc {vdd}
 vdda     vdda    0       dc {vdd}
 ibn      vdd     ibn     dc 10u
 rbn      vdd     ibn     10meg
+ibnb     vdd     ibnb    dc 10u
+rbnb     vdd     ibnb    10meg
 ibnx     vdd     ibnx    dc 10u
 rbnx     vdd     ibnx    10meg
 ibnl     vdd     ibnl    dc 10u
 rbnl     vdd     ibnl    10meg
 
-* pool A inputs: X, VCM and N
+* ----------------------------------------------------------------------------
+* Pools A and B
+* ----------------------------------------------------------------------------
+* inputs X, VCM and N
 vx       xsrc    0       dc 1.8
 rx       xsrc    x       1k
 cx       x       0       2p
@@ -25,16 +32,36 @@ vn       nsrc    0       dc 1.45
 rn       nsrc    n       1k
 cn       n       0       2p
 
-* pool A, loop broken at FB, which is a gate
+* pool A, loop broken between OUT and the FB gate
+* Both injections sit at the break and have no dc value, so the loop is
+* closed for every operating point.
 xpool    out     fb      x       vcm     n       ibn     vdda    0       vq_pool
 vinj     fb      out     dc 0 ac 1
+iinj     0       out     dc 0 ac 0
 
-* squarer load of pool A
-xsq      sqd     out     sqs     0       sg13_hv_nmos w=6u l=10u
+* pool B, closed
+xpoolb   outb    outb    x       n       vcm     ibnb    vdd     0       vq_pool
+
+* squarer loads, two degenerated units each
 vsqd     sqd     0       dc 1.8
 vsqs     sqs     0       dc 0.5
+xsqa1    sqd     out     sqa1    0       sg13_hv_nmos w=3u l=10u
+xsqa2    sqd     out     sqa2    0       sg13_hv_nmos w=3u l=10u
+xrsqa1   sqa1    sqs     0       rppd w=2u l=32u
+xrsqa2   sqa2    sqs     0       rppd w=2u l=32u
+xsqb1    sqd     outb    sqb1    0       sg13_hv_nmos w=3u l=10u
+xsqb2    sqd     outb    sqb2    0       sg13_hv_nmos w=3u l=10u
+xrsqb1   sqb1    sqs     0       rppd w=2u l=32u
+xrsqb2   sqb2    sqs     0       rppd w=2u l=32u
 
-* lift inputs: VTG and VBN at V_B = 0.5 V
+* wire loads
+cwa      out     0       30f
+cwb      outb    0       30f
+
+* ----------------------------------------------------------------------------
+* Lift and pool X
+* ----------------------------------------------------------------------------
+* VTG and VBN at V_B = 0.5 V
 vtg      tgsrc   0       dc 1.2
 rtg      tgsrc   tg      1k
 ctg      tg      0       2p
@@ -45,24 +72,51 @@ vbp      bpsrc   0       dc 1.6
 rbp      bpsrc   bp      1k
 cbp      bp      0       2p
 
-* lift loaded by pool X and its squarer
+* lift loaded by pool X, pool X by the inputs of pools A and B
 xlift    tg      bn      liftp   liftm   ibnl    vdd     0       vq_lift
 xpoolx   xo      xo      bp      liftp   liftm   ibnx    vdd     0       vq_pool
-xsqx     sqd     xo      sqs     0       sg13_hv_nmos w=6u l=10u
+cwx      xo      0       30f
 
 .control
-save v(out) v(fb) v(tg) v(bn) v(liftp) v(liftm) i(vdda)
+save v(out) v(fb) v(outb) v(x) v(vcm) v(n) v(tg) v(bn) v(liftp) v(liftm)
++ i(vdda) i(vinj)
+
+* current and lift
 op
-let error_mv = (v(out) - 1.8 - (1.5 - 1.45)) * 1e3
 let idd_ua = -i(vdda) * 1e6
 let lift_error_mv = ((v(liftp) - v(liftm)) - (v(tg) - v(bn))) * 1e3
-echo error_mv = $&error_mv
 echo idd_ua = $&idd_ua
 echo lift_error_mv = $&lift_error_mv
 
+* adder error over X and N - VCM
+* The worst value by magnitude is printed with its sign.
+dc vx 1.5 2.0 0.125 vn 1.35 1.65 0.15
+let error_a = (v(out) - v(x) - (v(vcm) - v(n))) * 1e3
+let error_b = (v(outb) - v(x) - (v(n) - v(vcm))) * 1e3
+let high = vecmax(error_a)
+if vecmax(error_b) > high
+  let high = vecmax(error_b)
+end
+let low = vecmin(error_a)
+if vecmin(error_b) < low
+  let low = vecmin(error_b)
+end
+let error_mv = high
+if abs(low) > abs(high)
+  let error_mv = low
+end
+echo error_mv = $&error_mv
+
+* loop gain by double injection, voltage then current
 ac dec 40 1k 10g
-let lg = -v(out) / v(fb)
-wrdata pool_loop.txt lg
+let tv = -v(out) / v(fb)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 10g
+let into_fb = -i(vinj)
+let ti = (1 - into_fb) / into_fb
+let T = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+wrdata pool_loop.txt T
 .endc
 
 .end

@@ -5,11 +5,18 @@ testmode: three-point gain through the forced divisor
 * The divider is powered up with every bench level, then runs in normal mode
 * with V_B = 0.5 V on VBP and VBN. Test mode holds VBP - VBN at 0.8 V and
 * forces 0.5 V on ATP and ATN, so a dead force path shows as a 37% gain
-* error. The first bit shifted in lands in bit 0 (FORCE).
+* error. The first bit shifted in lands in bit 0 (FORCE). From 42 us each
+* tap is loaded in turn with FORCE off, 6 us apart, and ATO carries the
+* tester's 50 pF.
 .param vcm_level = 1.5
 .param vref_level = 1.2
 .param period = 200n
 .param t3=0 t2=1 t1=0 t0=0
+
+* The tap loads clock the register while the divider runs, and at the
+* project's reltol of 1e-4 the transient stops at a TCK edge inside the
+* kit's flip-flop ('timestep too small'), so this bench runs at 1e-5.
+.options reltol=1e-5
 
 * supplies
 vsupply  vdd  0 pwl(0 0 1u {vdd})
@@ -31,12 +38,26 @@ vsource_vref vref_source 0 pwl(0 0 1u {vref_level})
 
 * register: reset to 24 us, then FORCE = 1, TAP = 0 shifted bit 0 first
 vsource_trstn trstn_source 0 pwl(0 0 24u 0 24.001u {vddd})
-vsource_tdi   tdi_source   0 pwl(0 0 24.9u 0 24.901u {vddd} 25.1u {vddd} 25.101u 0)
-vsource_tck   tck_source   0 pwl(0 0 25u 0 25.001u {vddd} 25.1u {vddd} 25.101u 0
+vsource_tdi   tdi_load     0 pwl(0 0 24.9u 0 24.901u {vddd} 25.1u {vddd} 25.101u 0)
+vsource_tck   tck_load     0 pwl(0 0 25u 0 25.001u {vddd} 25.1u {vddd} 25.101u 0
 + 25.2u 0 25.201u {vddd} 25.3u {vddd} 25.301u 0
 + 25.4u 0 25.401u {vddd} 25.5u {vddd} 25.501u 0
 + 25.6u 0 25.601u {vddd} 25.7u {vddd} 25.701u 0)
-vsource_tld   tld_source   0 pwl(0 0 25.8u 0 25.801u {vddd} 25.9u {vddd} 25.901u 0)
+vsource_tld   tld_load     0 pwl(0 0 25.8u 0 25.801u {vddd} 25.9u {vddd} 25.901u 0)
+
+* tap loads, TAP = 1 to 7 from 42 us, one every 6 us
+* Each load clocks four bits, at T, T + 0.2, T + 0.4 and T + 0.6 us, and the
+* burst repeats every 6 us.
+vtap_tck      tck_source   tck_load pwl(0 0 5n {vddd} 100n {vddd} 105n 0 200n 0 205n {vddd} 300n {vddd}
++ 305n 0 400n 0 405n {vddd} 500n {vddd} 505n 0 600n 0 605n {vddd} 700n {vddd} 705n 0 6u 0) r=0 td=42u
+vtap_tld      tld_source   tld_load pulse(0 {vddd} 42.65u 5n 5n 95n 6u)
+* TAP bit 0 (register bit 1) for taps 1, 3, 5 and 7
+vtap_bit1     tdi_bit1     tdi_load pulse(0 {vddd} 42.1u 5n 5n 190n 12u)
+* TAP bit 1 for taps 2, 3, 6 and 7
+vtap_bit2a    tdi_bit2a    tdi_bit1 pulse(0 {vddd} 48.3u 5n 5n 190n 24u)
+vtap_bit2b    tdi_bit2b    tdi_bit2a pulse(0 {vddd} 54.3u 5n 5n 190n 24u)
+* TAP bit 2 for taps 4 to 7
+vtap_bit3     tdi_source   tdi_bit2b pulse(0 {vddd} 60.5u 5n 5n 190n 6u)
 
 * trim pins follow the supply
 bsource_trim3 trim3_source 0  v = {t3} * v(vdd)
@@ -48,8 +69,8 @@ bsource_trim0 trim0_source 0  v = {t0} * v(vdd)
 .include benches/divider.inc
 
 .control
-save v(vout) v(vcm) v(vcp) v(vcn) v(xdut.force)
-tran 10n 41u 0 20n
+save v(vout) v(vcm) v(vcp) v(vcn) v(xdut.force) v(ato)
+tran 10n 84u 0 20n
 let output = v(vout) - v(vcm)
 let dividend = v(vcp) - v(vcn)
 meas tran normal_vc_low   find dividend at=13.9u
@@ -65,5 +86,7 @@ meas tran test_vo_low     find output   at=30.9u
 meas tran test_vo_mid     find output   at=35.9u
 meas tran test_vo_high    find output   at=40.9u
 meas tran force_level     find v(xdut.force) at=28u
+linearize output v(ato)
+wrdata testmode_taps.txt output v(ato)
 .endc
 .end

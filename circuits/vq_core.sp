@@ -66,33 +66,41 @@ xswitch_n3   seg_n3 TRIM3 VS     VSS sg13_hv_nmos w=1u l=0.5u
 * ----------------------------------------------------------------------------
 * Wide-swing cascodes hold both sides of each mirror at the same drain
 * voltage, so the mirrors copy without the 3 to 4% error of their drain swing.
+* Each bias diode sits about one mirror overdrive beyond its cascode's gate,
+* which keeps the mirror devices saturated up to about 20 uA.
 xbias_n      IBN    IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
 xbias_sink   cas_p  IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
-xbias_p      cas_p  cas_p VDD VDD  sg13_hv_pmos w=6u  l=6u
+xbias_p      cas_p  cas_p VDD VDD  sg13_hv_pmos w=4u  l=6u
+xbias_src    cas_n  cas_p VDD VDD  sg13_hv_pmos w=4u  l=6u
+xbias_cas_n  cas_n  cas_n VSS VSS  sg13_hv_nmos w=2u  l=10u
 
 * ----------------------------------------------------------------------------
 * PMOS mirror of the (A, C+) sum into N
 * ----------------------------------------------------------------------------
-xpos_in      pos_in  sum_p VDD  VDD  sg13_hv_pmos w=16u l=2u
+* L = 4u and about 0.35 V of overdrive at 10 uA hold each copy near 0.4%
+* (1 sigma) at V_B = 0.5 V.
+xpos_in      pos_in  sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
 xpos_in_cas  sum_p   cas_p pos_in VDD sg13_hv_pmos w=16u l=1u
-xpos_out     pos_out sum_p VDD  VDD  sg13_hv_pmos w=16u l=2u
+xpos_out     pos_out sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
 xpos_out_cas N       cas_p pos_out VDD sg13_hv_pmos w=16u l=1u
 
 * ----------------------------------------------------------------------------
 * PMOS mirror of the (B, C-) sum into the turn-around
 * ----------------------------------------------------------------------------
-xneg_in      neg_in  sum_n VDD  VDD  sg13_hv_pmos w=16u l=2u
+xneg_in      neg_in  sum_n VDD  VDD  sg13_hv_pmos w=16u l=4u
 xneg_in_cas  sum_n   cas_p neg_in VDD sg13_hv_pmos w=16u l=1u
-xneg_out     neg_out sum_n VDD  VDD  sg13_hv_pmos w=16u l=2u
+xneg_out     neg_out sum_n VDD  VDD  sg13_hv_pmos w=16u l=4u
 xneg_out_cas turn    cas_p neg_out VDD sg13_hv_pmos w=16u l=1u
 
 * ----------------------------------------------------------------------------
 * NMOS turn-around, subtracts at N
 * ----------------------------------------------------------------------------
-xturn_in     turn_s  turn  VSS  VSS  sg13_hv_nmos w=8u  l=2u
-xturn_in_cas turn    IBN   turn_s VSS sg13_hv_nmos w=8u l=1u
-xturn_out    out_s   turn  VSS  VSS  sg13_hv_nmos w=8u  l=2u
-xturn_out_cas N      IBN   out_s VSS sg13_hv_nmos w=8u  l=1u
+* W/L = 0.5 runs about 0.65 V of overdrive at 10 uA. Near weak inversion
+* (8u/2u) the pair's threshold mismatch alone gave 3.7 mV of output sigma.
+xturn_in     turn_s  turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
+xturn_in_cas turn    cas_n turn_s VSS sg13_hv_nmos w=8u l=1u
+xturn_out    out_s   turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
+xturn_out_cas N      cas_n out_s VSS sg13_hv_nmos w=8u  l=1u
 
 * ----------------------------------------------------------------------------
 * Loop capacitance at N
@@ -102,10 +110,4 @@ xturn_out_cas N      IBN   out_s VSS sg13_hv_nmos w=8u  l=1u
 * the slowest (ss, 125 C, V_B = 0.3 V) still has twice the 2 MHz bandwidth.
 xcap_n       N      VSS  cap_cmim w=28u l=28u
 
-* wire loads
-xw_sum_p     sum_p  VSS cparasitic c=15f
-xw_sum_n     sum_n  VSS cparasitic c=15f
-xw_turn      turn   VSS cparasitic c=10f
-xw_n         N      VSS cparasitic c=20f
-xw_vs        VS     VSS cparasitic c=20f
 .ends vq_core

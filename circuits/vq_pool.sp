@@ -1,36 +1,78 @@
 * ============================================================================
-* vq_pool.sp  pool-circuit adder with matched NMOS pairs
+* vq_pool.sp  folded-cascode pool-circuit adder
 * ============================================================================
 .subckt vq_pool OUT FB IN P M IBN VDD VSS
 
-* bias and tail sinks
-* Tails run 3x the IBN diode (30 uA each). L = 6 um holds their current
-* within about 0.3% while the two tail nodes sit up to 0.5 V apart, since
-* that difference sets the gain mismatch between the pairs.
-xn_bias      IBN   IBN   VSS   VSS   sg13_hv_nmos w=34u  l=6u   ng=2
-xn_tail1     T1    IBN   VSS   VSS   sg13_hv_nmos w=99u  l=6u   ng=6
-xn_tail2     T2    IBN   VSS   VSS   sg13_hv_nmos w=99u  l=6u   ng=6
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+* reference diode and NMOS cascode level
+* IBN sits 0.25 V above the diode, which holds the tail and mirror sinks
+* about 0.05 V past saturation and leaves the tails working down to 0.35 V.
+xn_bias      IBG   IBG   VSS   VSS   sg13_hv_nmos w=40u  l=4u   ng=4
+xr_ncascode  IBN   IBG   VSS   rppd  w=0.5u l=48u
+
+* PMOS feed, 3 uA
+xn_feed      PC    IBG   VSS   VSS   sg13_hv_nmos w=12u  l=4u
+
+* PMOS source and cascode levels
+* Self-biased replica of one fold branch. The resistor sets the fold
+* sources about 0.5 V from VDD, which leaves the output cascode 0.2 V past
+* saturation at OUT = 2.06 V, 3.0 V and 125 C.
+xp_rsource   PX    PS    VDD   VDD   sg13_hv_pmos w=3u   l=2u
+xp_rcascode  PS    PC    PX    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
+xr_pcascode  PS    PC    VSS   rppd  w=0.5u l=220u
+
+* ----------------------------------------------------------------------------
+* Input pairs
+* ----------------------------------------------------------------------------
+* cascoded tails, 24 uA each
+* The two tails sit up to 0.7 V apart, and a plain L = 8 um sink moved the
+* gain between the pairs by 1.1% a volt.
+xn_tail1     C1    IBG   VSS   VSS   sg13_hv_nmos w=96u  l=4u   ng=8
+xn_tail2     C2    IBG   VSS   VSS   sg13_hv_nmos w=96u  l=4u   ng=8
+xn_tailc1    T1    IBN   C1    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
+xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 
 * pair one, FB against IN
-* About 0.14 V of overdrive at 15 uA, so a pair switches fully only past
-* 0.2 V. Area 88 um^2 per device keeps each pair near 1.05 mV of offset.
-xn_in        D     IN    T1    VSS   sg13_hv_nmos w=40u  l=2.2u ng=4
-xn_fb        OUT   FB    T1    VSS   sg13_hv_nmos w=40u  l=2.2u ng=4
+* W/L = 4 (about 0.25 V of overdrive) balances the body effect between
+* pairs at different common modes against the pair's own curvature at
+* 0.15 V. Wider devices raise the crossover and the error together.
+* 100 um^2 a device keeps each pair near 1 mV of offset.
+xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
+xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
 
 * pair two, P against M
-xn_p         D     P     T2    VSS   sg13_hv_nmos w=40u  l=2.2u ng=4
-xn_m         OUT   M     T2    VSS   sg13_hv_nmos w=40u  l=2.2u ng=4
+xn_p         FA    P     T2    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
+xn_m         FO    M     T2    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
 
-* mirror load
-* Large overdrive (about 0.65 V at tt) keeps the mirror's gm at half the
-* pair's, which halves its offset share, and puts D near the middle of the
-* output range at 3.3 V.
-xp_diode     D     D     VDD   VDD   sg13_hv_pmos w=9u   l=2.25u
-xp_out       OUT   D     VDD   VDD   sg13_hv_pmos w=9u   l=2.25u
+* ----------------------------------------------------------------------------
+* Folded cascode
+* ----------------------------------------------------------------------------
+* fold sources, 27 uA each
+xp_sourcea   FA    PS    VDD   VDD   sg13_hv_pmos w=27u  l=2u   ng=3
+xp_sourceo   FO    PS    VDD   VDD   sg13_hv_pmos w=27u  l=2u   ng=3
 
-* wire loads
-xw_d         D     VSS   cparasitic c=5f
+* PMOS cascodes, 3 uA each
+xp_cascodea  DA    PC    FA    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
+xp_cascodeo  OUT   PC    FO    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
+
+* NMOS mirror
+xn_ncasa     DA    IBN   NA    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
+xn_ncaso     OUT   IBN   NO    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
+xn_mirra     NA    DA    VSS   VSS   sg13_hv_nmos w=4u   l=4u
+xn_mirro     NO    DA    VSS   VSS   sg13_hv_nmos w=4u   l=4u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xw_fa        FA    VSS   cparasitic c=10f
+xw_fo        FO    VSS   cparasitic c=10f
+xw_da        DA    VSS   cparasitic c=5f
 xw_t1        T1    VSS   cparasitic c=5f
 xw_t2        T2    VSS   cparasitic c=5f
+xw_ibn       IBN   VSS   cparasitic c=5f
+xw_ps        PS    VSS   cparasitic c=5f
+xw_pc        PC    VSS   cparasitic c=5f
 
 .ends vq_pool

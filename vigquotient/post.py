@@ -59,6 +59,59 @@ def testmode():
     print(f"normal_gain = {points['normal']:.5f}")
     print(f"test_gain = {points['test']:.5f}")
     print(f"gain_error_pct = {measure.gain_error_pct(points['test'], points['normal']):.4f}")
+    table = measure.read_table(run_folder() / "testmode_taps.txt", 4)
+    taps(table[:, 0], table[:, 1], table[:, 3])
+
+
+# Tap loads of the testmode bench: TAP = 1 to 7, strobed 0.65 us after each
+# load starts, one load every 6 us from 42 us.
+TAP_STROBES = [42.65e-6 + 6e-6 * index for index in range(7)]
+TAP_HOLD = 5.35e-6
+TAP_BAND = 1e-3
+TAP_DRIFT = 1e-3
+OUTPUT_DRIFT = 0.5e-3
+
+
+def taps(time, output, observed):
+    """Each tap's level and settling on ATO, and the output's, within its hold."""
+    worst = 0.0
+    for tap, strobe in enumerate(TAP_STROBES, 1):
+        end = strobe + TAP_HOLD
+        if time[-1] < end * (1 - 1e-6):
+            raise MeasureError(f"the run ends before tap {tap} is read")
+        keep = (time >= strobe) & (time <= end)
+        level = float(np.interp(end, time, observed))
+        settle = measure.settle_time(time[keep], observed[keep], level, TAP_BAND, strobe)
+        output_settle = measure.settle_time(time[keep], output[keep], float(np.interp(end, time, output)),
+                                            0.01 * FULL_SCALE, strobe)
+        drift = level - float(np.interp(end - 1e-6, time, observed))
+        output_drift = float(np.interp(end, time, output) - np.interp(end - 1e-6, time, output))
+        print(f"tap{tap}_level_v = {level:.4f}")
+        print(f"tap{tap}_settle_us = {settle * 1e6:.3f}")
+        print(f"tap{tap}_output_settle_us = {output_settle * 1e6:.3f}")
+        if abs(drift) > TAP_DRIFT or abs(output_drift) > OUTPUT_DRIFT:
+            raise MeasureError(f"tap {tap}: ATO moves {drift * 1e3:.2f} mV and the output {output_drift * 1e3:.2f} mV "
+                               "in the last us of the hold")
+        worst = max(worst, settle, output_settle)
+    print(f"tap_settle_us = {worst * 1e6:.3f}")
+
+
+# A sample whose output moves by more than this between the two windows has
+# not settled, and its offset is not read.
+OFFSET_DRIFT = 0.1
+
+
+def offset():
+    """Offset of one mismatch sample, read only once its output has settled."""
+    values = run_log()
+    missing = [name for name in ("early_mv", "late_mv") if name not in values]
+    if missing:
+        raise MeasureError(f"values not printed: {', '.join(missing)}")
+    drift = values["late_mv"] - values["early_mv"]
+    print(f"drift_mv = {drift:.4f}")
+    if abs(drift) > OFFSET_DRIFT:
+        raise MeasureError(f"output moved {drift:.3f} mV between the windows: not settled")
+    print(f"vo_mv = {values['late_mv']:.4f}")
 
 
 def supply():
@@ -92,7 +145,8 @@ def squarer_bow(name):
             print(f"{device}_bow{label}_pct_fs = {error:.3f}")
 
 
-COMMANDS = {"squarer": squarer_bow, "loop": loop, "startup": startup, "testmode": testmode, "supply": supply}
+COMMANDS = {"squarer": squarer_bow, "loop": loop, "startup": startup, "testmode": testmode, "supply": supply,
+            "offset": offset}
 
 
 def main(arguments):

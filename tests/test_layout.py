@@ -1,0 +1,159 @@
+# ============================================================================
+# test_layout.py  tests of the drawn core's arrays, ports and rules
+# ============================================================================
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "layout_core.py"
+SCHEMATIC = ROOT / "circuits" / "vq_core.sp"
+
+if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")):
+    pytest.fail("PDK_ROOT does not hold ihp-sg13g2, so the layout can't be drawn",
+                pytrace=False)
+
+spec = importlib.util.spec_from_file_location("layout_core", SCRIPT)
+layout_core = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout_core)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds") / "vq_core.gds"
+    drawing = layout_core.build(str(path))
+    return drawing, path
+
+
+def placement(drawing, name):
+    found = [p for p in drawing.placements if p["name"] == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def centre(drawing, names):
+    return layout_core.centroid(drawing, names)
+
+
+# ----------------------------------------------------------------------------
+# Common centroids
+# ----------------------------------------------------------------------------
+GROUPS = {
+    "squarers": [["xdivisor_a1", "xdivisor_a2"], ["xdivisor_b1", "xdivisor_b2"],
+                 ["xdividend_p1", "xdividend_p2"], ["xdividend_n1", "xdividend_n2"]],
+    "resistors": [["xres_a1", "xres_a2"], ["xres_b1", "xres_b2"],
+                  ["xres_p1", "xres_p2"], ["xres_n1", "xres_n2"]],
+    "mirrors": [[f"x{node}.1", f"x{node}.2"] for node in ("pos_in", "pos_out", "neg_in", "neg_out")],
+    "cascodes": [[f"x{node}_cas.1", f"x{node}_cas.2"]
+                 for node in ("pos_in", "pos_out", "neg_in", "neg_out")],
+}
+
+
+@pytest.mark.parametrize("row", sorted(GROUPS))
+def test_matched_units_share_one_centroid(drawn, row):
+    drawing, _ = drawn
+    centres = [centre(drawing, names) for names in GROUPS[row]]
+    for x, y in centres[1:]:
+        assert x == pytest.approx(centres[0][0], abs=0.005)
+        assert y == pytest.approx(centres[0][1], abs=0.005)
+
+
+def test_resistors_sit_under_their_squarers(drawn):
+    drawing, _ = drawn
+    for unit in layout_core.SQUARER_ORDER:
+        prefix = "xdivisor" if unit[0] in "ab" else "xdividend"
+        squarer = placement(drawing, f"{prefix}_{unit}")["box"].center().x
+        resistor = placement(drawing, f"xres_{unit}")["box"].center().x
+        assert resistor == pytest.approx(squarer, abs=0.005)
+
+
+def test_a_moved_unit_breaks_the_centroid(drawn):
+    drawing, _ = drawn
+    moved = [dict(p) for p in drawing.placements]
+    for p in moved:
+        if p["name"] == "xdivisor_a2":
+            p["box"] = p["box"].moved(layout_core.SLOT, 0)
+    shifted = type("Shifted", (), {"placements": moved})()
+    a = centre(shifted, ["xdivisor_a1", "xdivisor_a2"])
+    b = centre(shifted, ["xdivisor_b1", "xdivisor_b2"])
+    assert abs(a[0] - b[0]) > 1
+
+
+# ----------------------------------------------------------------------------
+# Dummies and orientation
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("row", sorted(GROUPS))
+def test_arrays_end_in_dummies(drawn, row):
+    drawing, _ = drawn
+    units = [p for p in drawing.placements if p["row"] == row]
+    array = sorted((p for p in units if p["name"].startswith("dummy")
+                    or p["name"] in layout_core.MATCHED[row]), key=lambda p: p["box"].left)
+    assert array[0]["name"].startswith("dummy") and array[-1]["name"].startswith("dummy")
+    assert sum(p["name"].startswith("dummy") for p in array) == 2
+    assert array[1]["type"] == array[0]["type"] and array[-2]["type"] == array[-1]["type"]
+    assert all(p["box"].center().y == pytest.approx(array[0]["box"].center().y, abs=0.005)
+               for p in array)
+    span = (array[0]["box"].left, array[-1]["box"].right)
+    for other in units:
+        if other not in array:
+            assert other["box"].right < span[0] or other["box"].left > span[1]
+
+
+def test_every_instance_has_one_orientation(drawn):
+    _, path = drawn
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(layout_core.CELL)
+    for instance in top.each_inst():
+        assert instance.trans.rot == 0 and not instance.trans.is_mirror()
+
+
+def test_interleave_order(drawn):
+    drawing, _ = drawn
+    row = sorted((p for p in drawing.placements if p["row"] == "squarers"),
+                 key=lambda p: p["box"].left)
+    letters = [p["name"][-2] if not p["name"].startswith("dummy") else "D" for p in row]
+    assert "".join(letters) == "DapbnnbpaD"
+
+
+# ----------------------------------------------------------------------------
+# Devices, ports and rules
+# ----------------------------------------------------------------------------
+def schematic_devices():
+    names = set()
+    for line in SCHEMATIC.read_text().splitlines():
+        if re.match(r"x\w+\s", line) and "cparasitic" not in line:
+            names.add(line.split()[0])
+    return names
+
+
+def test_every_schematic_device_is_placed(drawn):
+    drawing, _ = drawn
+    placed = {p["name"].split(".")[0] for p in drawing.placements
+              if not p["name"].startswith("dummy")}
+    assert placed == schematic_devices()
+
+
+def test_every_port_is_labelled_on_metal(drawn):
+    _, path = drawn
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(layout_core.CELL)
+    pin = layout.find_layer(10, 2)
+    labels = {shape.text_string for shape in top.shapes(pin).each() if shape.is_text()}
+    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
+    assert labels == set(header.split()[2:])
+
+
+def test_drawn_core_meets_the_project_rules(drawn):
+    _, path = drawn
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "rules.py"), str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
