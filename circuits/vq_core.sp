@@ -108,6 +108,10 @@ xturn_out_cas N      cas_n out_s VSS sg13_hv_nmos w=8u  l=1u
 * Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N). With
 * 1.2 pF the fastest case (ff, -40 C, V_B = 0.8 V) keeps its phase margin and
 * the slowest (ss, 125 C, V_B = 0.3 V) still has twice the 2 MHz bandwidth.
-xcap_n       N      VSS  cap_cmim w=28u l=28u
+xcap_n       cap_n  VSS  cap_cmim w=28u l=28u
+
+* About 10 kOhm in series with C_N puts a zero near 13 MHz, which returns the
+* phase that the pools and the mirrors take where K and V_B are highest.
+xzero        N      cap_n VSS rhigh w=2u l=15u
 
 .ends vq_core

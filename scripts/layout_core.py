@@ -37,6 +37,7 @@ SIZES = {
     "turn":       ("nmosHV",   4.0,    8.0,    1),
     "turn_cas":   ("nmosHV",   8.0,    1.0,    1),
     "cap_n":      ("cmim",     28.0,   28.0,   1),
+    "res_zero":   ("rhigh",    2.0,    15.0,   1),
 }
 
 # ----------------------------------------------------------------------------
@@ -164,7 +165,8 @@ TURN_ROW = {"name": "turn", "offset": 2.0, "entries": [
     ("xbias_n",       "bias_n",    "VSS",    DOWN, "IBN",    UP, "IBN",  UP),
     ("xbias_sink",    "bias_sink", "VSS",    DOWN, "cas_p",  UP, "IBN",  UP),
     ("xbias_cas_n",   "bias_cas_n", "VSS",   DOWN, "cas_n",  UP, "cas_n", UP),
-    ("xcap_n",        "cap_n",     "N",      UP,   "VSS",    DOWN),
+    ("xzero",         "res_zero",  "N",      UP,   "cap_n",  UP),
+    ("xcap_n",        "cap_n",     "cap_n",  UP,   "VSS",    DOWN),
 ]}
 
 # Channels list their tracks from the bottom. A tuple shares one track among
@@ -188,7 +190,7 @@ STACK = [
     squarer_rows()[1],
     ["sum_p", "sum_n", "GA", "GB", "VCP", "VCN", "ptap", "VSS"],
     TURN_ROW,
-    ["turn_s", "out_s", "IBN", "turn", "N", "cas_p", "cas_n", "sum_p", "sum_n", "VDD"],
+    ["turn_s", "out_s", "IBN", "turn", "N", "cap_n", "cas_p", "cas_n", "sum_p", "sum_n", "VDD"],
     mirror_rows()[0],
     ["VDD", "ntap", "pos_in", "pos_out", "neg_in", "neg_out"],
     mirror_rows()[1],
@@ -266,7 +268,7 @@ def device_extent(entry):
     pcell, w, l, units = SIZES[entry[1]]
     if pcell in ("nmosHV", "pmosHV"):
         return l + 0.68, w / units
-    if pcell == "rppd":
+    if pcell in ("rppd", "rhigh"):
         return w, l
     return l + 1.2, w + 11.2
 
@@ -354,7 +356,7 @@ def place_row(drawing, row, y):
         if pcell in ("nmosHV", "pmosHV"):
             found = draw_mos(drawing, entry, left, bottom)
             mos_boxes.append(db.DBox(left, bottom, left + width, bottom + height))
-        elif pcell == "rppd":
+        elif pcell in ("rppd", "rhigh"):
             found = draw_resistor(drawing, entry, left, bottom)
         else:
             found = draw_cap(drawing, entry, left, bottom)

@@ -163,3 +163,19 @@ def test_printed_values_and_worst():
     assert measure.worst({"a": 3.0, "b": 1.0}, ["a", "b"]) == 3.0
     with pytest.raises(MeasureError):
         measure.worst(values, ["change_case1", "change_case3"])
+
+
+def test_systematic_offset_is_the_even_part_in_either_order():
+    divisor = [0.3, 0.3, 0.8, 0.8, 0.8]
+    dividend = [0.3, -0.3, -0.3, 0.0, 0.3]
+    output = [0.151, -0.149, -0.0582, 0.0, 0.0542]
+    offsets = measure.systematic_offset(divisor, dividend, output)
+    assert offsets[0.3] == pytest.approx(0.001)
+    assert offsets[0.8] == pytest.approx(-0.002)
+    reversed_offsets = measure.systematic_offset(divisor[::-1], dividend[::-1], output[::-1])
+    assert reversed_offsets == pytest.approx(offsets)
+
+
+def test_systematic_offset_refuses_a_missing_sign():
+    with pytest.raises(measure.MeasureError):
+        measure.systematic_offset([0.5, 0.5], [0.3, 0.0], [0.09, 0.0])

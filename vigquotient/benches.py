@@ -213,12 +213,18 @@ def transfer():
     moved = measure.error_pct_fs(divisors[~plain], dividends[~plain], outputs[~plain])
 
     worst = int(np.argmax(np.abs(outputs[plain] - measure.ideal_quotient(divisors[plain], dividends[plain]))))
+    offsets = measure.systematic_offset(divisors[plain], dividends[plain], outputs[plain])
+    largest = max(offsets, key=lambda divisor: abs(offsets[divisor]))
     print(f"trim_code = {code}")
     print(f"trim_slope_mv = {slopes[code] * 1000:.3f}")
     print(f"error_pct_fs = {error:.3f}")
     print(f"cm_error_pct_fs = {moved:.3f}")
     print(f"worst_vb = {divisors[plain][worst]:.2f}")
     print(f"worst_vc = {dividends[plain][worst]:.2f}")
+    print(f"offset_low_vb_mv = {offsets[min(offsets)] * 1000:.3f}")
+    print(f"offset_high_vb_mv = {offsets[max(offsets)] * 1000:.3f}")
+    print(f"offset_worst_mv = {offsets[largest] * 1000:.3f}")
+    print(f"offset_worst_vb = {largest:.2f}")
 
 
 # ----------------------------------------------------------------------------

@@ -109,6 +109,21 @@ def error_pct_fs(divisor, dividend, output):
     return float(np.max(np.abs(output - ideal_quotient(divisor, dividend)))) / FULL_SCALE * 100
 
 
+def systematic_offset(divisor, dividend, output):
+    """{V_B: half the sum of V_o at V_C = +0.3 and -0.3 V}, the output's even part."""
+    found = {}
+    for vb, vc, vo in zip(divisor, dividend, output):
+        found.setdefault(round(float(vb), 3), {})[round(float(vc), 3)] = float(vo)
+    offsets = {}
+    for vb, outputs in sorted(found.items()):
+        if 0.3 not in outputs or -0.3 not in outputs:
+            raise MeasureError(f"V_B = {vb} V lacks V_C of +0.3 or -0.3 V")
+        offsets[vb] = (outputs[0.3] + outputs[-0.3]) / 2
+    if not offsets:
+        raise MeasureError("no points for the systematic offset")
+    return offsets
+
+
 # ----------------------------------------------------------------------------
 # Gain trim
 # ----------------------------------------------------------------------------
