@@ -6,7 +6,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist typ corners testmode gds layout test pytest signoff clean
+.PHONY: all netlist typ corners crossings testmode gds layout test pytest signoff clean
 
 all: netlist
 
@@ -44,6 +44,22 @@ corners: netlist
 	@test -n "$(CORNER_NAME)" || { echo "make: CORNER=$(CORNER) is none of tt, slow_cold, fast_hot, slow, typical, fast"; exit 2; }
 	$(foreach bench,$(SWEEP),signoff sim $(CONFIG) $(bench) --corner $(CORNER_NAME) $(POINT) &&) true
 	$(foreach bench,$(MISMATCH),signoff sim $(CONFIG) $(bench) --corner $(CORNER_NAME) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) &&) true
+
+# crossings: each block's shortest bench once at the crossing corners, kept
+# out of CI. The table of figures is written to build/crossings/table.txt.
+CROSSINGS        := slow_cold_low fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := squarer buffer pool testmux testreg vtref supply
+
+crossings: netlist gds
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/vigquotient.crossings.toml $$bench --corner $$corner \
+	      || echo "crossing $$bench $$corner: the run failed"; \
+	  done; \
+	  signoff sim crossings/vq_core.crossings.toml core --corner $$corner --samples 0 \
+	    || echo "crossing core $$corner: the run failed"; \
+	done 2>&1 | tee build/crossings/table.txt
 
 testmode: netlist
 	signoff sim $(CONFIG) testmode --corner $(CORNER)

@@ -112,6 +112,8 @@ xcap_n       cap_n  VSS  cap_cmim w=28u l=28u
 
 * About 10 kOhm in series with C_N puts a zero near 13 MHz, which returns the
 * phase that the pools and the mirrors take where K and V_B are highest.
-xzero        N      cap_n VSS rhigh w=2u l=15u
+* rppd, because rhigh rises by a third at -40 C with wcs passives and its
+* zero then falls below the loop's own crossover.
+xzero        N      cap_n VSS rppd w=1u l=38u
 
 .ends vq_core

@@ -37,7 +37,7 @@ SIZES = {
     "turn":       ("nmosHV",   4.0,    8.0,    1),
     "turn_cas":   ("nmosHV",   8.0,    1.0,    1),
     "cap_n":      ("cmim",     28.0,   28.0,   1),
-    "res_zero":   ("rhigh",    2.0,    15.0,   1),
+    "res_zero":   ("rppd",     1.0,    38.0,   1),
 }
 
 # ----------------------------------------------------------------------------
@@ -307,8 +307,8 @@ def draw_resistor(drawing, entry, x, y):
     name, kind, top, top_side, bottom, bottom_side = entry
     pcell, w, l, units = SIZES[kind]
     drawing.pcell(pcell, {"w": microns(w), "l": microns(l)}, x, y)
-    return [(top, top_side, x + 0.5, y + l + 0.28, "Metal1"),
-            (bottom, bottom_side, x + 1.5, y - 0.28, "Metal1")]
+    return [(top, top_side, x + w / 4, y + l + 0.28, "Metal1"),
+            (bottom, bottom_side, x + 3 * w / 4, y - 0.28, "Metal1")]
 
 
 def draw_cap(drawing, entry, x, y):
