@@ -6,29 +6,14 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xbias_n      IBN    IBN    VSS  VSS  sg13_hv_nmos w=4u  l=4u
-xbias_sink   pref   IBN    VSS  VSS  sg13_hv_nmos w=4u  l=4u
-xbias_p      pref   pref   VDD  VDD  sg13_hv_pmos w=8u  l=4u
+xbias_n      IBN    IBN    VSS  VSS  sg13_hv_nmos w=4u    l=4u
+xbias_sink   pref   IBN    VSS  VSS  sg13_hv_nmos w=4u    l=4u
+* wide for a low saturation voltage in the tails, which sit under VCM
+xbias_p      pref   pref   VDD  VDD  sg13_hv_pmos w=32u   l=4u
 
-* tails, 4 uA each
-xtail_one    tail_one pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
-xtail_two    tail_two pref VDD  VDD  sg13_hv_pmos w=4u  l=5u
-
-* unit squarer feed
-* 0.4 uA into four squarer widths puts VTG about 10 mV above the squarers'
-* extrapolated threshold at 27 C, which straightens the measured mobility bow.
-* The feed is fixed, so VTG - VS rises with temperature (-9 to +21 mV).
-xfeed        VTG    pref   VDD  VDD  sg13_hv_pmos w=0.8u  l=10u
-
-* ----------------------------------------------------------------------------
-* Unit squarer
-* ----------------------------------------------------------------------------
-* Four squarer widths at four times the current keep the density and raise
-* the VTG pole, the second pole of the threshold loop, about three times.
-xunit_a      VTG    VTG    VS   VSS  sg13_hv_nmos w=6u  l=10u
-xunit_b      VTG    VTG    VS   VSS  sg13_hv_nmos w=6u  l=10u
-xunit_c      VTG    VTG    VS   VSS  sg13_hv_nmos w=6u  l=10u
-xunit_d      VTG    VTG    VS   VSS  sg13_hv_nmos w=6u  l=10u
+* tails, 2 uA each
+xtail_one    tail_one pref VDD  VDD  sg13_hv_pmos w=6.4u  l=4u
+xtail_two    tail_two pref VDD  VDD  sg13_hv_pmos w=6.4u  l=4u
 
 * ----------------------------------------------------------------------------
 * V_C common-mode sense
@@ -39,50 +24,128 @@ xsense_p     VCP    vcmc   VSS  rhigh w=0.5u l=180u
 xsense_n     VCN    vcmc   VSS  rhigh w=0.5u l=180u
 
 * ----------------------------------------------------------------------------
+* Unit squarer feed
+* ----------------------------------------------------------------------------
+* The replica is one bare unit with its gate at VCMC and its source at VS, so
+* it runs at V_R plus the threshold offset and carries K (0.3 V)^2. Copied
+* 1:1 into 23 units it holds VTG about 11 mV above the bare threshold,
+* because a unit's current at that offset tracks K within about 7% over
+* process and temperature.
+xreplica     rep    vcmc   VS   VSS  sg13_hv_nmos w=3u    l=10u
+xrep_p       rep    rep    VDD  VDD  sg13_hv_pmos w=4u    l=10u
+xfeed        VTG    rep    VDD  VDD  sg13_hv_pmos w=4u    l=10u
+
+* About 0.14 uA from IBN is added to the replica's current. It raises the
+* feed more at 125 C, where K is low, and cancels the 8 mV fall of the offset
+* from -40 to 125 C that the replica alone leaves. It also keeps VTG fed
+* while the replica is off during power-up.
+xfloor       rep    IBN    VSS  VSS  sg13_hv_nmos w=0.5u  l=30u
+
+* ----------------------------------------------------------------------------
+* Unit squarer
+* ----------------------------------------------------------------------------
+* 23 squarer units at about 60 nA each, every unit with its own rppd, so the
+* resistors drop under 0.3 mV.
+xunit_01      VTG    VTG    unit_01 VSS sg13_hv_nmos w=3u  l=10u
+xunit_02      VTG    VTG    unit_02 VSS sg13_hv_nmos w=3u  l=10u
+xunit_03      VTG    VTG    unit_03 VSS sg13_hv_nmos w=3u  l=10u
+xunit_04      VTG    VTG    unit_04 VSS sg13_hv_nmos w=3u  l=10u
+xunit_05      VTG    VTG    unit_05 VSS sg13_hv_nmos w=3u  l=10u
+xunit_06      VTG    VTG    unit_06 VSS sg13_hv_nmos w=3u  l=10u
+xunit_07      VTG    VTG    unit_07 VSS sg13_hv_nmos w=3u  l=10u
+xunit_08      VTG    VTG    unit_08 VSS sg13_hv_nmos w=3u  l=10u
+xunit_09      VTG    VTG    unit_09 VSS sg13_hv_nmos w=3u  l=10u
+xunit_10      VTG    VTG    unit_10 VSS sg13_hv_nmos w=3u  l=10u
+xunit_11      VTG    VTG    unit_11 VSS sg13_hv_nmos w=3u  l=10u
+xunit_12      VTG    VTG    unit_12 VSS sg13_hv_nmos w=3u  l=10u
+xunit_13      VTG    VTG    unit_13 VSS sg13_hv_nmos w=3u  l=10u
+xunit_14      VTG    VTG    unit_14 VSS sg13_hv_nmos w=3u  l=10u
+xunit_15      VTG    VTG    unit_15 VSS sg13_hv_nmos w=3u  l=10u
+xunit_16      VTG    VTG    unit_16 VSS sg13_hv_nmos w=3u  l=10u
+xunit_17      VTG    VTG    unit_17 VSS sg13_hv_nmos w=3u  l=10u
+xunit_18      VTG    VTG    unit_18 VSS sg13_hv_nmos w=3u  l=10u
+xunit_19      VTG    VTG    unit_19 VSS sg13_hv_nmos w=3u  l=10u
+xunit_20      VTG    VTG    unit_20 VSS sg13_hv_nmos w=3u  l=10u
+xunit_21      VTG    VTG    unit_21 VSS sg13_hv_nmos w=3u  l=10u
+xunit_22      VTG    VTG    unit_22 VSS sg13_hv_nmos w=3u  l=10u
+xunit_23      VTG    VTG    unit_23 VSS sg13_hv_nmos w=3u  l=10u
+xres_01       unit_01 VS     VSS  rppd w=2u l=32u
+xres_02       unit_02 VS     VSS  rppd w=2u l=32u
+xres_03       unit_03 VS     VSS  rppd w=2u l=32u
+xres_04       unit_04 VS     VSS  rppd w=2u l=32u
+xres_05       unit_05 VS     VSS  rppd w=2u l=32u
+xres_06       unit_06 VS     VSS  rppd w=2u l=32u
+xres_07       unit_07 VS     VSS  rppd w=2u l=32u
+xres_08       unit_08 VS     VSS  rppd w=2u l=32u
+xres_09       unit_09 VS     VSS  rppd w=2u l=32u
+xres_10       unit_10 VS     VSS  rppd w=2u l=32u
+xres_11       unit_11 VS     VSS  rppd w=2u l=32u
+xres_12       unit_12 VS     VSS  rppd w=2u l=32u
+xres_13       unit_13 VS     VSS  rppd w=2u l=32u
+xres_14       unit_14 VS     VSS  rppd w=2u l=32u
+xres_15       unit_15 VS     VSS  rppd w=2u l=32u
+xres_16       unit_16 VS     VSS  rppd w=2u l=32u
+xres_17       unit_17 VS     VSS  rppd w=2u l=32u
+xres_18       unit_18 VS     VSS  rppd w=2u l=32u
+xres_19       unit_19 VS     VSS  rppd w=2u l=32u
+xres_20       unit_20 VS     VSS  rppd w=2u l=32u
+xres_21       unit_21 VS     VSS  rppd w=2u l=32u
+xres_22       unit_22 VS     VSS  rppd w=2u l=32u
+xres_23       unit_23 VS     VSS  rppd w=2u l=32u
+
+* VTG bootstrap
+* Holds VTG to VS above the units' gm/C, which removes the VTG pole from the
+* threshold loop. The bottom plate goes to VS, the driven node.
+xboot        VTG    VS     cap_cmim w=50u  l=50u
+
+* ----------------------------------------------------------------------------
 * Difference amplifier, VTG - VREF = VCMC - VCM
 * ----------------------------------------------------------------------------
-* Degenerated PMOS pairs: about 2 MOhm between the sources drops gm near
-* 1 uS, so 1.5 pF of compensation keeps the loop under the VTG pole while the
-* output still slews at about 1 V/us during start-up.
-* The VTG-side pair is kept small, since its gate loads the VTG pole.
-xone_a       amp_a  VTG    src_one_a VDD sg13_hv_pmos w=10u l=2u
-xone_b       amp_b  VREF   src_one_b VDD sg13_hv_pmos w=10u l=2u
-xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=300u
-xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=300u
-xtwo_a       amp_b  VCMC   src_two_a VDD sg13_hv_pmos w=10u l=2u
-xtwo_b       amp_a  VCM    src_two_b VDD sg13_hv_pmos w=10u l=2u
-xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=300u
-xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=300u
+* Wide pairs near weak inversion with light degeneration keep each tail
+* saturated at VDD = 3.0 V, and the long loads give about 50 dB, so VS moves
+* under 1 mV over V_B and V_C.
+xone_a       amp_a  VTG    src_one_a VDD sg13_hv_pmos w=40u l=2u
+xone_b       amp_b  VREF   src_one_b VDD sg13_hv_pmos w=40u l=2u
+xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=37u
+xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=37u
+xtwo_a       amp_b  vcmc   src_two_a VDD sg13_hv_pmos w=40u l=2u
+xtwo_b       amp_a  VCM    src_two_b VDD sg13_hv_pmos w=40u l=2u
+xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=37u
+xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=37u
 
 * mirror load
-xload_a      amp_a  amp_a  load_a VSS sg13_hv_nmos w=20u l=2u
-xload_b      amp_b  amp_a  load_b VSS sg13_hv_nmos w=20u l=2u
+xload_a      amp_a  amp_a  load_a VSS sg13_hv_nmos w=20u l=8u
+xload_b      amp_b  amp_a  load_b VSS sg13_hv_nmos w=20u l=8u
 xdeg_load_a  load_a VSS    VSS  rhigh w=0.5u l=23u
 xdeg_load_b  load_b VSS    VSS  rhigh w=0.5u l=23u
 
 * compensation
-xcomp        amp_b  VSS    cap_cmim w=32u l=32u
+xcomp        amp_b  VSS    cap_cmim w=42u  l=42u
 
 * ----------------------------------------------------------------------------
 * Shunt at VS
 * ----------------------------------------------------------------------------
-* Sinks every squarer's current, 10 to 50 uA, and stays saturated at
-* VS = 0.3 V.
-xshunt       VS     amp_b  VSS  VSS  sg13_hv_nmos w=20u l=2u
+* Sinks every squarer's current, 10 to 55 uA, and stays saturated at
+* VS = 0.38 V (slow_cold).
+xshunt       VS     amp_b  VSS  VSS  sg13_hv_nmos w=20u  l=2u
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* Charges VTG with about 5 uA until it passes 0.8 V, then the sense device
-* turns the path off. The feed alone would take several us.
-xkick_src    kick   pref   VDD  VDD  sg13_hv_pmos w=4u  l=2u
-xkick        VTG    kick_on kick VSS sg13_hv_nmos w=2u  l=0.5u
-xsense       kick_on VTG   VSS  VSS  sg13_hv_nmos w=2u  l=1u
-xsense_load  kick_on VSS   VDD  VDD  sg13_hv_pmos w=0.5u l=100u
+* While the replica carries less than about 0.5 uA, VS is far above its
+* target, so 5 uA charges the shunt gate. The amplifier alone slews it at
+* only 1 V/us. The kick lets go once VS is within about 0.1 V of its target.
+xready_p     ready  rep    VDD  VDD  sg13_hv_pmos w=4u    l=10u
+xready_n     ready  IBN    VSS  VSS  sg13_hv_nmos w=1u    l=17u
+xkick_src    kick   pref   VDD  VDD  sg13_hv_pmos w=16u   l=4u
+xkick        amp_b  ready  kick VDD  sg13_hv_pmos w=2u    l=1u
 
 * wire loads
-xw_vtg       VTG    VSS cparasitic c=20f
-xw_vs        VS     VSS cparasitic c=20f
+xw_vtg       VTG    VSS cparasitic c=40f
+xw_vs        VS     VSS cparasitic c=30f
 xw_amp_a     amp_a  VSS cparasitic c=5f
-xw_vcmc      vcmc   VSS cparasitic c=5f
+xw_amp_b     amp_b  VSS cparasitic c=10f
+xw_vcmc      vcmc   VSS cparasitic c=10f
+xw_rep       rep    VSS cparasitic c=10f
+xw_ready     ready  VSS cparasitic c=5f
 .ends vq_vtref

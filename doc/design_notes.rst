@@ -202,10 +202,70 @@ cascodes on the pair drains need room that pool X does not have with a 1 V
 lift. This stays open.
 
 2.12 Register latch in simulation
---------------------------------
+---------------------------------
 
 At reltol = 1e-4 a slow data edge flipped the slave latch of
 sg13g2_dfrbpq_1 while its clock was low, with an internal node settling at
 -0.77 V. It holds at reltol = 1e-5 and below and with fast edges, so the
 register bench runs at reltol = 1e-6. The whole testmode bench runs at the
 project's reltol = 1e-4 and loads the register correctly.
+
+2.13 Core mirror mismatch
+-------------------------
+
+With the degenerated squarers the offset sigma read 4.06 mV at tt (offset
+bench, 30 samples). A mismatch run with the mismatch switched off
+(``mm_ok=0``) everywhere but one group, 20 samples a group at tt, gave
+4.2 mV for the core mirrors, 1.1 mV for the buffer, 1.0 mV for the pools,
+0.67 mV for the squarers and trim, 0.07 mV for the threshold reference and
+nothing measurable for the lift. Of the core mirrors, each PMOS mirror gave
+1.4 mV and the NMOS turn-around the rest. The turn-around (8u/2u) ran near
+weak inversion, where its gm/I of about 13 per volt turned 2.5 mV of
+threshold difference into a 3% copy error. It is now 4u/8u at about 0.65 V
+of overdrive with its own wide-swing cascode level (cas_n), and the PMOS
+mirrors are 16u/4u. The offset sigma fell to 1.83 mV at tt with the first
+pool and 2.33 mV with the folded pool (offset bench, schematic).
+
+2.14 Pool gain and error
+------------------------
+
+The first pool's 40 dB of gain (2.11) was replaced by a folded cascode with
+81 to 85 dB. Three designs were measured by the pool bench at tt, slow_cold
+and fast_hot, -40 and 125 C.
+
+=====  ==============================================================  ===========
+Try    Design                                                          Worst error
+=====  ==============================================================  ===========
+1      folded cascode, plain L = 8u tails, pairs 20u/2u                -2.4 mV
+2      try 1 with rppd source degeneration in the pairs                -3.4 mV
+3      cascoded tails, pairs 20u/5u (W/L = 4)                          -1.66 mV
+=====  ==============================================================  ===========
+
+The pairs sit at common modes up to 0.65 V apart, and their bulks are the
+substrate, so the body effect moves their gain by about 1.4% a volt. Plain
+tails added about 1.1% a volt through channel-length modulation, which the
+cascoded tails removed. The rppd resistors of try 2 follow their voltage to
+the substrate and made the error worse. Try 3 holds 0.4 mV at -40 C and
+reaches -1.1 to -1.66 mV at 125 C, against the 1 mV budget, so the pool_gain
+item stays open with that figure. Inside the whole divider at fast_hot,
+27 C the errors read -0.65 mV (pool X), -0.38 mV (pool A) and -0.14 mV
+(pool B) at V_B = 0.3 V, from the node voltages at the end of a power-up.
+
+2.15 Divider loop margin with the folded pool
+--------------------------------------------
+
+The folded pool crosses at 22 to 30 MHz, below the 45 MHz of the plan, and
+the divider loop fell to 32.8 degrees at fast_hot, -40 C, V_B = 0.8 V (loop
+bench, extracted core), 37.7 degrees on the schematic. A 10 kOhm resistor in
+series with C_N places a zero near 13 MHz, which gave 54.4 degrees there. It
+was first rhigh. A review found that rhigh, with its spread and its
+temperature coefficient, grows by a third at -40 C with wcs passives, so the
+zero moves below the crossover. It is now rppd (1u by 38u).
+
+2.16 Tap loads in the testmode bench
+------------------------------------
+
+The testmode bench loads every tap in turn after the gain measurement, with
+50 pF on ATO. The register is clocked while the divider runs, and at the
+project's reltol of 1e-4 the transient stopped at a TCK edge inside the
+kit's flip-flop, as in 2.12. The bench runs at reltol = 1e-5.

@@ -151,3 +151,174 @@ built, and stands in ``signoff/pending``.
      - The testmode bench holds VBP - VBN at 0.8 V while 0.5 V is forced,
        so a dead path reads 37%. Bit 0 (FORCE) is shifted in first.
      - testmode bench (testmode_gain)
+
+3. Review of the first whole circuit
+====================================
+
+The first whole divider was run again on a clean clone and read as
+netlists. The table gives each failing case found, its fix, and what covers
+it now. Figures come from ``signoff sim`` of the named bench on the
+schematic unless the extracted core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Start-up took 10.4 us at slow_cold, -40 C, V_B = 0.3 V, because the
+       threshold loop crossed near 100 kHz on a 0.4 uA VTG node and the
+       start-up path let go 0.3 V short.
+     - serious
+     - @F1@
+     - startup bench, every corner, -40 and 125 C, V_B 0.3 and 0.8 V,
+       V_C of +-0.3 V, VDDD ramped and held at 0 V
+   * - F2
+     - The threshold error reached 24.9 mV at slow_cold, 125 C, because the
+       unit squarer's feed was a fixed current.
+     - serious
+     - @F2@
+     - vtref bench (vtref_error), every corner, -40 and 125 C
+   * - F3
+     - The offset deck read the output 9 to 10 us after a power-up that
+       itself took up to 10.4 us.
+     - serious
+     - The deck reads two windows, 10 to 11 us and 13 to 14 us, and its post
+       script refuses a sample that moves more than 0.1 mV between them,
+       printing the drift beside the offset.
+     - offset bench (drift_mv, vo_mv), ``tests/test_post.py``
+   * - F4
+     - The offset sigma read 3.99 mV against 4 mV.
+     - serious
+     - A mismatch run with one block at a time found the core's NMOS
+       turn-around near weak inversion (8u/2u) behind most of it. The
+       turn-around is now 4u/8u at about 0.65 V of overdrive and the PMOS
+       mirrors 16u/4u, which gave 1.83 mV at tt with the first pool and
+       2.33 mV with the folded pool.
+     - offset bench, 30 samples at each corner (offset_sigma)
+   * - F5
+     - The pool's 40 dB of gain left -3.8 to +3.6 mV of adder error.
+     - serious
+     - A folded-cascode pool with cascoded tails gives 81 to 85 dB. Its
+       error is within 0.4 mV at -40 C but reaches -1.1 to -1.7 mV at
+       125 C, from the body effect between pairs at different common modes.
+       The 1 mV budget stays open after three recorded attempts.
+     - pool bench (error_mv, pool_phase_margin), ``signoff/pending``
+       (pool_gain)
+   * - F6
+     - A systematic offset of -0.75 to -2.35 mV grew with V_B.
+     - serious
+     - It came from the pools' error. With the folded pool the transfer
+       bench prints it per V_B, and it reads -0.04 to -0.28 mV over the
+       corners.
+     - transfer bench (offset_low_vb_mv, offset_high_vb_mv, offset_worst_mv)
+   * - F7
+     - ``make corners CORNER=slow TEMP=-40 VDD=3.0`` was not accepted.
+     - minor
+     - CORNER takes slow, typical and fast as well as the corner names;
+       TEMP and VDD set one point, and SWEEP and MISMATCH name the benches.
+     - ``.ci/run`` runs the target on the buffer bench at that point and
+       checks the point it printed
+   * - F8
+     - Quotient error reached 7.82% FS and the function 8.03% FS at
+       slow_cold, -40 C, from the mobility bow.
+     - serious
+     - Every squarer unit carries its own rppd (4.2 kOhm a 3u unit), and
+       the squarer bench sweeps a bare and a degenerated copy. @F8@
+     - squarer bench, transfer and function benches at every corner
+
+4. Review of the degeneration change
+====================================
+
+The degeneration change was read against the trial and the specification.
+Each row below was carried into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Code 0 at a gain of 1.00 left no spare below the degenerated
+       squarer's centred gain of 0.99 to 1.01.
+     - serious
+     - The dividend units are 0.95 of the divisor units with W times R
+       kept, so codes 0 to 15 span 0.95 to 1.10. The target slope is
+       89.5 mV, from the degenerated squarer at +10 mV. The corners pick
+       codes 7 and 8.
+     - transfer bench (trim_code, trim_slope_mv)
+   * - D2
+     - A threshold fit on a degenerated squarer reads 13 to 24 mV low.
+     - serious
+     - The squarer bench fits the bare copy and judges the degenerated one
+       against that threshold. The vtref bench's replica is a bare device.
+     - squarer bench (vt_v, bare_* and degenerated_* figures), vtref bench
+   * - D3
+     - A resistor sized for one threshold offset bends the curve at another.
+     - serious
+     - The reference holds VTG against a threshold that tracks the bare
+       device (F2), and the resistor was sized at +10 mV.
+     - vtref and transfer benches at every corner
+   * - D4
+     - At V_B = 0.3 V and V_C = +0.3 V a squarer's own overdrive falls
+       below 0.15 V if the offset is zero.
+     - minor
+     - The offset is held positive; the vtref row's figure is signed, so a
+       negative offset fails it.
+     - vtref bench (error_mv)
+
+5. Review of the layout plan
+============================
+
+The plan for the drawn core was read against the tools and the rules. The
+table gives each finding and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - A CI that draws through ``make layout`` runs sign-off twice, and the
+       layout fault's build would start a nested sign-off.
+     - serious
+     - ``make gds`` only draws. ``.ci/run`` and the fault's build use it.
+     - ``.ci/run``; the layout_tie fault in ``signoff/vq_core.toml``
+   * - L2
+     - The CI venv had no klayout module.
+     - serious
+     - klayout is in ``requirements.txt``, and the layout, rules and plot
+       scripts run under the venv's Python.
+     - ``.ci/run`` on a clean clone
+   * - L3
+     - Moving the trim or the cascode bias out of vq_core would add ports.
+     - serious
+     - vq_core is drawn whole with its ports unchanged.
+     - LVS of vq_core; the core bench
+   * - L4
+     - The core row cannot see a broken centroid, and 4 mV is loose.
+     - serious
+     - The layout tests check that each matched group's centroids coincide
+       and that the dummies are there. ``[limits]`` takes only the tool's
+       own bars, so the 2 mV bar is a second row on the same figure,
+       core_offset_sigma_share.
+     - ``tests/test_layout.py``; the core rows in ``signoff/vq_core.toml``
+   * - L5
+     - The kit's deck passes an N+ strip that touches the 20 um zone at one
+       end.
+     - serious
+     - ``scripts/rules.py`` measures LU.b as written and the wide-metal
+       spacing, and fails CI on a violation.
+     - ``tests/test_rules.py``; the layout_tie fault
