@@ -15,8 +15,9 @@ testmode: three-point gain through the forced divisor
 
 * The tap loads clock the register while the divider runs, and at the
 * project's reltol of 1e-4 the transient stops at a TCK edge inside the
-* kit's flip-flop ('timestep too small'), so this bench runs at 1e-5.
-.options reltol=1e-5
+* kit's flip-flop ('timestep too small'). At 1e-5 it still stopped at
+* slow_cold, so this bench runs at 1e-6, as the register bench does.
+.options reltol=1e-6
 
 * supplies
 vsupply  vdd  0 pwl(0 0 1u {vdd})

@@ -268,4 +268,63 @@ zero moves below the crossover. It is now rppd (1u by 38u).
 The testmode bench loads every tap in turn after the gain measurement, with
 50 pF on ATO. The register is clocked while the divider runs, and at the
 project's reltol of 1e-4 the transient stopped at a TCK edge inside the
-kit's flip-flop, as in 2.12. The bench runs at reltol = 1e-5.
+kit's flip-flop, as in 2.12. At reltol = 1e-5 it still stopped at
+slow_cold (25.6 us, and 54 us with a 5 ns largest step), so the bench runs
+at reltol = 1e-6. At slow_cold every tap then settles within 2.8 us of its
+strobe (ngspice run of the bench's slow_cold deck).
+
+2.17 Threshold reference fed from a bare replica
+------------------------------------------------
+
+The fixed feed of the unit squarer let the threshold offset drift from
+-16 to +25 mV over the corners (2.10). A bare replica squarer with its gate
+at VCMC and its source at VS runs at V_R plus the offset, so its current
+follows K, and a copy of it feeds the unit squarer (23 degenerated units).
+The replica alone let the offset fall from 12.7 to 4.9 mV between -40 and
+125 C at tt. A fixed 0.14 uA from the bias input, added at the replica's
+diode, gives relatively more feed where K is low, and the offset reads
++8.9 to +13.1 mV at every corner and both temperature ends (vtref bench).
+Other steps on the way, each measured by the vtref or startup bench at tt:
+
+* 4 uA tails with 10u/2u pairs left the VTG-side tail below saturation at
+  3.0 V. Wide pairs on 2 uA tails with light degeneration fixed it.
+* The VTG pole left 36 degrees at 125 C, V_B = 0.8 V. A 3.7 pF capacitor
+  from VTG to VS and 2.6 pF of compensation on the shunt gate gave 51 to
+  83 degrees over the corners.
+* A kick into VTG held VTG at the rail and VS at 2.6 V, which kept the
+  replica off, and start-up took 3.8 us. The kick now charges the shunt
+  gate while the replica carries less than 0.5 uA, and start-up reads 2.3
+  to 3.7 us.
+* With 43 dB of loop gain VS moved 1.7 mV between V_B of 0.3 and 0.8 V.
+  Longer loads (20u/8u) brought it under 0.7 mV.
+
+The first reference also moved VTG by 8 mV between V_B of 0.3 and 0.8 V
+and held the offset at +3 mV at tt. Once the folded pool's drives were
+accurate, that left a bow of 1.9 to 5.2% FS (transfer bench, tt and
+fast_hot), which the old pool's own error had partly hidden. With the new
+reference the transfer error is 0.24 to 1.62% FS.
+
+2.18 Observe buffers behind the taps
+------------------------------------
+
+With each tap wired straight to ATO, the tester's 50 pF dragged VTG, X, N
+and PBIAS (testmode bench, tt): ATO still moved 8.6, 63, 9.6 and 24 mV/us
+at the end of the taps' holds, and V_OUT was thrown to 0.33 V by the N tap.
+Every tap now reaches one internal node, and a buffer drives ATO through a
+transmission gate, with its feedback taken before that gate. One input pair
+cannot cover 1.1 V (VTG at ss, -40 C) and VDD - 0.8 V (PBIAS), so a PMOS
+input buffer serves VTG and VREF and an NMOS input buffer the other taps.
+Each is a single-stage amplifier compensated by the 50 pF, enabled by a
+NOR of its taps' selects, and draws 0.011 uA or less when no tap is on
+(testmux bench, fast_hot, 125 C). Tap 1 still kicks VTG by up to 0.35 V
+through the low buffer's input capacitance when it turns on, and the
+reference recovers in about 3 us, inside the hold. The testmux bench now
+holds each buffered tap to 10 mV, the buffers' budget, where the direct
+taps were held to 2 mV.
+
+Steps on the way: ATO floated with both stages off and the operating point
+failed, fixed by the output transmission gate from a node held at VCM; a
+PMOS pair well clamped to VSS kicked VTG by 2.3 V, and one clamped to VCM
+with feedback from ATO drew 37 uA from VCM in normal mode, both fixed by
+taking the feedback before the output gate and parking the idle tails at
+VCM.

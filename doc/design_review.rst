@@ -174,14 +174,21 @@ schematic unless the extracted core is named.
        threshold loop crossed near 100 kHz on a 0.4 uA VTG node and the
        start-up path let go 0.3 V short.
      - serious
-     - @F1@
+     - A start-up kick charges the shunt gate, not VTG, while a bare replica
+       squarer carries less than 0.5 uA, and lets go once VS is within 0.1
+       to 0.2 V of its target. A 3.7 pF capacitor from VTG to VS takes the
+       VTG pole out of the threshold loop. Start-up reads 2.3 to 3.7 us.
      - startup bench, every corner, -40 and 125 C, V_B 0.3 and 0.8 V,
        V_C of +-0.3 V, VDDD ramped and held at 0 V
    * - F2
      - The threshold error reached 24.9 mV at slow_cold, 125 C, because the
        unit squarer's feed was a fixed current.
      - serious
-     - @F2@
+     - The unit squarer (23 degenerated units) is fed by a copy of a bare
+       replica's current, whose gate sits at VCMC and whose overdrive is
+       V_R plus the offset, so the feed tracks K. A fixed 0.14 uA from the
+       bias input trims its temperature drift. The offset reads +8.9 to
+       +13.1 mV.
      - vtref bench (vtref_error), every corner, -40 and 125 C
    * - F3
      - The offset deck read the output 9 to 10 us after a power-up that
@@ -228,7 +235,9 @@ schematic unless the extracted core is named.
        slow_cold, -40 C, from the mobility bow.
      - serious
      - Every squarer unit carries its own rppd (4.2 kOhm a 3u unit), and
-       the squarer bench sweeps a bare and a degenerated copy. @F8@
+       the squarer bench sweeps a bare and a degenerated copy. With the folded pool and the replica-fed reference the
+       quotient error reads 0.24 to 1.62% FS and the function 0.69% FS at
+       slow_cold.
      - squarer bench, transfer and function benches at every corner
 
 4. Review of the degeneration change
@@ -322,3 +331,105 @@ table gives each finding and what covers it.
      - ``scripts/rules.py`` measures LU.b as written and the wide-metal
        spacing, and fails CI on a violation.
      - ``tests/test_rules.py``; the layout_tie fault
+
+6. Review of the folded pool and the loop compensation
+======================================================
+
+A fresh reviewer read the specification and the changed part of the plan
+(the folded-cascode pool, the core's mirrors and the zero at N) and worked
+cases by hand. The table gives its findings, each checked against the
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - With the zero resistor in series with C_N and the pools' gate load
+       on N, the bandwidth at slow, 125 C, wcs passives, V_B = 0.3 V was
+       estimated at 1.5 to 1.85 MHz.
+     - serious
+     - The case did not hold in simulation. The bandwidth bench reads
+       3.06 MHz there with the extracted core.
+     - bandwidth bench (bandwidth), slow_cold at 125 C
+   * - P2
+     - The degeneration and the threshold offset were estimated to bend
+       the transfer by -4.5% FS at V_B = 0.3 V after the trim.
+     - serious
+     - The case held in part. With the folded pool's accurate drives the
+       first reference left 1.9 to 5.2% FS, because VTG moved by 8 mV
+       with V_B and the threshold offset sat at +3 mV. The reference fed
+       from a bare replica holds +8.9 to +13.1 mV, and the transfer error
+       is 0.24 to 1.62% FS over the corners.
+     - transfer bench at every corner, -40, 27 and 125 C
+   * - P3
+     - Pool X's followers in a shared well would carry a body effect of
+       +10.6% at V_B = 0.3 V.
+     - serious
+     - No fault: each follower of vq_lift sits in its own n-well tied to
+       its source. The pool bench prints the lift error (under 0.12 mV).
+     - pool bench (lift_error_mv)
+   * - P4
+     - An rhigh zero resistor grows to 14.8 kOhm at fast, -40 C with wcs
+       passives, and the loop's crossover is then set by parasitics.
+     - minor
+     - The zero resistor is rppd (1u by 38u).
+     - loop bench, and the crossing fast_passives_slow
+   * - P5
+     - The L = 80 um trim segments are slow on silicon (a pole near
+       0.4 to 0.75 MHz), which the quasi-static models cannot show.
+     - minor
+     - Open. At the codes picked (5 to 8) the segments carry 5 to 8% of
+       the dividend signal. Splitting each segment into series L = 10 um
+       devices is the fix, and is not yet done.
+     - none yet; listed in ``signoff/pending`` (trim_segment_speed)
+
+7. Review of the threshold reference
+====================================
+
+A fresh reviewer read the specification and the changed threshold
+reference. Its findings were checked against the vtref bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - A moderate-inversion model put the threshold offset at +33 mV at
+       slow, -40 C and -30 mV at fast, 125 C, since the current at
+       threshold scales with the square of the thermal voltage.
+     - serious
+     - The case did not hold in simulation. The vtref bench reads +8.9 to
+       +13.1 mV at every corner and both temperature ends, with the
+       threshold fitted on a bare replica over the working overdrives.
+     - vtref bench (vtref_error)
+   * - V2
+     - The amplifier's input offset (about 3 mV sigma) was taken to move
+       the threshold offset, which could then go negative in a mismatch
+       sample.
+     - serious
+     - No fault as stated. The threshold offset is set by the unit
+       squarer's feed, and an amplifier offset moves the replica's
+       overdrive (V_R + delta) by a few mV, which changes the feed by
+       about 2% and the offset by well under 1 mV. The amplifier offset
+       moves VTG and so V_R, a gain error that the trim removes. Its
+       share of the output offset is measured by the offset bench. The
+       load is also degenerated (0.5u by 23u rhigh), which the case left
+       out.
+     - offset bench, 30 samples at each corner
+   * - V3
+     - A figure of the plan's text was written in mV^2 where 1e-3 V^2 was
+       meant.
+     - minor
+     - Corrected in the plan's text. No bench limit uses it.
+     - none needed
