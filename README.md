@@ -9,15 +9,19 @@ V_B and observe inner nodes.
 
 ## 1. Design
 
-Four long-channel NMOS squarers (sg13_hv_nmos, 6 µm by 10 µm) share one
-source node VS. A threshold reference holds VTG one squarer threshold above VS,
-so a squarer whose gate sits at VTG + v carries K·v². The dividend pair takes
-its gates from VCP and VCN, with overdrives V_R ± V_C/2 (V_R = VCM − VREF =
-0.3 V), and sinks 2K·V_R·V_C. Three pool-circuit adders drive the divisor pair
-at VTG + V_B ∓ V_o, and it sinks −4K·V_B·V_o. Cascoded PMOS and NMOS mirrors
-sum both pairs at node N, whose only stable level is VCM + V_o, so
-V_o = V_R·V_C/(2V_B). K cancels between matched squarers. A two-stage Miller
-buffer copies N to VOUT.
+Four long-channel NMOS squarers (sg13_hv_nmos, each two 3 µm by 10 µm units
+with their own rppd of about 4.2 kΩ) share one source node VS. The
+degeneration straightens the squarers' mobility bow. A threshold reference
+holds VTG about 10 mV above the bare squarers' threshold over VS: its unit
+squarer is fed by a copy of a bare replica's current, so the feed tracks K.
+The dividend pair takes its gates from VCP and VCN, with overdrives
+V_R ± V_C/2 (V_R = VCM − VREF = 0.3 V), and sinks 2K·V_R·V_C. Three
+folded-cascode pool adders drive the divisor pair at VTG + V_B ∓ V_o, and it
+sinks −4K·V_B·V_o. Cascoded PMOS and NMOS mirrors sum both pairs at node N,
+whose only stable level is VCM + V_o, so V_o = V_R·V_C/(2V_B). K cancels
+between matched squarers. C_N with a 10 kΩ zero resistor sets the loop, and
+a two-stage Miller buffer copies N to VOUT. The core is drawn as one
+common-centroid array and simulated extracted.
 
 ```
  VBP,VBN ─┬─[test mux]─► pool X ─ X=VTG+V_B ─┬─► pool A ─ GA ─┐
@@ -31,13 +35,13 @@ buffer copies N to VOUT.
 
 | Block | File | Function |
 |---|---|---|
-| vq_core | `circuits/vq_core.sp` | squaring pairs, cascoded mirrors, 4-bit gain trim |
-| vq_vtref | `circuits/vq_vtref.sp` | unit squarer, difference amplifier, VS shunt, start-up |
-| vq_pool | `circuits/vq_pool.sp` | pool-circuit adder, three instances |
+| vq_core | `circuits/vq_core.sp`, `scripts/layout_core.py` | squaring pairs, cascoded mirrors, 4-bit gain trim, drawn |
+| vq_vtref | `circuits/vq_vtref.sp` | replica-fed unit squarer, difference amplifier, VS shunt, start-up |
+| vq_pool | `circuits/vq_pool.sp` | folded-cascode pool-circuit adder, three instances |
 | vq_lift | `circuits/vq_lift.sp` | matched PMOS followers for pool X |
 | vq_buffer | `circuits/vq_buffer.sp` | two-stage Miller unity buffer into 2 pF |
 | vq_bias | `circuits/vq_bias.sp` | 10 µA copies of IBIAS |
-| vq_testmux | `circuits/vq_testmux.sp` | level shifters and T-switches |
+| vq_testmux | `circuits/vq_testmux.sp` | level shifters, T-switches, observe buffers into 50 pF |
 | vq_testreg | `logic/vq_testreg.sv` | serial register, synthesised to sg13g2_stdcell |
 | vigquotient | `circuits/vigquotient.sp` | top level, instances only |
 
@@ -54,7 +58,7 @@ The pins of the top level follow.
 | VCM, VREF | 1.5 V, 1.2 V | common mode and reference, V_R = VCM − VREF |
 | IBIAS | 10 µA into the pin | bias current |
 | VOUT | VCM ± 0.15 V | output into 2 pF |
-| TRIM3..0 | VDD logic | gain trim, 1% of the dividend K a step |
+| TRIM3..0 | VDD logic | gain trim, 0.95 to 1.10 of the dividend K in 1% steps |
 | TCK, TDI, TLD, TRSTN, TDO | VDDD logic | test register, see below |
 | ATP, ATN, ATO | analog | forced V_B and observed node |
 
@@ -104,14 +108,17 @@ Rows not yet met, and parts not yet built, are listed with their reasons in
 ## 4. Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice, Yosys, make and the IHP SG13G2 kit under `PDK_ROOT`.
+command), ngspice, Yosys, Magic, netgen, make and the IHP SG13G2 kit under `PDK_ROOT`.
 Python packages are listed in `requirements.txt`.
 
 | Command | Does |
 |---|---|
 | `make typ` | the whole divider on transistors at typical: trim search, then V_B from 0.3 to 0.8 V at V_C of −0.3, 0 and 0.3 V |
-| `make corners CORNER=slow_cold` | the same sweep at one corner and −40, 27 and 125 C, then the 30-sample offset run |
-| `make testmode` | serial load, forced V_B and the tester's three-point gain |
+| `make corners CORNER=slow TEMP=-40 VDD=3.0` | the sweep at one corner (a corner name, or slow, typical, fast), at one point or with no TEMP at −40, 27 and 125 C, then the 30-sample offset run |
+| `make testmode` | serial load, forced V_B, the tester's three-point gain, then every tap into 50 pF |
+| `make gds` | draws vq_core into `build/gds/` with the kit's PCells |
+| `make layout` | `make gds`, `signoff run signoff/vq_core.toml`, then the transfer bench on the extracted core |
+| `make crossings` | each block's shortest bench at the crossing corners (`crossings/`), outside CI |
 | `make test` | pytest, then `signoff run` on each configuration in `signoff/` |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off;
