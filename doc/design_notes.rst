@@ -328,3 +328,32 @@ PMOS pair well clamped to VSS kicked VTG by 2.3 V, and one clamped to VCM
 with feedback from ATO drew 37 uA from VCM in normal mode, both fixed by
 taking the feedback before the output gate and parking the idle tails at
 VCM.
+
+3. Crossings
+============
+
+Each block's shortest bench was run once at the crossing corners by
+``make crossings`` (configurations in ``crossings/``, outside CI), on the
+schematic except the core, which is extracted. Rows with temperature points
+run at -40 and 125 C at each crossing. The corners are slow_cold_low (ss,
+3.0 V, -40 C, wcs passives), fast_hot_low (ff, 3.0 V, 125 C, bcs),
+slow_passives_fast (ss, 3.0 V, -40 C, bcs) and fast_passives_slow (ff,
+3.6 V, 125 C, wcs). The table gives the worst figure of each bench over its
+points.
+
+====================  ===========  ============  ==============  ==========  ========  ===========
+Crossing              Buffer PM    Pool PM       Pool error      Register    Core      Squarer bow
+                      (deg)        (deg)         (mV)            errors      vo (mV)   (% FS)
+====================  ===========  ============  ==============  ==========  ========  ===========
+slow_cold_low         74.4         50.8          -1.11           0           -0.005    0.28
+fast_hot_low          66.3         50.8          -1.61           0           -0.015    1.23
+slow_passives_fast    66.9         51.0          -1.41           0           -0.005    0.67
+fast_passives_slow    71.5         51.3          -1.35           0           -0.015    0.93
+====================  ===========  ============  ==============  ==========  ========  ===========
+
+Every row that these benches feed is met at every crossing. The pool error
+misses its 1 mV budget at 125 C as it does at the ordinary corners (2.14).
+The squarer bow is the degenerated squarer's at +10 mV, with its trim
+centred at the crossing's own temperature. The vtref, testmux and supply
+benches, which take the whole divider, were not yet run at the crossings;
+they stay listed in ``signoff/pending`` (corner_crossings).

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "layout_core.py"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "rules.py"
 spec = importlib.util.spec_from_file_location("rules", SCRIPT)
