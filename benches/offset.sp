@@ -11,7 +11,7 @@ offset: output offset at V_C = 0 and V_B = 0.5 V
 * refuses a sample whose output still moves between them.
 .control
 save v(vout) v(vcm)
-tran 100n 14u 0 20n
+tran 100n 14u 0 20n uic
 let output = v(vout) - v(vcm)
 meas tran early avg output from=10u to=11u
 meas tran late  avg output from=13u to=14u

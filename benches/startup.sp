@@ -37,10 +37,11 @@ bsource_trim0 trim0_source 0  v = {t0} * v(vdd)
 save v(vout) v(vcm)
 
 * cases: VDDD ramped (1, 2) or held at 0 V (3, 4), V_C of 0.3 and -0.3 V
+* Each run starts unpowered, every node at 0 V (uic).
 alterparam digital_on = 1
 alterparam vc = 0.3
 reset
-tran 10n 12u
+tran 10n 12u uic
 let output = v(vout) - v(vcm)
 linearize output
 wrdata startup_case1.txt output
@@ -49,7 +50,7 @@ destroy all
 alterparam digital_on = 1
 alterparam vc = -0.3
 reset
-tran 10n 12u
+tran 10n 12u uic
 let output = v(vout) - v(vcm)
 linearize output
 wrdata startup_case2.txt output
@@ -58,7 +59,7 @@ destroy all
 alterparam digital_on = 0
 alterparam vc = 0.3
 reset
-tran 10n 12u
+tran 10n 12u uic
 let output = v(vout) - v(vcm)
 linearize output
 wrdata startup_case3.txt output
@@ -67,7 +68,7 @@ destroy all
 alterparam digital_on = 0
 alterparam vc = -0.3
 reset
-tran 10n 12u
+tran 10n 12u uic
 let output = v(vout) - v(vcm)
 linearize output
 wrdata startup_case4.txt output

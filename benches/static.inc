@@ -11,7 +11,10 @@
 * The divider's operating point is found by powering it up: the direct search
 * has failed for some corners and mismatch samples. The bench levels ramp with
 * the supply, since fixed levels forward-bias the mux wells during the ramp
-* and stall the solver.
+* and stall the solver. Every power-up transient starts with each node at
+* 0 V (uic), the unpowered chip: with the supplies at 0 V the operating-point
+* search failed at ss, -40 C and ended in ngspice's transient fallback, which
+* took a third of a start-up run.
 vsupply        vdd           0  pwl(0 0 1u {vdd})
 vdigital       vddd          0  pwl(0 0 1u {vddd})
 

@@ -9,7 +9,7 @@ supply: supply current and supply sensitivity
 
 .control
 save v(vout) v(vcm) i(vsupply) i(vdigital)
-tran 100n 10u 0 20n
+tran 100n 10u 0 20n uic
 meas tran analog_current  avg i(vsupply)  from=9u to=10u
 meas tran digital_current avg i(vdigital) from=9u to=10u
 let idd_ma = -(analog_current + digital_current) * 1000
@@ -19,21 +19,21 @@ echo idd_ma = $&idd_ma
 alter vcontrol_vb dc = 0.3
 alter vcontrol_vc dc = 0.3
 alter vsupply pwl = [ 0 0 1u 3.0 ]
-tran 100n 10u 0 20n
+tran 100n 10u 0 20n uic
 let output = v(vout) - v(vcm)
 meas tran low_case1 avg output from=9u to=10u
 alter vsupply pwl = [ 0 0 1u 3.6 ]
-tran 100n 10u 0 20n
+tran 100n 10u 0 20n uic
 let output = v(vout) - v(vcm)
 meas tran high_case1 avg output from=9u to=10u
 
 alter vcontrol_vc dc = -0.3
 alter vsupply pwl = [ 0 0 1u 3.0 ]
-tran 100n 10u 0 20n
+tran 100n 10u 0 20n uic
 let output = v(vout) - v(vcm)
 meas tran low_case2 avg output from=9u to=10u
 alter vsupply pwl = [ 0 0 1u 3.6 ]
-tran 100n 10u 0 20n
+tran 100n 10u 0 20n uic
 let output = v(vout) - v(vcm)
 meas tran high_case2 avg output from=9u to=10u
 .endc

@@ -13,11 +13,10 @@ testmode: three-point gain through the forced divisor
 .param period = 200n
 .param t3=0 t2=1 t1=0 t0=0
 
-* The tap loads clock the register while the divider runs, and at the
-* project's reltol of 1e-4 the transient stops at a TCK edge inside the
-* kit's flip-flop ('timestep too small'). At 1e-5 it still stopped at
-* slow_cold, so this bench runs at 1e-6, as the register bench does.
-.options reltol=1e-6
+* At the project's reltol of 1e-4 the transient stops while the register
+* switches during the tap loads ('timestep too small'); 1e-5 runs through
+* with the gain and tap figures of 1e-6 (design notes 2.20).
+.options reltol=1e-5
 
 * supplies
 vsupply  vdd  0 pwl(0 0 1u {vdd})
@@ -47,18 +46,22 @@ vsource_tck   tck_load     0 pwl(0 0 25u 0 25.001u {vddd} 25.1u {vddd} 25.101u 0
 vsource_tld   tld_load     0 pwl(0 0 25.8u 0 25.801u {vddd} 25.9u {vddd} 25.901u 0)
 
 * tap loads, TAP = 1 to 7 from 42 us, one every 6 us
-* Each load clocks four bits, at T, T + 0.2, T + 0.4 and T + 0.6 us, and the
-* burst repeats every 6 us.
-vtap_tck      tck_source   tck_load pwl(0 0 5n {vddd} 100n {vddd} 105n 0 200n 0 205n {vddd} 300n {vddd}
-+ 305n 0 400n 0 405n {vddd} 500n {vddd} 505n 0 600n 0 605n {vddd} 700n {vddd} 705n 0 6u 0) r=0 td=42u
+* Each load clocks four bits, at T, T + 0.2, T + 0.4 and T + 0.6 us, from four
+* pulse sources in series, each repeating every 6 us, and each TDI bit changes
+* 50 ns after a TCK fall. A repeating pwl for the burst, or a TDI edge on a
+* TCK edge, stopped the transient with a timestep of 2.5e-20 s.
+vtap_tck0     tck_source   tck_burst1 pulse(0 {vddd} 42u   5n 5n 95n 6u)
+vtap_tck1     tck_burst1   tck_burst2 pulse(0 {vddd} 42.2u 5n 5n 95n 6u)
+vtap_tck2     tck_burst2   tck_burst3 pulse(0 {vddd} 42.4u 5n 5n 95n 6u)
+vtap_tck3     tck_burst3   tck_load   pulse(0 {vddd} 42.6u 5n 5n 95n 6u)
 vtap_tld      tld_source   tld_load pulse(0 {vddd} 42.65u 5n 5n 95n 6u)
 * TAP bit 0 (register bit 1) for taps 1, 3, 5 and 7
-vtap_bit1     tdi_bit1     tdi_load pulse(0 {vddd} 42.1u 5n 5n 190n 12u)
+vtap_bit1     tdi_bit1     tdi_load pulse(0 {vddd} 42.15u 5n 5n 190n 12u)
 * TAP bit 1 for taps 2, 3, 6 and 7
-vtap_bit2a    tdi_bit2a    tdi_bit1 pulse(0 {vddd} 48.3u 5n 5n 190n 24u)
-vtap_bit2b    tdi_bit2b    tdi_bit2a pulse(0 {vddd} 54.3u 5n 5n 190n 24u)
+vtap_bit2a    tdi_bit2a    tdi_bit1 pulse(0 {vddd} 48.35u 5n 5n 190n 24u)
+vtap_bit2b    tdi_bit2b    tdi_bit2a pulse(0 {vddd} 54.35u 5n 5n 190n 24u)
 * TAP bit 2 for taps 4 to 7
-vtap_bit3     tdi_source   tdi_bit2b pulse(0 {vddd} 60.5u 5n 5n 190n 6u)
+vtap_bit3     tdi_source   tdi_bit2b pulse(0 {vddd} 60.55u 5n 5n 190n 6u)
 
 * trim pins follow the supply
 bsource_trim3 trim3_source 0  v = {t3} * v(vdd)
@@ -71,7 +74,7 @@ bsource_trim0 trim0_source 0  v = {t0} * v(vdd)
 
 .control
 save v(vout) v(vcm) v(vcp) v(vcn) v(xdut.force) v(ato)
-tran 10n 84u 0 20n
+tran 10n 84u 0 20n uic
 let output = v(vout) - v(vcm)
 let dividend = v(vcp) - v(vcn)
 meas tran normal_vc_low   find dividend at=13.9u

@@ -140,6 +140,17 @@ xready_n     ready  IBN    VSS  VSS  sg13_hv_nmos w=1u    l=17u
 xkick_src    kick   pref   VDD  VDD  sg13_hv_pmos w=16u   l=4u
 xkick        amp_b  ready  kick VDD  sg13_hv_pmos w=2u    l=1u
 
+* VTG boost: the feed alone, about 1 uA, takes 2 to 3 us to charge the
+* bootstrap capacitor and the units' gates to the threshold. A sense unit
+* (the units' own size) holds boost_n at VDD while it carries under its
+* 30 nA pull-up, half a unit's current, so 5 uA charges VTG until VTG - VS
+* is about 30 mV short of its level. Steady, boost_n sits at VS and the
+* switch is off; the sense unit adds 30 nA to what the shunt sinks.
+xsense       boost_n VTG   VS   VSS  sg13_hv_nmos w=3u    l=10u
+xsense_load  boost_n pref  VDD  VDD  sg13_hv_pmos w=0.5u  l=20u
+xboost_src   boost_s pref  VDD  VDD  sg13_hv_pmos w=16u   l=4u
+xboost       boost_s boost_n VTG VSS sg13_hv_nmos w=2u    l=1u
+
 * wire loads
 xw_vtg       VTG    VSS cparasitic c=40f
 xw_vs        VS     VSS cparasitic c=30f
@@ -148,4 +159,5 @@ xw_amp_b     amp_b  VSS cparasitic c=10f
 xw_vcmc      vcmc   VSS cparasitic c=10f
 xw_rep       rep    VSS cparasitic c=10f
 xw_ready     ready  VSS cparasitic c=5f
+xw_boost_n   boost_n VSS cparasitic c=5f
 .ends vq_vtref

@@ -329,6 +329,49 @@ with feedback from ATO drew 37 uA from VCM in normal mode, both fixed by
 taking the feedback before the output gate and parking the idle tails at
 VCM.
 
+2.19 Start-up at slow_cold, V_B = 0.3 V
+---------------------------------------
+
+The whole sign-off run read 5.14 us at slow_cold, -40 C, V_B = 0.3 V
+(startup bench), over the 5 us limit. The output followed VTG - VS, which
+the feed of about 1 uA charged through the 3.7 pF bootstrap capacitor and
+the units' gates: VTG - VS still rose from 0.65 to 0.82 V between 2 and
+5 us (ngspice run of that point's deck with the internal nodes saved). A
+sense unit, the size of a squarer unit with its gate at VTG and its source
+at VS, now holds a 5 uA boost into VTG on while it carries less than its
+30 nA pull-up, half a unit's current, and the boost lets go about 30 mV
+short of the level. Steady, the boost's switch is off and the sense unit
+adds 30 nA to the shunt's current. A stronger kick on the shunt gate
+(10 uA) gave 3.16 us at that point but 3.86 us at V_B = 0.8 V; a stronger
+boost (10 uA) overshot VTG - VS and read 3.92 us; the 5 uA kick stayed.
+Over the 12 points of the startup row and both signs of V_C the scratch
+runs read 2.0 to 3.9 us, the worst at slow_cold, 125 C, V_B = 0.3 V, where
+VTG - VS settles with the units' own time constant, about 0.7 us. The
+3.5 us aim is not reached there.
+
+2.20 Bench transients and run time
+----------------------------------
+
+* Every power-up transient of the whole divider now starts with each node
+  at 0 V (``uic``), the unpowered chip. With the supplies at 0 V the
+  operating-point search failed at ss, -40 C and ended in ngspice's
+  transient fallback, which took 23 of 66 s of one start-up case; the same
+  case with ``uic`` ran in a third of the time and settled within 0.15 us
+  of the old figure.
+* The testmode bench ran at reltol = 1e-6 (2.16), and its slow_cold run
+  took 1350 s, the longest single run of the sign-off, which took 33
+  minutes in all. Its TDI bits changed on TCK falls and its bursts came
+  from a repeating pwl, either of which can give breakpoint pairs that
+  differ only by rounding; each TDI bit now changes 50 ns after a TCK
+  fall, and four pulse sources in series make the bursts. With these and
+  ``uic``, reltol = 1e-5 runs through at slow_cold in 334 s (scratch run
+  with three others beside it), with the gain and every tap figure of the
+  1e-6 run, and the bench now runs at 1e-5. Which of the three changes let
+  1e-5 through was not isolated. At 1e-4 the transient still stops while the register switches
+  during a tap load (48.0 to 54.4 us, step 2.5e-20 s), with 2 pF on the
+  logic pins, with trap, with trtol = 1, with gmin = 1e-10 and with
+  rshunt = 1e12 alike.
+
 3. Crossings
 ============
 
@@ -354,6 +397,25 @@ fast_passives_slow    71.5         51.3          -1.35           0           -0.
 Every row that these benches feed is met at every crossing. The pool error
 misses its 1 mV budget at 125 C as it does at the ordinary corners (2.14).
 The squarer bow is the degenerated squarer's at +10 mV, with its trim
-centred at the crossing's own temperature. The vtref, testmux and supply
-benches, which take the whole divider, were not yet run at the crossings;
-they stay listed in ``signoff/pending`` (corner_crossings).
+centred at the crossing's own temperature.
+
+The vtref and supply benches, which take the whole divider, and the testmux
+bench ran at the same crossings after the VTG boost (2.19), each with
+``signoff sim crossings/vigquotient.crossings.toml BENCH --corner CROSSING``
+as ``make crossings`` runs it.
+
+====================  ==========  ==========  ==========  ===========  ==========  ==========
+Crossing              Vtref PM    Vtref       Supply      Supply       Tap error   Tap settle
+                      (deg)       error (mV)  (mA)        change       (mV)        (us)
+                                                          (% FS)
+====================  ==========  ==========  ==========  ===========  ==========  ==========
+slow_cold_low         67.2        13.08       0.453       0.023        3.64        1.7
+fast_hot_low          51.7        11.15       0.419       0.051        4.75        2.8
+slow_passives_fast    53.0        12.91       0.456       0.031        3.64        1.7
+fast_passives_slow    66.1        11.69       0.424       0.039        7.29        3.0
+====================  ==========  ==========  ==========  ===========  ==========  ==========
+
+Every row is met there too: the vtref margin against 45 degrees, its error
+against 20 mV, the supply current against 0.65 mA (a typical-corner row,
+read here for reference) and its change against 2% FS, and every tap within
+the observe buffers' 10 mV with no mux or VDDD-at-0 error.

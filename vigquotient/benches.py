@@ -95,7 +95,7 @@ vcontrol_bit1  control_bit1  0 {bit1}
 vcontrol_bit0  control_bit0  0 {bit0}
 .control
 save v(vout) v(vcm)
-tran 100n {stop} 0 {largest}
+tran 100n {stop} 0 {largest} uic
 let output = v(vout) - v(vcm)
 linearize output
 wrdata {file} output
@@ -236,7 +236,7 @@ vcontrol_vb   control_vb   0 pwl(0 0.3 12u 0.3 62u 0.8 112u 0.3)
 vcontrol_vc   control_vc   0 pwl(0 0.3 62u 0.3 63u -0.3)
 .control
 save v(vout) v(vcm) v(vbp) v(vbn) v(vcp) v(vcn)
-tran 20n 112u 0 {largest}
+tran 20n 112u 0 {largest} uic
 let output = v(vout) - v(vcm)
 let divisor = v(vbp) - v(vbn)
 let dividend = v(vcp) - v(vcn)
@@ -277,7 +277,7 @@ def function():
 
 POWER_UP_BODY = """
 .control
-tran 100n {stop} 0 {largest}
+tran 100n {stop} 0 {largest} uic
 wrnodev {file}
 .endc
 """
