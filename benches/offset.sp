@@ -7,14 +7,15 @@ offset: output offset at V_C = 0 and V_B = 0.5 V
 .include benches/divider.inc
 .include benches/static.inc
 
-* Two windows 3 us apart, both well after the 5 us start-up; the post script
-* refuses a sample whose output still moves between them.
+* Two windows 3 us apart, the first 3 us after the slowest start-up of the
+* startup bench (4.0 us); the post script refuses a sample whose output still
+* moves between them.
 .control
 save v(vout) v(vcm)
-tran 100n 14u 0 20n uic
+tran 100n 11u 0 20n uic
 let output = v(vout) - v(vcm)
-meas tran early avg output from=10u to=11u
-meas tran late  avg output from=13u to=14u
+meas tran early avg output from=7u to=8u
+meas tran late  avg output from=10u to=11u
 let early_mv = early * 1000
 let late_mv = late * 1000
 echo early_mv = $&early_mv

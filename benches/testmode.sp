@@ -13,10 +13,10 @@ testmode: three-point gain through the forced divisor
 .param period = 200n
 .param t3=0 t2=1 t1=0 t0=0
 
-* At the project's reltol of 1e-4 the transient stops while the register
-* switches during the tap loads ('timestep too small'); 1e-5 runs through
-* with the gain and tap figures of 1e-6 (design notes 2.20).
-.options reltol=1e-5
+* At the project's reltol of 1e-4, and at times at 1e-5, the transient stops
+* while the register switches during the tap loads ('timestep too small');
+* 2e-6 runs through with the gain and tap figures of 1e-6 (design notes 2.20).
+.options reltol=2e-6
 
 * supplies
 vsupply  vdd  0 pwl(0 0 1u {vdd})

@@ -364,13 +364,23 @@ VTG - VS settles with the units' own time constant, about 0.7 us. The
   from a repeating pwl, either of which can give breakpoint pairs that
   differ only by rounding; each TDI bit now changes 50 ns after a TCK
   fall, and four pulse sources in series make the bursts. With these and
-  ``uic``, reltol = 1e-5 runs through at slow_cold in 334 s (scratch run
+  ``uic``, reltol = 1e-5 ran through at slow_cold in 334 s (scratch run
   with three others beside it), with the gain and every tap figure of the
-  1e-6 run, and the bench now runs at 1e-5. Which of the three changes let
-  1e-5 through was not isolated. At 1e-4 the transient still stops while the register switches
-  during a tap load (48.0 to 54.4 us, step 2.5e-20 s), with 2 pF on the
-  logic pins, with trap, with trtol = 1, with gmin = 1e-10 and with
-  rshunt = 1e12 alike.
+  1e-6 run; which change let it through was not isolated. The clean-clone
+  CI run after the VTG boost (2.19) then stopped at slow_cold at 1e-5
+  (48.2 us, step 2.5e-20 s, inside a tap load), and so did scratch runs of
+  that deck at 1e-5 with itl4 = 100, with trap, with a 5 ns largest step,
+  with rshunt = 1e12 and with the bursts written out as plain pwl; 1e-5
+  with 2 pF on the logic pins ran through, once. At 1e-4 it stops too, with
+  2 pF on the logic pins, trap, trtol = 1, gmin = 1e-10 or rshunt = 1e12
+  alike. The bench runs at 2e-6, which ran through at all three corners
+  (613 s at slow_cold beside seven other runs, against 736 s at 1e-6) with
+  the gain and every tap figure of 1e-6.
+* The offset bench reads its windows at 7 to 8 and 10 to 11 us, 3 us after
+  the slowest start-up (4.02 us, slow_cold, 125 C, V_B = 0.3 V), where it
+  read at 10 to 11 and 13 to 14 us; its 90 runs came before the testmode
+  runs in the sign-off's queue. The drift between the windows is still
+  printed, and a sample that moves more than 0.1 mV is refused.
 
 3. Crossings
 ============

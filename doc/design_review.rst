@@ -177,7 +177,12 @@ schematic unless the extracted core is named.
      - A start-up kick charges the shunt gate, not VTG, while a bare replica
        squarer carries less than 0.5 uA, and lets go once VS is within 0.1
        to 0.2 V of its target. A 3.7 pF capacitor from VTG to VS takes the
-       VTG pole out of the threshold loop. Start-up reads 2.3 to 3.7 us.
+       VTG pole out of the threshold loop. That read 2.3 to 3.7 us on the
+       startup bench at tt, but the whole sign-off run then read 5.14 us at
+       slow_cold, -40 C, V_B = 0.3 V, where the 1 uA feed charged that
+       capacitor too slowly; a 5 uA VTG boost, held on by a sense unit until
+       VTG - VS is about 30 mV short, brought the row to 2.63 to 4.02 us
+       (design notes 2.19).
      - startup bench, every corner, -40 and 125 C, V_B 0.3 and 0.8 V,
        V_C of +-0.3 V, VDDD ramped and held at 0 V
    * - F2
@@ -194,9 +199,10 @@ schematic unless the extracted core is named.
      - The offset deck read the output 9 to 10 us after a power-up that
        itself took up to 10.4 us.
      - serious
-     - The deck reads two windows, 10 to 11 us and 13 to 14 us, and its post
-       script refuses a sample that moves more than 0.1 mV between them,
-       printing the drift beside the offset.
+     - The deck reads two windows, 7 to 8 us and 10 to 11 us (first 10 to
+       11 and 13 to 14 us, moved once start-up read 4.0 us at worst), and its
+       post script refuses a sample that moves more than 0.1 mV between
+       them, printing the drift beside the offset.
      - offset bench (drift_mv, vo_mv), ``tests/test_post.py``
    * - F4
      - The offset sigma read 3.99 mV against 4 mV.

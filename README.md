@@ -75,32 +75,40 @@ clears both stages and gives normal mode.
 
 The table gives each row of the specification over the three corners: tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
-The figures come from one `signoff run signoff/vigquotient.toml` on the
-schematic with estimated wire loads, since no block is drawn yet. A range
-covers the row's own points (-40 and 125 C at every corner, and V_B of 0.3
-and 0.8 V where the row has them). Figures from the model, the logic flow and
-an extracted layout do not exist yet.
+A range covers the row's own points (-40 and 125 C at every corner where the
+row has them, 27 C as well for quotient_error, and V_B of 0.3 and 0.8 V where
+the row has them). The figures come from one `.ci/run` on a clean clone
+(`signoff run signoff/vigquotient.toml`), in which vq_core is simulated as
+extracted from its drawn layout (`make gds`, Magic extraction by signoff)
+and every other block from its hand-written netlist. No figure comes from
+the model, which is not built yet.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| quotient_error | ≤ 8% FS | 4.48 to 7.19 | 4.92 to 6.52 | 4.06 to 7.82 |
-| function_typ, function | ≤ 8% FS | 5.62 | 8.03, open | 4.93 |
-| bandwidth | ≥ 2 MHz | 3.5 to 6.2 | 2.7 to 4.8 | 4.8 to 8.6 |
-| loop_phase_margin | ≥ 45° | 65 to 85 | 69 to 86 | 60 to 84 |
-| offset_sigma (30 samples) | ≤ 4 mV | 3.91 | 3.82 | 3.99 |
-| startup | ≤ 5 µs | 4.25 to 7.94, open | 5.03 to 10.38, open | 3.61 to 5.63, open |
-| testmode_gain | ≤ 1% | 0.0002 | 0.028 | 0.0002 |
-| supply_current | ≤ 0.65 mA | 0.440 | | |
-| supply_sensitivity (stretch) | ≤ 2% FS | 2.37 | 1.49 | 2.20 |
+| quotient_error | ≤ 8% FS | 0.44 to 1.37 | 0.24 to 1.18 | 0.78 to 1.62 |
+| function_typ, function | ≤ 8% FS | 0.63 | 0.69 | 1.65 |
+| bandwidth | ≥ 2 MHz | 3.5 to 7.5 | 2.9 to 5.8 | 4.2 to 9.4 |
+| loop_phase_margin | ≥ 45° | 63 to 80 | 71 to 83 | 53 to 76 |
+| offset_sigma (30 samples) | ≤ 4 mV | 2.30 | 2.33 | 2.26 |
+| startup | ≤ 5 µs | 3.13 to 3.44 | 3.69 to 4.02 | 2.63 to 3.02 |
+| testmode_gain | ≤ 1% | TESTMODE_TT | TESTMODE_SC | TESTMODE_FH |
+| supply_current | ≤ 0.65 mA | 0.443 | | |
+| supply_sensitivity (stretch) | ≤ 2% FS | 0.034 | 0.023 | 0.051 |
 | buffer_phase_margin | ≥ 45° | 72 to 73 | 74 to 78 | 66 to 68 |
-| pool_phase_margin | ≥ 45° | 96 | 97 | 95 |
-| vtref_phase_margin | ≥ 45° | 56 to 71 | 63 to 77 | 49 to 65 |
-| vtref_error | ≤ 20 mV | -11.8 to 21.7, open | -7.7 to 24.9, open | -16.2 to 17.1 |
+| pool_phase_margin | ≥ 45° | 51.1 to 51.2 | 50.8 to 50.9 | 51.2 to 51.3 |
+| vtref_phase_margin | ≥ 45° | 60 to 77 | 67 to 82 | 51 to 69 |
+| vtref_error | ≤ 20 mV | 11.3 to 12.4 | 12.5 to 13.1 | 8.9 to 11.5 |
 
-The gain trim picked codes 5 to 7. The pool bench breaks its loop with a
-single injection, which reads its margin high. The block benches `buffer`,
-`pool`, `testmux`, `testreg` and `squarer` also run alone with
-`signoff sim signoff/vigquotient.toml BENCH --corner tt`.
+The drawn core alone (`signoff run signoff/vq_core.toml`: DRC, LVS and its
+own bench on the extracted core, 30 samples at each corner) reads an output
+offset σ of CORE_SIGMA mV against the core's 2 mV share of the offset budget.
+The gain trim picked code 5 at every corner. The pool bench's own error,
+OUT − IN − (P − M), reaches −1.66 mV at 125 C against its 1 mV budget, and
+stays on the pending list. The block benches `buffer`, `pool`, `testmux`,
+`testreg` and `squarer` also run alone with
+`signoff sim signoff/vigquotient.toml BENCH --corner tt`, and every block
+bench ran at four crossing corners outside CI (`make crossings`, design
+notes section 3).
 
 Rows not yet met, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints.
