@@ -361,7 +361,8 @@ benches.
        estimated at 1.5 to 1.85 MHz.
      - serious
      - The case did not hold in simulation. The bandwidth bench reads
-       3.06 MHz there with the extracted core.
+       2.93 MHz at slow_cold, 125 C, V_B = 0.3 V with the extracted core
+       (clean-clone CI run).
      - bandwidth bench (bandwidth), slow_cold at 125 C
    * - P2
      - The degeneration and the threshold offset were estimated to bend
@@ -390,8 +391,8 @@ benches.
      - The L = 80 um trim segments are slow on silicon (a pole near
        0.4 to 0.75 MHz), which the quasi-static models cannot show.
      - minor
-     - Open. At the codes picked (5 to 8) the segments carry 5 to 8% of
-       the dividend signal. Splitting each segment into series L = 10 um
+     - Open. At the code picked (5 at every corner in the clean-clone CI
+       run) the segments carry about 5% of the dividend signal. Splitting each segment into series L = 10 um
        devices is the fix, and is not yet done.
      - none yet; listed in ``signoff/pending`` (trim_segment_speed)
 

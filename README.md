@@ -77,8 +77,9 @@ The table gives each row of the specification over the three corners: tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
 A range covers the row's own points (-40 and 125 C at every corner where the
 row has them, 27 C as well for quotient_error, and V_B of 0.3 and 0.8 V where
-the row has them). The figures come from one `.ci/run` on a clean clone
-(`signoff run signoff/vigquotient.toml`), in which vq_core is simulated as
+the row has them). The figures come from one `.ci/run` on a clean clone with an empty HOME
+(`signoff run signoff/vigquotient.toml`, verdict SIGNOFF OPEN: every miss
+is a row of the next stage, listed in `signoff/pending`), in which vq_core is simulated as
 extracted from its drawn layout (`make gds`, Magic extraction by signoff)
 and every other block from its hand-written netlist. No figure comes from
 the model, which is not built yet.
@@ -91,7 +92,7 @@ the model, which is not built yet.
 | loop_phase_margin | ≥ 45° | 63 to 80 | 71 to 83 | 53 to 76 |
 | offset_sigma (30 samples) | ≤ 4 mV | 2.30 | 2.33 | 2.26 |
 | startup | ≤ 5 µs | 3.13 to 3.44 | 3.69 to 4.02 | 2.63 to 3.02 |
-| testmode_gain | ≤ 1% | TESTMODE_TT | TESTMODE_SC | TESTMODE_FH |
+| testmode_gain | ≤ 1% | 0.0031 | 0.0026 | 0.0038 |
 | supply_current | ≤ 0.65 mA | 0.443 | | |
 | supply_sensitivity (stretch) | ≤ 2% FS | 0.034 | 0.023 | 0.051 |
 | buffer_phase_margin | ≥ 45° | 72 to 73 | 74 to 78 | 66 to 68 |
@@ -101,7 +102,9 @@ the model, which is not built yet.
 
 The drawn core alone (`signoff run signoff/vq_core.toml`: DRC, LVS and its
 own bench on the extracted core, 30 samples at each corner) reads an output
-offset σ of CORE_SIGMA mV against the core's 2 mV share of the offset budget.
+offset σ of 1.55 (tt), 1.59 (slow_cold) and 1.52 mV (fast_hot) against the
+core's 2 mV share of the offset budget, with DRC clean and LVS matched:
+SIGNOFF PASS. The whole run took 1282 s (`ci: elapsed`).
 The gain trim picked code 5 at every corner. The pool bench's own error,
 OUT − IN − (P − M), reaches −1.66 mV at 125 C against its 1 mV budget, and
 stays on the pending list. The block benches `buffer`, `pool`, `testmux`,
