@@ -48,8 +48,8 @@ vsource_tld   tld_load     0 pwl(0 0 25.8u 0 25.801u {vddd} 25.9u {vddd} 25.901u
 * tap loads, TAP = 1 to 7 from 42 us, one every 6 us
 * Each load clocks four bits, at T, T + 0.2, T + 0.4 and T + 0.6 us, from four
 * pulse sources in series, each repeating every 6 us, and each TDI bit changes
-* 50 ns after a TCK fall. A repeating pwl for the burst, or a TDI edge on a
-* TCK edge, stopped the transient with a timestep of 2.5e-20 s.
+* 50 ns after a TCK fall, so that no two sources' edges coincide. This alone
+* did not let reltol = 1e-5 through (design notes 2.20).
 vtap_tck0     tck_source   tck_burst1 pulse(0 {vddd} 42u   5n 5n 95n 6u)
 vtap_tck1     tck_burst1   tck_burst2 pulse(0 {vddd} 42.2u 5n 5n 95n 6u)
 vtap_tck2     tck_burst2   tck_burst3 pulse(0 {vddd} 42.4u 5n 5n 95n 6u)

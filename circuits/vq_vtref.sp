@@ -144,8 +144,9 @@ xkick        amp_b  ready  kick VDD  sg13_hv_pmos w=2u    l=1u
 * bootstrap capacitor and the units' gates to the threshold. A sense unit
 * (the units' own size) holds boost_n at VDD while it carries under its
 * 30 nA pull-up, half a unit's current, so 5 uA charges VTG until VTG - VS
-* is about 30 mV short of its level. Steady, boost_n sits at VS and the
-* switch is off; the sense unit adds 30 nA to what the shunt sinks.
+* is about 30 mV short of its level; the switch's turn-off delay carried
+* VTG - VS some 20 mV past its level at ss, -40 C. Steady, boost_n sits at
+* VS and the switch is off; the sense unit adds 30 nA to what the shunt sinks.
 xsense       boost_n VTG   VS   VSS  sg13_hv_nmos w=3u    l=10u
 xsense_load  boost_n pref  VDD  VDD  sg13_hv_pmos w=0.5u  l=20u
 xboost_src   boost_s pref  VDD  VDD  sg13_hv_pmos w=16u   l=4u

@@ -345,7 +345,8 @@ adds 30 nA to the shunt's current. A stronger kick on the shunt gate
 (10 uA) gave 3.16 us at that point but 3.86 us at V_B = 0.8 V; a stronger
 boost (10 uA) overshot VTG - VS and read 3.92 us; the 5 uA kick stayed.
 Over the 12 points of the startup row and both signs of V_C the scratch
-runs read 2.0 to 3.9 us, the worst at slow_cold, 125 C, V_B = 0.3 V, where
+runs read 2.0 to 3.9 us, and the clean-clone CI run 2.63 to 4.02 us, the
+worst at slow_cold, 125 C, V_B = 0.3 V, where
 VTG - VS settles with the units' own time constant, about 0.7 us. The
 3.5 us aim is not reached there.
 
