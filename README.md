@@ -104,7 +104,7 @@ The drawn core alone (`signoff run signoff/vq_core.toml`: DRC, LVS and its
 own bench on the extracted core, 30 samples at each corner) reads an output
 offset σ of 1.55 (tt), 1.59 (slow_cold) and 1.52 mV (fast_hot) against the
 core's 2 mV share of the offset budget, with DRC clean and LVS matched:
-SIGNOFF PASS. The whole run took 1282 s (`ci: elapsed`).
+SIGNOFF PASS. The whole run took 1406 s (`ci: elapsed`).
 The gain trim picked code 5 at every corner. The pool bench's own error,
 OUT − IN − (P − M), reaches −1.66 mV at 125 C against its 1 mV budget, and
 stays on the pending list. The block benches `buffer`, `pool`, `testmux`,
