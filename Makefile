@@ -6,7 +6,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist typ corners crossings testmode gds layout test pytest signoff clean
+.PHONY: all netlist typ corners crossings testmode model logic flow datasheet gds layout test pytest signoff clean
 
 all: netlist
 
@@ -63,6 +63,32 @@ crossings: netlist gds
 
 testmode: netlist
 	signoff sim $(CONFIG) testmode --corner $(CORNER)
+
+# model: block benches, the fit and the nine-point comparison at each corner,
+# or at one with CORNER set on the command line.
+model: netlist gds
+	signoff sim $(CONFIG) model $(if $(filter command line,$(origin CORNER)),--corner $(CORNER_NAME))
+
+# ----------------------------------------------------------------------------
+# Test register logic
+# ----------------------------------------------------------------------------
+logic:
+	$(PYTHON) -m vigquotient.logic bench
+	$(PYTHON) -m vigquotient.logic reset
+
+flow:
+	$(PYTHON) -m vigquotient.flow
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# Plots, the characteristics table and the README's results table, from the
+# last whole sign-off run; with none yet, the run is made first.
+RUN := build/signoff/vigquotient
+
+datasheet:
+	test -f $(RUN)/spec/values.csv || $(MAKE) netlist gds signoff
+	$(PYTHON) scripts/datasheet.py $(RUN)
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -4,15 +4,15 @@
 import numpy as np
 import pytest
 
-from vigquotient import benches, spice
+from vigquotient import function, loop, spice, staircase
 from vigquotient.measure import MeasureError
 
 
 def test_slopes_by_code():
     rows = [(0, 0.0, 0.001), (0, 0.3, 0.085), (1, 0.3, 0.090), (1, 0.0, 0.002)]
-    assert benches.slopes_by_code(rows) == pytest.approx({0: 0.084, 1: 0.088})
+    assert staircase.slopes_by_code(rows) == pytest.approx({0: 0.084, 1: 0.088})
     with pytest.raises(MeasureError):
-        benches.slopes_by_code([(0, 0.0, 0.001)])
+        staircase.slopes_by_code([(0, 0.0, 0.001)])
 
 
 def test_track_error_uses_only_the_windows():
@@ -22,28 +22,28 @@ def test_track_error_uses_only_the_windows():
     output = 0.15 * dividend / divisor
     output[time < 2e-6] += 0.075
     output[time > 8e-6] += 0.003
-    assert benches.track_error(time, output, divisor, dividend, [(3e-6, 7e-6)]) == pytest.approx(0)
-    assert benches.track_error(time, output, divisor, dividend, [(3e-6, 7e-6), (9e-6, 10e-6)]) == pytest.approx(2.0)
+    assert function.track_error(time, output, divisor, dividend, [(3e-6, 7e-6)]) == pytest.approx(0)
+    assert function.track_error(time, output, divisor, dividend, [(3e-6, 7e-6), (9e-6, 10e-6)]) == pytest.approx(2.0)
     with pytest.raises(MeasureError):
-        benches.track_error(time, output, divisor, dividend, [(20e-6, 30e-6)])
+        function.track_error(time, output, divisor, dividend, [(20e-6, 30e-6)])
 
 
 def test_break_net_moves_only_the_named_instances():
     text = "xpool_a ga ga x VCM n ib VDD VSS vq_pool\nxbuffer n VOUT VOUT ib VDD VSS vq_buffer\n"
-    broken = benches.break_net(text, {"xpool_a"}, "n", "n_pools")
+    broken = loop.break_net(text, {"xpool_a"}, "n", "n_pools")
     assert "xpool_a ga ga x VCM n_pools ib VDD VSS vq_pool" in broken
     assert "xbuffer n VOUT" in broken
     with pytest.raises(MeasureError):
-        benches.break_net(text, {"xpool_b"}, "n", "n_pools")
+        loop.break_net(text, {"xpool_b"}, "n", "n_pools")
     with pytest.raises(MeasureError):
-        benches.break_net(text, {"xbuffer"}, "vs", "vs_loop")
+        loop.break_net(text, {"xbuffer"}, "vs", "vs_loop")
 
 
 def test_add_before_ends():
     text = ".subckt top a b\nr1 a b 1k\n.ends top\n"
-    assert "vinject a b 0\n.ends top" in benches.add_before_ends(text, "top", "vinject a b 0")
+    assert "vinject a b 0\n.ends top" in loop.add_before_ends(text, "top", "vinject a b 0")
     with pytest.raises(MeasureError):
-        benches.add_before_ends(text, "other", "vinject a b 0")
+        loop.add_before_ends(text, "other", "vinject a b 0")
 
 
 def test_at_conditions_replaces_one_line_each():
@@ -64,68 +64,68 @@ def test_points_parse_and_refuse():
 
 
 def test_staircase_holds_each_level_for_one_step():
-    text = benches.staircase([0.3, 0.3, 0.5], start=1e-6, step=1e-6, edge=1e-8)
+    text = staircase.staircase([0.3, 0.3, 0.5], start=1e-6, step=1e-6, edge=1e-8)
     assert text == "pwl(0 0.3 3e-06 0.3 3.01e-06 0.5)"
     with pytest.raises(MeasureError):
-        benches.staircase([])
+        staircase.staircase([])
 
 
 def test_settled_value_of_an_exponential_tail():
     final, tau, spacing = 0.1, 1e-6, 0.8e-6
     samples = [final - 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
-    assert benches.settled_value(*samples) == pytest.approx(final, abs=1e-7)
+    assert staircase.settled_value(*samples) == pytest.approx(final, abs=1e-7)
     rising = [final + 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
-    assert benches.settled_value(*rising) == pytest.approx(final, abs=1e-7)
-    assert benches.settled_value(0.1, 0.1, 0.10001) == pytest.approx(0.10001)
+    assert staircase.settled_value(*rising) == pytest.approx(final, abs=1e-7)
+    assert staircase.settled_value(0.1, 0.1, 0.10001) == pytest.approx(0.10001)
 
 
 def test_settled_value_of_a_damped_ring():
     # Samples of final + a r^k with r = -0.25 converge to final.
     final, a, r = 0.1, 0.0008, -0.25
     samples = [final + a * r**k for k in range(3)]
-    assert benches.settled_value(*samples) == pytest.approx(final, abs=1e-9)
+    assert staircase.settled_value(*samples) == pytest.approx(final, abs=1e-9)
 
 
 def test_settled_value_refuses_drift_and_growth():
     with pytest.raises(MeasureError):
-        benches.settled_value(0.100, 0.101, 0.102)
+        staircase.settled_value(0.100, 0.101, 0.102)
     with pytest.raises(MeasureError):
-        benches.settled_value(0.100, 0.101, 0.1)
+        staircase.settled_value(0.100, 0.101, 0.1)
     with pytest.raises(MeasureError):
-        benches.settled_value(0.08, 0.09, 0.099)
+        staircase.settled_value(0.08, 0.09, 0.099)
 
 
 def test_step_values_take_each_settled_step():
     time = np.linspace(0, 5e-6, 5001)
     value = np.where(time < 3.01e-6, 0.01, 0.02)
-    found = benches.step_values(time, value, 2, start=1e-6, step=2e-6)
+    found = staircase.step_values(time, value, 2, start=1e-6, step=2e-6)
     assert found == pytest.approx([0.01, 0.02])
     moving = value + (time > 4.0e-6) * (time - 4.0e-6) * 2000
     with pytest.raises(MeasureError):
-        benches.step_values(time, moving, 2, start=1e-6, step=2e-6)
+        staircase.step_values(time, moving, 2, start=1e-6, step=2e-6)
     # A held step is neither read nor judged.
-    assert benches.step_values(time, moving, 2, start=1e-6, step=2e-6, read=[True, False]) == pytest.approx([0.01])
+    assert staircase.step_values(time, moving, 2, start=1e-6, step=2e-6, read=[True, False]) == pytest.approx([0.01])
     with pytest.raises(MeasureError):
-        benches.step_values(time, value, 3, start=1e-6, step=2e-6)
+        staircase.step_values(time, value, 3, start=1e-6, step=2e-6)
 
 
 def test_nodeset_from_ic():
     text = "* Intermediate Transient Solution\n.ic v(vbp) = 1.75\n.ic v(xdut.n) = 1.5012\n"
-    assert benches.nodeset_from_ic(text) == ".nodeset v(vbp)=1.75\n.nodeset v(xdut.n)=1.5012\n"
+    assert staircase.nodeset_from_ic(text) == ".nodeset v(vbp)=1.75\n.nodeset v(xdut.n)=1.5012\n"
     with pytest.raises(MeasureError):
-        benches.nodeset_from_ic("* only a comment\n")
+        staircase.nodeset_from_ic("* only a comment\n")
     with pytest.raises(MeasureError):
-        benches.nodeset_from_ic(".ic v(vbp) 1.75\n")
+        staircase.nodeset_from_ic(".ic v(vbp) 1.75\n")
 
 
 def test_steady_supplies():
     static = ("vsupply        vdd           0  pwl(0 0 1u {vdd})\nvdigital       vddd          0  pwl(0 0 1u {vddd})\n"
               "vsource_atp   atp_source   0  pwl(0 0 1u {vcm_level + 0.25})\n")
-    steady = benches.steady_supplies(static)
+    steady = staircase.steady_supplies(static)
     assert "vsupply        vdd           0  {vdd}" in steady and "pwl" not in steady
     assert "atp_source   0  {vcm_level + 0.25}" in steady
     with pytest.raises(MeasureError):
-        benches.steady_supplies("vsupply vdd 0 {vdd}\n")
+        staircase.steady_supplies("vsupply vdd 0 {vdd}\n")
 
 
 def test_run_with_steps_retries_only_a_stalled_step(monkeypatch, tmp_path):
@@ -138,35 +138,35 @@ def test_run_with_steps_retries_only_a_stalled_step(monkeypatch, tmp_path):
         return "log"
 
     monkeypatch.setattr(spice, "run", fake_run)
-    assert benches.run_with_steps(lambda largest: largest, tmp_path, "deck") == "log"
+    assert staircase.run_with_steps(lambda largest: largest, tmp_path, "deck") == "log"
     assert tried == ["20n", "50n"]
 
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: (_ for _ in ()).throw(MeasureError("syntax")))
     with pytest.raises(MeasureError, match="syntax"):
-        benches.run_with_steps(lambda largest: largest, tmp_path, "deck")
+        staircase.run_with_steps(lambda largest: largest, tmp_path, "deck")
 
 
 def test_with_holds_repeats_a_new_dividend_or_shift():
     points = [(0.3, 0.0, 4, 0.0), (0.35, 0.0, 4, 0.0), (0.3, 0.3, 4, 0.0), (0.3, 0.3, 4, 0.02)]
-    held, read = benches.with_holds(points)
-    hold = benches.HOLD_STEPS
+    held, read = staircase.with_holds(points)
+    hold = staircase.HOLD_STEPS
     assert len(held) == len(points) + 2 * hold
     assert read.count(True) == len(points)
     assert [point for point, kept in zip(held, read) if kept] == points
     assert held[2:2 + hold] == [points[2]] * hold and read[2:2 + hold] == [False] * hold
     jump = [(0.3, 0.3, 4, 0.0), (0.8, 0.3, 4, 0.0)]
-    assert benches.with_holds(jump)[1] == [True] + [False] * hold + [True]
+    assert staircase.with_holds(jump)[1] == [True] + [False] * hold + [True]
 
 
 def test_slopes_from_basis_add_the_bit_steps():
     measured = {0: 0.0850, 1: 0.0859, 2: 0.0868, 4: 0.0886, 8: 0.0922}
-    slopes = benches.slopes_from_basis(measured)
+    slopes = staircase.slopes_from_basis(measured)
     assert slopes[0] == pytest.approx(0.0850)
     assert slopes[5] == pytest.approx(0.0850 + 0.0009 + 0.0036)
     assert slopes[15] == pytest.approx(0.0850 + 0.0009 + 0.0018 + 0.0036 + 0.0072)
     assert len(slopes) == 16
     with pytest.raises(MeasureError):
-        benches.slopes_from_basis({0: 0.085, 1: 0.086})
+        staircase.slopes_from_basis({0: 0.085, 1: 0.086})
 
 
 def test_bench_levels_leave_out_only_the_named_sources():

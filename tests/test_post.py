@@ -49,3 +49,35 @@ def test_squarer_bow_of_square_laws(monkeypatch, tmp_path, capsys):
     assert "vt_v = 0.7200" in printed
     assert "k_ua_v2 = 28.000" in printed
     assert "degenerated_bow_pct_fs = 0.0" in printed
+
+
+# ----------------------------------------------------------------------------
+# Tap settling
+# ----------------------------------------------------------------------------
+
+def tap_waveforms(settle_constant, step=0.01):
+    """ATO settles on each tap from a step off with the given time constant; the output holds."""
+    time = np.arange(40e-6, 42.65e-6 + 6e-6 * 7, 10e-9)
+    observed = np.full(time.size, 1.5)
+    for tap, strobe in enumerate(post.TAP_STROBES, 1):
+        after = time >= strobe
+        observed[after] = 1.0 + 0.1 * tap + step * np.exp(-(time[after] - strobe) / settle_constant)
+    return time, np.zeros(time.size), observed
+
+
+def test_taps_print_each_node_and_its_settling(capsys):
+    post.taps(*tap_waveforms(0.2e-6))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # 10 mV decays into the 1 mV band after ln(10) time constants, read on a 10 ns grid
+    assert float(printed["tap1_vtg_settle_us"]) == pytest.approx(0.2 * np.log(10), abs=0.015)
+    assert float(printed["tap_settle_us"]) == pytest.approx(0.2 * np.log(10), abs=0.015)
+    assert printed["tap5_n_level_v"] == "1.5000"
+    assert printed["tap7_bias_level_v"] == "1.7000"
+
+
+def test_taps_refuse_a_node_still_moving():
+    time, output, observed = tap_waveforms(3e-6, step=0.1)
+    with pytest.raises(MeasureError):
+        post.taps(time, output, observed)
+    with pytest.raises(MeasureError):
+        post.taps(time[:1000], output[:1000], observed[:1000])

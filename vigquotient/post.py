@@ -67,6 +67,7 @@ def testmode():
 # load starts, one load every 6 us from 42 us.
 TAP_STROBES = [42.65e-6 + 6e-6 * index for index in range(7)]
 TAP_HOLD = 5.35e-6
+TAP_NODES = ("vtg", "x", "ga", "gb", "n", "vref", "bias")
 TAP_BAND = 1e-3
 TAP_DRIFT = 1e-3
 OUTPUT_DRIFT = 0.5e-3
@@ -86,8 +87,9 @@ def taps(time, output, observed):
                                             0.01 * FULL_SCALE, strobe)
         drift = level - float(np.interp(end - 1e-6, time, observed))
         output_drift = float(np.interp(end, time, output) - np.interp(end - 1e-6, time, output))
-        print(f"tap{tap}_level_v = {level:.4f}")
-        print(f"tap{tap}_settle_us = {settle * 1e6:.3f}")
+        node = TAP_NODES[tap - 1]
+        print(f"tap{tap}_{node}_level_v = {level:.4f}")
+        print(f"tap{tap}_{node}_settle_us = {settle * 1e6:.3f}")
         print(f"tap{tap}_output_settle_us = {output_settle * 1e6:.3f}")
         if abs(drift) > TAP_DRIFT or abs(output_drift) > OUTPUT_DRIFT:
             raise MeasureError(f"tap {tap}: ATO moves {drift * 1e3:.2f} mV and the output {output_drift * 1e3:.2f} mV "

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from vigquotient.measure import MeasureError
@@ -97,3 +98,20 @@ def points(log, tag, columns):
     if not rows:
         raise MeasureError(f"no {tag} lines in the log")
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Command benches
+# ----------------------------------------------------------------------------
+
+def command(bench, arguments):
+    """Run one command bench; a failed measurement exits non-zero with its reason."""
+    if arguments:
+        print(f"usage: python3 -m vigquotient.{bench.__module__.rsplit('.', 1)[-1]}", file=sys.stderr)
+        return 2
+    try:
+        bench()
+    except MeasureError as error:
+        print(f"{bench.__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,13 +1,12 @@
 # ============================================================================
-# benches.py  command benches of the whole divider
+# staircase.py  staircase runs, gain trim and power-up operating point
 # ============================================================================
 import re
-import sys
 
 import numpy as np
 
-from vigquotient import measure, spice, squarer
-from vigquotient.measure import FULL_SCALE, MeasureError
+from vigquotient import measure, spice
+from vigquotient.measure import MeasureError
 
 # The code is picked where V_o(V_C = 0.3 V) - V_o(0) at V_B = 0.5 V, 27 C and
 # 3.3 V lies nearest this slope. It is 0.994 of the ideal 0.09 V, the point
@@ -15,8 +14,6 @@ from vigquotient.measure import FULL_SCALE, MeasureError
 # the bare threshold (squarer bench, 27 C, every corner within 0.1 mV).
 TRIM_TARGET_SLOPE = 0.0895
 TRIM_CODES = range(16)
-DIVISOR_POINTS = [round(0.30 + 0.05 * step, 2) for step in range(11)]
-DIVIDEND_POINTS = [-0.3, 0.0, 0.3]
 
 
 def levels(vb=0.5, vc=0.0, code=4, shift=0.0):
@@ -192,85 +189,6 @@ def slopes_by_code(table):
         slopes[code] = outputs[0.3] - outputs[0.0]
     return slopes
 
-
-# ----------------------------------------------------------------------------
-# Transfer
-# ----------------------------------------------------------------------------
-# V_B steps inside each V_C, then the V_C common mode moved by -20 and +20 mV
-# at the corners of the range.
-SHIFTS = (-0.02, 0.02)
-
-
-def transfer():
-    header, netlist, folder = spice.environment()
-    code, slopes = trim_search(header, netlist, folder)
-    points = [(divisor, dividend, code, 0.0) for dividend in DIVIDEND_POINTS for divisor in DIVISOR_POINTS]
-    points += [(divisor, dividend, code, shift) for shift in SHIFTS for dividend in (-0.3, 0.3) for divisor in (0.3, 0.8)]
-    outputs = run_staircase(header, netlist, folder, "sweep", points)
-    divisors, dividends, _, shifts = (np.array(column) for column in zip(*points))
-    plain = shifts == 0
-    error = measure.error_pct_fs(divisors[plain], dividends[plain], outputs[plain])
-    moved = measure.error_pct_fs(divisors[~plain], dividends[~plain], outputs[~plain])
-
-    worst = int(np.argmax(np.abs(outputs[plain] - measure.ideal_quotient(divisors[plain], dividends[plain]))))
-    offsets = measure.systematic_offset(divisors[plain], dividends[plain], outputs[plain])
-    largest = max(offsets, key=lambda divisor: abs(offsets[divisor]))
-    print(f"trim_code = {code}")
-    print(f"trim_slope_mv = {slopes[code] * 1000:.3f}")
-    print(f"error_pct_fs = {error:.3f}")
-    print(f"cm_error_pct_fs = {moved:.3f}")
-    print(f"worst_vb = {divisors[plain][worst]:.2f}")
-    print(f"worst_vc = {dividends[plain][worst]:.2f}")
-    print(f"offset_low_vb_mv = {offsets[min(offsets)] * 1000:.3f}")
-    print(f"offset_high_vb_mv = {offsets[max(offsets)] * 1000:.3f}")
-    print(f"offset_worst_mv = {offsets[largest] * 1000:.3f}")
-    print(f"offset_worst_vb = {largest:.2f}")
-
-
-# ----------------------------------------------------------------------------
-# Function
-# ----------------------------------------------------------------------------
-
-FUNCTION_BODY = """
-vcontrol_vb   control_vb   0 pwl(0 0.3 12u 0.3 62u 0.8 112u 0.3)
-vcontrol_vc   control_vc   0 pwl(0 0.3 62u 0.3 63u -0.3)
-.control
-save v(vout) v(vcm) v(vbp) v(vbn) v(vcp) v(vcn)
-tran 20n 112u 0 {largest} uic
-let output = v(vout) - v(vcm)
-let divisor = v(vbp) - v(vbn)
-let dividend = v(vcp) - v(vcn)
-linearize output divisor dividend
-wrdata function.txt output divisor dividend
-.endc
-"""
-# Windows judged: after power-up, and away from the V_C step.
-FUNCTION_WINDOWS = [(14e-6, 62e-6), (68e-6, 112e-6)]
-
-
-def track_error(time, output, divisor, dividend, windows):
-    """Worst |V_o - 0.15 V_C/V_B| inside the windows, in % of full scale."""
-    keep = np.zeros(time.shape, bool)
-    for start, end in windows:
-        keep |= (time >= start) & (time <= end)
-    if not keep.any():
-        raise MeasureError("no samples inside the judged windows")
-    return measure.error_pct_fs(divisor[keep], dividend[keep], output[keep])
-
-
-def function():
-    header, netlist, folder = spice.environment()
-    code, _ = trim_search(header, netlist, folder)
-    static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc"])
-    run_with_steps(lambda largest: spice.divider_deck("function transient", header, netlist, levels(0.3, 0.3, code),
-                                                      FUNCTION_BODY.replace("{largest}", largest), static=static),
-                   folder, "function")
-    table = measure.read_table(folder / "function.txt", 6)
-    error = track_error(table[:, 0], table[:, 1], table[:, 3], table[:, 5], FUNCTION_WINDOWS)
-    print(f"trim_code = {code}")
-    print(f"track_error_pct_fs = {error:.3f}")
-
-
 # ----------------------------------------------------------------------------
 # Operating point from a power-up
 # ----------------------------------------------------------------------------
@@ -315,158 +233,3 @@ def nodeset_from_ic(text):
     if not lines:
         raise MeasureError("no node voltages written")
     return "\n".join(lines) + "\n"
-
-
-# ----------------------------------------------------------------------------
-# Bandwidth
-# ----------------------------------------------------------------------------
-
-BANDWIDTH_BODY = """
-.control
-alter vcontrol_vc acmag = 1
-ac dec 40 1k 1g
-let response = (v(vout) - v(vcm)) / (v(vcp) - v(vcn))
-wrdata bandwidth.txt response
-.endc
-"""
-
-
-def bandwidth():
-    header, netlist, folder = spice.environment()
-    parameters = levels(vb=0.3)
-    nodeset = power_up_nodeset(header, netlist, folder, "bandwidth_power_up", parameters)
-    deck = spice.divider_deck("bandwidth", header, netlist, parameters, nodeset + BANDWIDTH_BODY, static=STEADY)
-    spice.run(deck, folder, "bandwidth")
-    table = measure.read_table(folder / "bandwidth.txt", 3)
-    print(f"f3db_mhz = {measure.bandwidth(table[:, 0], table[:, 1] + 1j * table[:, 2]) / 1e6:.4f}")
-
-
-# ----------------------------------------------------------------------------
-# Loop gains
-# ----------------------------------------------------------------------------
-
-def break_net(text, instances, net, inner):
-    """Move net on the named instance lines to inner, in a netlist's text."""
-    lines = text.splitlines()
-    moved = set()
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() in instances:
-            if net not in (word.lower() for word in words[1:]):
-                raise MeasureError(f"{words[0]} does not touch {net}")
-            lines[number] = " ".join([words[0]] + [inner if word.lower() == net else word for word in words[1:]])
-            moved.add(words[0].lower())
-    if moved != set(instances):
-        raise MeasureError(f"instances not found: {sorted(set(instances) - moved)}")
-    return "\n".join(lines) + "\n"
-
-
-def add_before_ends(text, subckt, line):
-    """Insert a line before the .ends of a subcircuit."""
-    marker = f".ends {subckt}"
-    if text.count(marker) != 1:
-        raise MeasureError(f"no single '{marker}' in the netlist")
-    return text.replace(marker, f"{line}\n{marker}")
-
-
-LOOP_BODY = """
-.control
-op
-ac dec 40 1k 1g
-let lg = -v({before})/v({after})
-wrdata {file} lg
-.endc
-"""
-
-
-def loop_gain(header, netlist, folder, top, before, after, file, parameters):
-    name = file.removesuffix(".txt")
-    nodeset = power_up_nodeset(header, netlist, folder, f"{name}_power_up", parameters, top)
-    deck = spice.divider_deck("loop gain", header, netlist, parameters,
-                              nodeset + LOOP_BODY.format(before=before, after=after, file=file), top=top,
-                              static=STEADY)
-    spice.run(deck, folder, file.removesuffix(".txt"))
-    table = measure.read_table(folder / file, 3)
-    return measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
-
-
-def divider_loop():
-    """Divider loop gain, broken where N reaches pools A and B."""
-    header, netlist, folder = spice.environment()
-    top = (spice.ROOT / "circuits/vigquotient.sp").read_text()
-    top = break_net(top, {"xpool_a", "xpool_b"}, "n", "n_pools")
-    top = add_before_ends(top, "vigquotient", "vloop_inject n_pools n dc 0 ac 1")
-    # V_B comes from the header, which carries the row's own point.
-    parameters = levels()
-    del parameters["vb"]
-    margin, crossing = loop_gain(header, netlist, folder, top, "xdut.n", "xdut.n_pools", "loop.txt", parameters)
-    print(f"pm_deg = {margin:.3f}")
-    print(f"ugf_mhz = {crossing / 1e6:.4f}")
-
-
-def vtref():
-    """Threshold loop gain in the whole divider, broken at the shunt gate, and the threshold error."""
-    header, netlist, folder = spice.environment()
-    broken = break_net(netlist, {"xshunt"}, "amp_b", "shunt_gate")
-    broken = add_before_ends(broken, "vq_vtref", "vloop_inject shunt_gate amp_b dc 0 ac 1")
-    margins = []
-    for divisor in (0.3, 0.8):
-        margin, _ = loop_gain(header, broken, folder, None, "xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate",
-                              f"vtref_loop_{divisor}.txt", levels(vb=divisor))
-        margins.append(margin)
-    error = threshold_error(header, netlist, folder)
-    print(f"pm_deg = {min(margins):.3f}")
-    print(f"pm_low_vb_deg = {margins[0]:.3f}")
-    print(f"pm_high_vb_deg = {margins[1]:.3f}")
-    print(f"error_mv = {error * 1000:.3f}")
-
-
-# ----------------------------------------------------------------------------
-# Threshold error
-# ----------------------------------------------------------------------------
-
-REPLICA_BODY = """
-xreplica replica_drain replica_gate replica_source 0 sg13_hv_nmos w=6u l=10u
-vreplica_drain  replica_drain  0 2.0
-vreplica_gate   replica_gate   0 1.2
-vreplica_source replica_source 0 0.5
-.control
-op
-let gate = v(xdut.vtg)
-let source = v(xdut.vs)
-echo reference_point $&gate $&source
-alter vreplica_source dc = $&source
-let start = gate - 0.2
-let stop = gate + 1.0
-dc vreplica_gate $&start $&stop 0.005
-let current = -i(vreplica_drain)
-wrdata replica.txt current
-.endc
-"""
-def threshold_error(header, netlist, folder):
-    """VTG less the gate voltage at a replica squarer's extrapolated threshold, with its source at VS."""
-    nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", levels())
-    deck = spice.divider_deck("threshold error", header, netlist, levels(), nodeset + REPLICA_BODY, static=STEADY)
-    log = spice.run(deck, folder, "threshold")
-    (gate, source), = spice.points(log, "reference_point", 2)
-    table = measure.read_table(folder / "replica.txt", 2)
-    return gate - squarer.threshold(table[:, 0], table[:, 1])
-
-
-COMMANDS = {"transfer": transfer, "function": function, "bandwidth": bandwidth, "loop": divider_loop, "vtref": vtref}
-
-
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in COMMANDS:
-        print(f"usage: benches.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
-        return 2
-    try:
-        COMMANDS[arguments[0]]()
-    except MeasureError as error:
-        print(f"benches: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,61 @@
+# ============================================================================
+# vtref.py  threshold reference loop and threshold error
+# ============================================================================
+import sys
+
+from vigquotient import measure, spice, squarer
+from vigquotient.loop import add_before_ends, break_net, loop_gain
+from vigquotient.staircase import STEADY, levels, power_up_nodeset
+
+def vtref():
+    """Threshold loop gain in the whole divider, broken at the shunt gate, and the threshold error."""
+    header, netlist, folder = spice.environment()
+    broken = break_net(netlist, {"xshunt"}, "amp_b", "shunt_gate")
+    broken = add_before_ends(broken, "vq_vtref", "vloop_inject shunt_gate amp_b dc 0 ac 1")
+    margins = []
+    for divisor in (0.3, 0.8):
+        margin, _ = loop_gain(header, broken, folder, None, "xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate",
+                              f"vtref_loop_{divisor}.txt", levels(vb=divisor))
+        margins.append(margin)
+    error = threshold_error(header, netlist, folder)
+    print(f"pm_deg = {min(margins):.3f}")
+    print(f"pm_low_vb_deg = {margins[0]:.3f}")
+    print(f"pm_high_vb_deg = {margins[1]:.3f}")
+    print(f"error_mv = {error * 1000:.3f}")
+
+# ----------------------------------------------------------------------------
+# Threshold error
+# ----------------------------------------------------------------------------
+
+REPLICA_BODY = """
+xreplica replica_drain replica_gate replica_source 0 sg13_hv_nmos w=6u l=10u
+vreplica_drain  replica_drain  0 2.0
+vreplica_gate   replica_gate   0 1.2
+vreplica_source replica_source 0 0.5
+.control
+op
+let gate = v(xdut.vtg)
+let source = v(xdut.vs)
+echo reference_point $&gate $&source
+alter vreplica_source dc = $&source
+let start = gate - 0.2
+let stop = gate + 1.0
+dc vreplica_gate $&start $&stop 0.005
+let current = -i(vreplica_drain)
+wrdata replica.txt current
+.endc
+"""
+
+
+def threshold_error(header, netlist, folder):
+    """VTG less the gate voltage at a replica squarer's extrapolated threshold, with its source at VS."""
+    nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", levels())
+    deck = spice.divider_deck("threshold error", header, netlist, levels(), nodeset + REPLICA_BODY, static=STEADY)
+    log = spice.run(deck, folder, "threshold")
+    (gate, source), = spice.points(log, "reference_point", 2)
+    table = measure.read_table(folder / "replica.txt", 2)
+    return gate - squarer.threshold(table[:, 0], table[:, 1])
+
+
+if __name__ == "__main__":
+    sys.exit(spice.command(vtref, sys.argv[1:]))
