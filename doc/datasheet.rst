@@ -1,0 +1,189 @@
+=====================
+vigquotient datasheet
+=====================
+
+Analog divider for IHP SG13G2, V_o = 0.15 V · V_C / V_B
+
+1. Function
+===========
+
+vigquotient divides a differential dividend V_C (within ±0.3 V) by a
+differential divisor V_B (0.3 to 0.8 V) and drives V_o = V_R·V_C/(2V_B) =
+0.15 V·V_C/V_B about the 1.5 V common mode into 2 pF, from −40 to 125 C and
+3.0 to 3.6 V. It normalises a laser's modulation-amplitude sense by its
+average-power sense in the extinction-ratio loop of an optical-link
+transmitter. A 4-bit pin word trims the gain once at 27 C. A serial test
+register lets a production tester force V_B and observe inner nodes.
+
+The divider applies the square-law identity (a+b)² − (a−b)² = 4ab twice.
+Four matched long-channel sg13_hv NMOS squarers share one source node VS. A
+threshold reference holds VTG a few millivolts above the squarers' threshold
+over VS. The dividend pair, driven at V_R ± V_C/2 of overdrive, sinks
+2K·V_R·V_C, and the divisor pair, driven by three pool adders at
+V_B ∓ V_o, sinks −4K·V_B·V_o. Their PMOS mirrors meet at node N, whose only
+stable level is VCM + V_o. K cancels between matched squarers, so the scale
+rests on V_R = VCM − VREF. Each squarer carries its own rppd degeneration,
+which straightens the squarers' mobility bow. A two-stage Miller buffer
+copies N to VOUT.
+
+::
+
+   VBP,VBN --+--[test mux]--> pool X -- X = VTG + V_B --+--> pool A -- GA --+
+   ATP,ATN --+          ^                               +--> pool B -- GB --+
+                  lift (VTG, VBN + 1 V)                                      v
+   VCP,VCN ---------------------------------------------------> squaring core -- N --> buffer --> VOUT
+   VREF,VCM --> threshold reference -- VTG, VS ------------------------+         |
+   IBIAS --> bias --> every block                   N feeds pools A and B <------+
+   TCK,TDI,TLD,TRSTN --> test register (VDDD) --> test mux --> ATO
+
+The blocks are listed below.
+
+==========  ===================================================================
+Block       Function
+==========  ===================================================================
+vq_core     squaring pairs, cascoded mirrors, 4-bit gain trim, C_N (drawn)
+vq_vtref    replica-fed unit squarer, difference amplifier, VS shunt, start-up
+vq_pool     folded-cascode pool-circuit adder, three instances
+vq_lift     matched PMOS followers that lift VTG and VBN for pool X
+vq_buffer   two-stage Miller unity buffer into 2 pF
+vq_bias     10 µA copies of IBIAS
+vq_testmux  level shifters, T-switches, observe buffers
+vq_testreg  serial test register on sg13g2_stdcell
+==========  ===================================================================
+
+2. Pins
+=======
+
+The pins of the top cell ``vigquotient`` are listed below.
+
+==========================  =====================  ==============================================
+Pin                         Level                  Function
+==========================  =====================  ==============================================
+VDD, VSS                    3.0 to 3.6 V, 0 V      analog supply, ground and substrate
+VDDD                        1.08 to 1.32 V         test register supply, may be absent
+VBP, VBN                    1.1 to 1.9 V           divisor V_B = VBP − VBN, 0.3 to 0.8 V
+VCP, VCN                    1.35 to 1.65 V         dividend V_C = VCP − VCN, −0.3 to 0.3 V
+VCM                         1.5 V                  common mode
+VREF                        1.2 V                  reference, V_R = VCM − VREF = 0.3 V
+IBIAS                       10 µA into the pin     bias current
+VOUT                        VCM ± 0.15 V           output into 2 pF
+TRIM3..TRIM0                VDD logic, static      gain trim, dividend K 0.95 to 1.10 in 1% steps
+TCK, TDI, TLD, TRSTN        VDDD logic             test clock, data, update strobe, reset (low)
+TDO                         VDDD logic             serial data out
+ATP, ATN                    1.1 to 1.9 V           forced divisor in test mode
+ATO                         analog                 observed node, 50 pF tester load
+==========================  =====================  ==============================================
+
+In the application TRSTN is tied low and VDDD may be left at 0 V. The level
+shifters of the test mux then hold normal mode at every point of the VDD ramp.
+
+3. Register map
+===============
+
+The register shifts toward bit 0 on each TCK rising edge, from TDI to TDO,
+so the first bit shifted in lands in bit 0 after four clocks. A TLD rising
+edge copies the shift stage to the update stage, which drives the mux.
+TRSTN low clears both stages and gives normal mode. The update stage holds
+the fields below.
+
+====  =====  ===========================================================
+Bits  Name   Function
+====  =====  ===========================================================
+0     FORCE  pool X reads ATP and ATN in place of VBP and VBN
+3:1   TAP    ATO observes 0 none, 1 VTG, 2 X, 3 GA, 4 GB, 5 N, 6 VREF, 7 bias
+====  =====  ===========================================================
+
+The register's timing closes through the kit's OpenROAD flow for a 10 MHz
+TCK with TLD no sooner than half a period after the last TCK rising edge
+(section 4).
+
+.. include:: characteristics.rst
+
+6. Model
+========
+
+``make model`` fits a behavioural model at each corner from block benches
+that run inside one command bench (``model``), then compares it with the
+whole divider on transistors. The model solves the balance of the two
+square-law pairs at N,
+
+   f_div(V_X − V_o + e_A + δ) + f_dvd(V_R' + δ + V_C/2)
+   = f_div(V_X + V_o + e_B + δ) + f_dvd(V_R' + δ − V_C/2) − I_N0 + g_N·V_o,
+
+where f_div and f_dvd are the divisor and dividend squarers' measured
+currents against overdrive (a fifth-order fit of each degenerated squarer,
+the dividend one with the trim segments that the transistor search picked),
+δ is the threshold reference's offset above the bare threshold at VS,
+V_R' = VCP − VTG at V_C = 0, V_X = V_B + e_X is pool X's output less VTG,
+e_A, e_B and e_X are the pools' errors (offset and gain), and I_N0 and g_N
+are the current and conductance that the core leaves at N with its gates
+balanced. The buffer's offset is added to V_o. The output pole is the pair's
+transconductance at the balance over the capacitance at N, both measured.
+The offset σ is an estimate from the kit's threshold matching (7 mV·µm NMOS,
+4.5 mV·µm PMOS) of the squaring pairs, the three core mirrors, the pools'
+input pairs and the buffer's input pair, each through the model's own
+sensitivity. The noise is an estimate from ngspice's ``.noise`` of the whole
+divider at V_B = 0.3 V, a small-signal figure about one operating point.
+
+The block benches are the threshold reference in place (the powered divider,
+with a bare replica swept at VS), the squarers at VS, the mirror diodes, pool
+X with the lift, pools A and B on squarer loads, the buffer, and the core
+with its gates held and N driven. They run at −40, 27 and 125 C and at 3.0
+and 3.6 V, and at the corner's own supply and temperature. The figures of
+the model at each corner are in section 4 (model_agreement against the
+transistors at nine divisor points, quotient_error_model over the grid) and
+in the table below.
+
+MODEL_TABLE
+
+7. Layout
+=========
+
+vq_core is drawn by ``scripts/layout_core.py`` from the kit's PCells. The
+divisor and dividend squarers are split into equal units interleaved about a
+common centre with dummies at both ends, and their mirrors form a second
+array above them. The trim segments, the cascode bias and C_N sit beside
+the arrays. The script checks that each matched group's centroids coincide,
+and ``scripts/rules.py`` measures LU.b and the wide-metal spacing rules on
+the GDS.
+
+.. figure:: vq_core_layout.png
+   :width: 500px
+
+   vq_core as drawn by ``make gds``.
+
+CORE_SIGNOFF
+
+8. Test mode
+============
+
+A tester loads the register at VDDD with TRSTN high, then pulses TLD. With
+FORCE set, pool X takes its divisor from ATP and ATN, so the tester sets V_B
+without touching VBP and VBN. The three-point gain is taken with TAP at 0:
+V_C at −0.3, 0 and 0.3 V, and the slope of a straight-line fit. A tap loads
+its node with the tester's 50 pF through an observe buffer, so no gain is
+measured while one is on. ``make testmode`` runs the whole sequence on
+transistors (the register as kit cells), then selects each tap in turn.
+
+TESTMODE_TABLE
+
+9. Not met
+==========
+
+Every row of the specification is built and signed off in one configuration
+(``signoff/vigquotient.toml``). The items that stay open are listed in
+``signoff/pending`` and below.
+
+==================  ====================================================================
+Item                Reason
+==================  ====================================================================
+pool_gain           The pool bench reads the folded pool's own error OUT − IN − (P − M)
+                    at up to −1.66 mV at 125 C (fast_hot) against its 1 mV budget after
+                    three recorded designs. Inside the divider every row is met.
+trim_segment_speed  The L = 80 µm trim segments have a non-quasi-static pole near 0.4 to
+                    0.75 MHz that the models cannot show. Splitting them into series
+                    L = 10 µm devices is not done.
+core offset share   The core's 2 mV share of the offset budget stands as a second row,
+                    because signoff's ``[limits]`` does not accept a tighter bar on a
+                    project row.
+==================  ====================================================================

@@ -75,58 +75,38 @@ clears both stages and gives normal mode.
 
 The table gives each row of the specification over the three corners: tt
 (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 125 C).
-A range covers the row's own points (-40 and 125 C at every corner where the
-row has them, 27 C as well for quotient_error, and V_B of 0.3 and 0.8 V where
-the row has them). The figures come from one `.ci/run` on a clean clone with an empty HOME
-(`signoff run signoff/vigquotient.toml`, verdict SIGNOFF OPEN: every miss
-is a row of the next stage, listed in `signoff/pending`), in which vq_core is simulated as
-extracted from its drawn layout (`make gds`, Magic extraction by signoff)
-and every other block from its hand-written netlist. No figure comes from
-the model, which is not built yet.
+A range covers the row's own points at that corner. It is written by
+`scripts/datasheet.py` (`make datasheet`) from the same sign-off run as the
+characteristics table of `doc/datasheet.rst`. In every whole-divider
+testbench vq_core is simulated as extracted from its drawn layout (`make gds`,
+Magic extraction by signoff) and every other block from its hand-written
+netlist. The logic rows come from the register's RTL and its routed layout.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| quotient_error | ≤ 8% FS | 0.44 to 1.37 | 0.24 to 1.18 | 0.78 to 1.62 |
-| function_typ, function | ≤ 8% FS | 0.63 | 0.69 | 1.65 |
-| bandwidth | ≥ 2 MHz | 3.5 to 7.5 | 2.9 to 5.8 | 4.2 to 9.4 |
-| loop_phase_margin | ≥ 45° | 63 to 80 | 71 to 83 | 53 to 76 |
-| offset_sigma (30 samples) | ≤ 4 mV | 2.30 | 2.33 | 2.26 |
-| startup | ≤ 5 µs | 3.13 to 3.44 | 3.69 to 4.02 | 2.63 to 3.02 |
-| testmode_gain | ≤ 1% | 0.0031 | 0.0026 | 0.0038 |
-| supply_current | ≤ 0.65 mA | 0.443 | | |
-| supply_sensitivity (stretch) | ≤ 2% FS | 0.034 | 0.023 | 0.051 |
-| buffer_phase_margin | ≥ 45° | 72 to 73 | 74 to 78 | 66 to 68 |
-| pool_phase_margin | ≥ 45° | 51.1 to 51.2 | 50.8 to 50.9 | 51.2 to 51.3 |
-| vtref_phase_margin | ≥ 45° | 60 to 77 | 67 to 82 | 51 to 69 |
-| vtref_error | ≤ 20 mV | 11.3 to 12.4 | 12.5 to 13.1 | 8.9 to 11.5 |
+<!-- results table: written by scripts/datasheet.py -->
+<!-- end of results table -->
 
-The drawn core alone (`signoff run signoff/vq_core.toml`: DRC, LVS and its
-own bench on the extracted core, 30 samples at each corner) reads an output
-offset σ of 1.55 (tt), 1.59 (slow_cold) and 1.52 mV (fast_hot) against the
-core's 2 mV share of the offset budget, with DRC clean and LVS matched:
-SIGNOFF PASS. The whole run took 1406 s (`ci: elapsed`).
-The gain trim picked code 5 at every corner. The pool bench's own error,
-OUT − IN − (P − M), reaches −1.66 mV at 125 C against its 1 mV budget, and
-stays on the pending list. The block benches `buffer`, `pool`, `testmux`,
-`testreg` and `squarer` also run alone with
-`signoff sim signoff/vigquotient.toml BENCH --corner tt`, and every block
-bench ran at four crossing corners outside CI (`make crossings`, design
-notes section 3).
+RUN_SUMMARY
 
-Rows not yet met, and parts not yet built, are listed with their reasons in
+Rows not met and items still open are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 ## 4. Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice, Yosys, Magic, netgen, make and the IHP SG13G2 kit under `PDK_ROOT`.
-Python packages are listed in `requirements.txt`.
+command), ngspice, Yosys, Magic, netgen, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, make and the IHP SG13G2 kit under
+`PDK_ROOT`. Python packages (NumPy, matplotlib, cocotb, KLayout, pytest)
+are listed in `requirements.txt`.
 
 | Command | Does |
 |---|---|
 | `make typ` | the whole divider on transistors at typical: trim search, then V_B from 0.3 to 0.8 V at V_C of −0.3, 0 and 0.3 V |
 | `make corners CORNER=slow TEMP=-40 VDD=3.0` | the sweep at one corner (a corner name, or slow, typical, fast), at one point or with no TEMP at −40, 27 and 125 C, then the 30-sample offset run |
-| `make testmode` | serial load, forced V_B, the tester's three-point gain, then every tap into 50 pF |
+| `make testmode` | serial load, forced V_B, the tester's three-point gain, then every tap into 50 pF, with each tap's node and settling |
+| `make model` | block benches, the model's fit and its comparison with the transistors at each corner (one with `CORNER=`) |
+| `make logic` | the register's cocotb bench against its Python model, then the Icarus reset test |
+| `make flow` | the kit's stock OpenROAD flow on the register, routed, with its slow and fast slack |
+| `make datasheet` | plots, `doc/characteristics.rst` and the results table above, from the last sign-off run |
 | `make gds` | draws vq_core into `build/gds/` with the kit's PCells |
 | `make layout` | `make gds`, `signoff run signoff/vq_core.toml`, then the transfer bench on the extracted core |
 | `make crossings` | each block's shortest bench at the crossing corners (`crossings/`), outside CI |
@@ -135,6 +115,6 @@ Python packages are listed in `requirements.txt`.
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
-The design review and its coverage are in `doc/design_review.rst`, and the
-device bench and every design failure met so far are in
-`doc/design_notes.rst`.
+The datasheet is `doc/datasheet.rst`. The design review and its coverage are
+in `doc/design_review.rst`, and the device bench and every design failure
+met so far are in `doc/design_notes.rst`.
