@@ -17,8 +17,8 @@ register lets a production tester force V_B and observe inner nodes.
 
 The divider applies the square-law identity (a+b)² − (a−b)² = 4ab twice.
 Four matched long-channel sg13_hv NMOS squarers share one source node VS. A
-threshold reference holds VTG a few millivolts above the squarers' threshold
-over VS. The dividend pair, driven at V_R ± V_C/2 of overdrive, sinks
+threshold reference holds VTG 9 to 16 mV above the squarers' threshold over
+VS. The dividend pair, driven at V_R ± V_C/2 of overdrive, sinks
 2K·V_R·V_C, and the divisor pair, driven by three pool adders at
 V_B ∓ V_o, sinks −4K·V_B·V_o. Their PMOS mirrors meet at node N, whose only
 stable level is VCM + V_o. K cancels between matched squarers, so the scale
@@ -134,7 +134,31 @@ the model at each corner are in section 4 (model_agreement against the
 transistors at nine divisor points, quotient_error_model over the grid) and
 in the table below.
 
-MODEL_TABLE
+The model bench's other figures in the same run are listed below. The model
+error is its worst over V_B from 0.3 to 0.8 V, V_C from −0.3 to 0.3 V, 3.0
+and 3.6 V and −40 to 125 C, and it fell at 125 C and 3.0 V at every corner.
+δ, K, the pole, C_N, the offset σ and the noise are the model's at the
+corner's own supply and temperature, K that of one degenerated squarer
+between 0.3 and 0.5 V of overdrive. The noise is the output density at
+10 kHz and its integral up to the pole at V_B = 0.3 V.
+
+==================  ==========  ==========  ==========
+Figure              tt          slow_cold   fast_hot
+==================  ==========  ==========  ==========
+agreement (% FS)    0.136       0.177       0.401
+model error (% FS)  1.354       1.158       1.626
+δ (mV)              16.27       12.35       11.88
+K (µA/V²)           24.5        29.4        17.6
+pole (MHz)          3.95        4.31        3.07
+C_N (pF)            1.227       1.345       1.110
+offset σ (mV)       1.97        2.01        1.94
+noise (nV/√Hz)      114         100         138
+noise (µV rms)      140         116         177
+==================  ==========  ==========  ==========
+
+The offset σ counts threshold mismatch only and reads about 15% under the
+30-sample transistor figure. The transistors' quotient error and the model's
+are compared in the figure of section 5.
 
 7. Layout
 =========
@@ -152,7 +176,11 @@ the GDS.
 
    vq_core as drawn by ``make gds``.
 
-CORE_SIGNOFF
+The drawn core passes the kit's DRC and matches its schematic in LVS
+(``signoff run signoff/vq_core.toml``, SIGNOFF PASS in the run of section
+4). Its own offset bench on the extracted core reads σ = 1.55 mV (tt), 1.59
+mV (slow_cold) and 1.52 mV (fast_hot) over 30 samples, against the core's
+2 mV share of the 4 mV budget. The core measures 34954 µm².
 
 8. Test mode
 ============
@@ -165,7 +193,25 @@ its node with the tester's 50 pF through an observe buffer, so no gain is
 measured while one is on. ``make testmode`` runs the whole sequence on
 transistors (the register as kit cells), then selects each tap in turn.
 
-TESTMODE_TABLE
+In the run of section 4 the test-mode gain matched the output gain within
+0.0031% (tt), 0.0026% (slow_cold) and 0.0038% (fast_hot) against the 1%
+limit. The taps read the levels below at tt, each with its settling into
+1 mV after TLD (slowest of the three corners in brackets).
+
+===  ========  ==========  ==================
+TAP  Node      Level (V)   Settling (µs)
+===  ========  ==========  ==================
+1    VTG       1.2048      2.29 (2.80)
+2    X         1.9964      1.37 (1.51)
+3    GA        1.9409      0.63 (0.71)
+4    GB        2.0516      0.74 (0.81)
+5    N         1.5535      0.98 (1.08)
+6    VREF      1.2048      1.28 (1.48)
+7    bias      2.0347      1.20 (1.48)
+===  ========  ==========  ==================
+
+The register as kit cells is also clocked in the start-up bench, where VDDD
+ramps with VDD or stays at 0 V, and the mux holds normal mode in both.
 
 9. Not met
 ==========

@@ -194,7 +194,7 @@ bench (over 0.15 to 0.86 V of overdrive above the fitted threshold itself),
 which reads 3 mV higher: -16.2 to 24.9 mV over the three corners.
 
 2.11 Pool systematic error
--------------------------
+--------------------------
 
 The pool's open-loop gain is about 40 dB, so OUT - IN - (P - M) reaches
 -3.8 mV at slow_cold and +3.6 mV at fast_hot (pool bench), against 1 mV. NMOS
@@ -252,7 +252,7 @@ item stays open with that figure. Inside the whole divider at fast_hot,
 (pool B) at V_B = 0.3 V, from the node voltages at the end of a power-up.
 
 2.15 Divider loop margin with the folded pool
---------------------------------------------
+---------------------------------------------
 
 The folded pool crosses at 22 to 30 MHz, below the 45 MHz of the plan, and
 the divider loop fell to 32.8 degrees at fast_hot, -40 C, V_B = 0.8 V (loop
@@ -430,3 +430,74 @@ Every row is met there too: the vtref margin against 45 degrees, its error
 against 20 mV, the supply current against 0.65 mA (a typical-corner row,
 read here for reference) and its change against 2% FS, and every tap within
 the observe buffers' 10 mV with no mux or VDDD-at-0 error.
+
+4. Model
+========
+
+4.1 Fit and agreement
+---------------------
+
+The ``model`` bench (``vigquotient/model_bench.py``) runs its own trim
+search, then fits the model of ``vigquotient/model.py`` at seven points of
+supply and temperature (3.0 and 3.6 V at -40, 27 and 125 C, and the
+corner's own point) and compares it with a staircase of the whole divider at
+nine divisor points and V_C = +-0.3 V. Each grid point takes one power-up of
+the whole divider (the threshold reference in place) and one deck of block
+benches. The table gives the model bench's figures in the clean-clone CI run
+at commit 5ba5260, on the extracted core. A scratch ``signoff sim`` of the
+bench at tt and slow_cold before that run gave the same figures, and took
+408 s at slow_cold.
+
+==========  ===========  ============  ===========  =========  ==========  ===========
+Corner      Agreement    Model error   delta (mV)   Pole at    C_N (pF)    Offset
+            (% FS)       (% FS)                     0.3 V                  sigma (mV)
+                                                    (MHz)
+==========  ===========  ============  ===========  =========  ==========  ===========
+tt          0.136        1.354         16.27        3.95       1.227       1.97
+slow_cold   0.177        1.158         12.35        4.31       1.345       2.01
+fast_hot    0.401        1.626         11.88        3.07       1.110       1.94
+==========  ===========  ============  ===========  =========  ==========  ===========
+
+The model's delta is counted from a bare replica at VS with its drain at the
+squarers' own drain level (about 2.23 V at tt), where the vtref bench holds
+the replica's drain at 2.0 V. The vtref row is judged at -40 and 125 C
+only, where it reads 11.3 and 12.4 mV at tt. At 27 C the vtref bench reads
+16.1 mV (scratch ``signoff sim ... vtref --corner tt --at temp=27``), and
+the model 16.3 mV, so the threshold offset peaks near 27 C and stays inside
+its 20 mV row. The trim at 27 C absorbs the gain that this offset costs.
+The offset sigma counts threshold mismatch
+only, of the squaring pairs, the core mirrors, the pools' input pairs and
+the buffer's input pair, and reads about 15% under the 30-sample
+transistor figure (2.26 to 2.33 mV).
+
+4.2 Failures of the first runs
+------------------------------
+
+* The in-place deck probed ``v(xdut.vcp)``, which is a port of the top cell
+  and lives on the bench node ``vcp``; ngspice stopped on the missing
+  vector.
+* The noise run stopped with "ac input not found": ``.noise`` needs an AC
+  magnitude on its input source, and the bench levels give ``vcontrol_vc``
+  none. The deck sets it with ``alter vcontrol_vc acmag = 1`` as the
+  bandwidth bench does.
+
+5. Planted faults
+=================
+
+Each fault is a patch applied by signoff to a copy of the project. The
+table gives the slip, the row that catches it and what a scratch run of the
+patched copy read (``signoff sim`` of the catching bench, and of the model
+bench for core_loop_cap).
+
+==================  ==================================  ===================  =========================================
+Fault               Slip                                Caught by            Patched copy
+==================  ==================================  ===================  =========================================
+buffer_miller_cap   buffer Miller capacitor too small   buffer_phase_margin  signoff fault run
+core_loop_cap       C_N drawn 40 um square, not 28 um   bandwidth            1.18 MHz at slow_cold, 125 C; model C_N
+                                                                             2.46 pF and pole 1.98 MHz at tt (1.23
+                                                                             pF and 3.95 MHz unpatched)
+layout_tie          substrate tie moved below the       LU.b (rules.py)      signoff fault run, vq_core.toml
+                    squarer row
+logic_update_reset  update stage without TRSTN          logic_reset          16 unknown outputs; the logic bench
+                                                                             counts 2456 failed checks
+==================  ==================================  ===================  =========================================

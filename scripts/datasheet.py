@@ -573,23 +573,30 @@ def plot_offset(samples, run, path):
 
 
 def plot_model(tables, run, path):
-    figure, axis = new_figure()
-    for corner, table in tables.items():
-        for dividend in np.unique(np.round(table[:, 1], 6)):
+    """Quotient error of transistors (points) and model (lines), so that their difference shows."""
+    figure, axes = new_figure(1, 2, sharey=True)
+    for axis, dividend in zip(axes, DIVIDENDS):
+        for corner, table in tables.items():
             keep = np.isclose(table[:, 1], dividend, atol=1e-6)
+            if not keep.any():
+                raise DatasheetError(f"model table of {corner} has no V_C = {dividend:+.1f} V")
             order = np.argsort(table[keep, 0])
             divisor = table[keep, 0][order]
-            axis.plot(divisor, table[keep, 2][order], "o", markersize=3, color=colour(corner))
-            axis.plot(divisor, table[keep, 3][order], "-", linewidth=1.0, color=colour(corner))
+            ideal = FULL_SCALE * dividend / divisor
+            axis.plot(divisor, (table[keep, 2][order] - ideal) / FULL_SCALE * 100, "o", markersize=3,
+                      color=colour(corner))
+            axis.plot(divisor, (table[keep, 3][order] - ideal) / FULL_SCALE * 100, "-", linewidth=1.0,
+                      color=colour(corner))
+        axis.set_title(f"V_C = {dividend:+.1f} V", fontsize=9)
+        axis.set_xlabel("V_B (V)")
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
     handles = [Line2D([], [], color=colour(corner), linewidth=1.0, label=corner) for corner in tables]
     handles += [Line2D([], [], color="gray", marker="o", linestyle="", markersize=3, label="transistors"),
                 Line2D([], [], color="gray", linewidth=1.0, label="model")]
-    axis.legend(handles=handles, fontsize=7)
-    axis.set_xlabel("V_B (V)")
-    axis.set_ylabel("V_out - VCM (V)")
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=8)
-    finish(figure, "Model against transistors", run, "model against extracted vq_core", path)
+    axes[1].legend(handles=handles, fontsize=7)
+    axes[0].set_ylabel("error (% FS)")
+    finish(figure, "Model against transistors, quotient error", run, "model against extracted vq_core", path)
 
 
 # ----------------------------------------------------------------------------
@@ -597,7 +604,9 @@ def plot_model(tables, run, path):
 # ----------------------------------------------------------------------------
 
 def number(value, digits):
-    """Value to the given significant digits, trailing zeros kept."""
+    """Value to the given significant digits, trailing zeros kept; an exact zero (a count) as 0."""
+    if value == 0:
+        return "0"
     text = f"{value:#.{digits}g}"
     return text.rstrip(".") if "e" not in text else text
 

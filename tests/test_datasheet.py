@@ -109,7 +109,8 @@ def test_case_writes_figures_and_tables(case):
 def test_model_table_is_plotted_when_present(case):
     folder = case / "run" / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    (folder / "model_points.txt").write_text("0.3 0.3 0.1502 0.1500\n0.5 0.3 0.0901 0.0900\n0.8 0.3 0.0563 0.0562\n")
+    (folder / "model_points.txt").write_text("0.3 -0.3 -0.1502 -0.1500\n0.8 -0.3 -0.0563 -0.0562\n"
+                                             "0.3 0.3 0.1502 0.1500\n0.5 0.3 0.0901 0.0900\n0.8 0.3 0.0563 0.0562\n")
     assert run_case(case) == 0
     assert (case / "doc" / "model.png").is_file()
     text = (case / "doc" / "characteristics.rst").read_text()
@@ -184,3 +185,9 @@ def test_missing_or_garbled_input_fails(case, capsys, name):
     assert not (case / "doc").exists()
     if readme is not None:
         assert (case / "README.md").read_text() == readme
+
+
+def test_numbers_keep_their_digits_and_counts_read_as_integers():
+    assert datasheet.number(0.0, 3) == "0"
+    assert datasheet.number(2.5, 3) == "2.50"
+    assert datasheet.number(-0.104, 3) == "-0.104"

@@ -12,7 +12,7 @@ V_B and observe inner nodes.
 Four long-channel NMOS squarers (sg13_hv_nmos, each two 3 µm by 10 µm units
 with their own rppd of about 4.2 kΩ) share one source node VS. The
 degeneration straightens the squarers' mobility bow. A threshold reference
-holds VTG about 10 mV above the bare squarers' threshold over VS: its unit
+holds VTG 9 to 16 mV above the bare squarers' threshold over VS: its unit
 squarer is fed by a copy of a bare replica's current, so the feed tracks K.
 The dividend pair takes its gates from VCP and VCN, with overdrives
 V_R ± V_C/2 (V_R = VCM − VREF = 0.3 V), and sinks 2K·V_R·V_C. Three
@@ -83,9 +83,42 @@ Magic extraction by signoff) and every other block from its hand-written
 netlist. The logic rows come from the register's RTL and its routed layout.
 
 <!-- results table: written by scripts/datasheet.py -->
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| quotient_error | ≤ 8 % FS | 0.439 to 1.37 | 0.236 to 1.18 | 0.776 to 1.62 | extracted core | met |
+| bandwidth | ≥ 2 MHz | 3.52 to 7.54 | 2.93 to 5.77 | 4.17 to 9.41 | extracted core | met |
+| loop_phase_margin | ≥ 45° | 63.1 to 79.8 | 71.5 to 83.3 | 52.6 to 75.6 | extracted core | met |
+| offset_sigma | ≤ 4 mV | 2.30 | 2.33 | 2.26 | extracted core | met |
+| startup | ≤ 5 µs | 3.13 to 3.44 | 3.69 to 4.02 | 2.63 to 3.02 | extracted core | met |
+| testmode_gain | ≤ 1 % | 0.00310 | 0.00260 | 0.00380 | extracted core | met |
+| supply_current | ≤ 0.65 mA | 0.443 | — | — | extracted core | met |
+| quotient_error_model | ≤ 3 % FS | 1.35 | 1.16 | 1.63 | model | met (stretch) |
+| supply_sensitivity | ≤ 2 % FS | 0.0338 | 0.0234 | 0.0512 | extracted core | met (stretch) |
+| function_typ | ≤ 8 % FS | 0.633 | — | — | extracted core | met |
+| function | ≤ 8 % FS | 0.633 | 0.688 | 1.65 | extracted core | met |
+| buffer_phase_margin | ≥ 45° | 72.1 to 73.0 | 74.4 to 78.4 | 66.5 to 68.3 | schematic | met |
+| pool_phase_margin | ≥ 45° | 51.1 to 51.2 | 50.8 to 50.9 | 51.2 to 51.3 | schematic | met |
+| vtref_phase_margin | ≥ 45° | 59.6 to 77.2 | 67.2 to 81.7 | 50.9 to 68.6 | extracted core | met |
+| vtref_error | ≤ 20 mV | 11.3 to 12.4 | 12.5 to 13.1 | 8.93 to 11.5 | extracted core | met |
+| model_agreement | ≤ 1.5 % FS | 0.136 | 0.177 | 0.401 | model against extracted core | met |
+| logic_bench | ≤ 0 | 0 | — | — | RTL | met |
+| logic_reset | ≤ 0 | 0 | — | — | RTL | met |
+| flow_violations | ≤ 0 | 0 | — | — | routed | met |
+| flow_setup_slack | ≥ 0 | 29.1 | — | — | routed | met |
+| flow_hold_slack | ≥ 0 | 0.104 | — | — | routed | met |
+
 <!-- end of results table -->
 
-RUN_SUMMARY
+The figures come from one `.ci/run` on a clean clone with an empty HOME, at
+commit 5ba5260, which took 1578 s: `signoff run signoff/vigquotient.toml`
+ended in SIGNOFF PASS (19 of 19 rows, three planted faults caught) and
+`signoff run signoff/vq_core.toml` in SIGNOFF PASS (DRC clean, LVS matched,
+core offset σ of 1.55, 1.59 and 1.52 mV at tt, slow_cold and fast_hot
+against the core's 2 mV share). The gain trim picked code 5 at every corner.
+The model agrees with the transistors within 0.14 to 0.40% FS at nine
+divisor points, and reads 1.16 to 1.63% FS of quotient error over its
+supply and temperature grid (stretch row, 3% FS).
 
 Rows not met and items still open are listed with their reasons in
 `signoff/pending`, which CI prints.
