@@ -25,7 +25,7 @@ build/logic/vq_testreg.sp: logic/vq_testreg.sv logic/synth.tcl scripts/netlist_s
 # ----------------------------------------------------------------------------
 # typ: whole divider on transistors at typical, V_B 0.3 to 0.8 V at
 # V_C of -0.3, 0 and 0.3 V, after the gain trim search.
-typ: netlist
+typ: netlist gds
 	signoff sim $(CONFIG) transfer --corner tt
 
 # corners: the same sweep at one corner, then the fixed-seed mismatch run.
@@ -40,7 +40,7 @@ corner_of = $(or $(filter tt slow_cold fast_hot,$(1)),$(if $(filter slow,$(1)),s
 CORNER_NAME = $(call corner_of,$(CORNER))
 POINT = --at temp=$(or $(TEMP),-40,27,125) $(if $(VDD),--at vdd=$(VDD))
 
-corners: netlist
+corners: netlist gds
 	@test -n "$(CORNER_NAME)" || { echo "make: CORNER=$(CORNER) is none of tt, slow_cold, fast_hot, slow, typical, fast"; exit 2; }
 	$(foreach bench,$(SWEEP),signoff sim $(CONFIG) $(bench) --corner $(CORNER_NAME) $(POINT) &&) true
 	$(foreach bench,$(MISMATCH),signoff sim $(CONFIG) $(bench) --corner $(CORNER_NAME) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) &&) true
@@ -61,7 +61,7 @@ crossings: netlist gds
 	    || echo "crossing core $$corner: the run failed"; \
 	done 2>&1 | tee build/crossings/table.txt
 
-testmode: netlist
+testmode: netlist gds
 	signoff sim $(CONFIG) testmode --corner $(CORNER)
 
 # model: block benches, the fit and the nine-point comparison at each corner,
@@ -111,7 +111,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the verdict is each run's last line.
-signoff: netlist
+signoff: netlist gds
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config; \
 	done

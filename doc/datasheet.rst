@@ -118,7 +118,9 @@ V_R' = VCP − VTG at V_C = 0, V_X = V_B + e_X is pool X's output less VTG,
 e_A, e_B and e_X are the pools' errors (offset and gain), and I_N0 and g_N
 are the current and conductance that the core leaves at N with its gates
 balanced. The buffer's offset is added to V_o. The output pole is the pair's
-transconductance at the balance over the capacitance at N, both measured.
+transconductance at the balance over the capacitance at N, both measured,
+and the model's bandwidth is the −3 dB point of that pole followed by the
+buffer's own response into 2 pF, taken from its block bench.
 The offset σ is an estimate from the kit's threshold matching (7 mV·µm NMOS,
 4.5 mV·µm PMOS) of the squaring pairs, the three core mirrors, the pools'
 input pairs and the buffer's input pair, each through the model's own
@@ -226,9 +228,12 @@ Item                Reason
 pool_gain           The pool bench reads the folded pool's own error OUT − IN − (P − M)
                     at up to −1.66 mV at 125 C (fast_hot) against its 1 mV budget after
                     three recorded designs. Inside the divider every row is met.
-trim_segment_speed  The L = 80 µm trim segments have a non-quasi-static pole near 0.4 to
-                    0.75 MHz that the models cannot show. Splitting them into series
-                    L = 10 µm devices is not done.
+trim_segment_speed  The L = 80 µm trim segments' channel delay is not in the kit's
+                    quasi-static models. With each segment split into eight series
+                    L = 10 µm devices in a scratch schematic, the bandwidth at
+                    slow_cold and 125 C is 2.47 MHz at code 4 and 1.68 MHz at code 15.
+                    The picked code (5) meets the 2 MHz row, codes above about 10
+                    would not. The fix changes the trim circuit and is not done.
 core offset share   The core's 2 mV share of the offset budget stands as a second row,
                     because signoff's ``[limits]`` does not accept a tighter bar on a
                     project row.

@@ -383,6 +383,35 @@ VTG - VS settles with the units' own time constant, about 0.7 us. The
   runs in the sign-off's queue. The drift between the windows is still
   printed, and a sample that moves more than 0.1 mV is refused.
 
+2.21 Trim segments in the quasi-static models
+----------------------------------------------
+
+The trim segments are single L = 80 um devices, and the kit's models are
+quasi-static, so the channel's transit (review P5) does not show in any
+bench. A scratch copy of vq_core.sp with each segment split into eight
+series L = 10 um devices of the same width was run in the bandwidth bench
+on the schematic (``signoff sim ... bandwidth --corner slow_cold --at
+temp=125 --schematic``), at the bench's code 4 and at code 15.
+
+==========  ===============  ===============
+Code        80 um segments   8 x 10 um
+            f3db (MHz)       f3db (MHz)
+==========  ===============  ===============
+4           2.91             2.47
+15          5.15             1.68
+==========  ===============  ===============
+
+The single long device lets the segments' gate charge pass V_C to the sum
+nodes at once, which raises the bandwidth with the code; the split stack
+shows the channel's delay and lowers it. The split run is pessimistic by the
+junctions of its seven inner nodes, which the long device does not have.
+At the codes that the trim picks (5 at every corner) the split stack still
+gives more than 2 MHz, but codes above about 10 would miss the bandwidth
+row. Shorter segments cannot reach 1% steps at the kit's least width
+(W/L = 0.006 a percent), so a fix changes the trim circuit and the drawn
+core, and is not done. The item stays in ``signoff/pending``
+(trim_segment_speed).
+
 3. Crossings
 ============
 

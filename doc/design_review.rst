@@ -390,11 +390,16 @@ benches.
    * - P5
      - The L = 80 um trim segments are slow on silicon (a pole near
        0.4 to 0.75 MHz), which the quasi-static models cannot show.
-     - minor
-     - Open. At the code picked (5 at every corner in the clean-clone CI
-       run) the segments carry about 5% of the dividend signal. Splitting each segment into series L = 10 um
-       devices is the fix, and is not yet done.
-     - none yet; listed in ``signoff/pending`` (trim_segment_speed)
+     - major at high codes
+     - Open. The case holds: with each segment split into eight series
+       L = 10 um devices in a scratch schematic, the bandwidth at
+       slow_cold, 125 C reads 2.47 MHz at code 4 (2.91 MHz unsplit) and
+       1.68 MHz at code 15 (5.15 MHz unsplit), design notes 2.21. At the
+       code picked (5 at every corner) the row is still met. Shorter
+       segments cannot make 1% steps at the least width, so the fix
+       changes the trim circuit and the drawn core, and is not done.
+     - scratch bandwidth runs of design notes 2.21; listed in
+       ``signoff/pending`` (trim_segment_speed)
 
 7. Review of the threshold reference
 ====================================

@@ -179,3 +179,83 @@ def test_trim_lines_follow_the_code():
     assert "vtrim2     trim2      0  {vdd}" in lines and "vtrim3     trim3      0  0" in lines
     with pytest.raises(MeasureError):
         model_bench.trim_lines(16)
+
+
+# ----------------------------------------------------------------------------
+# Output pole with the buffer
+# ----------------------------------------------------------------------------
+
+def buffer_table(pole):
+    frequency = np.logspace(3, 9, 241)
+    response = 1 / (1 + 1j * frequency / pole) if pole else np.ones(frequency.size, complex)
+    return tuple(zip(frequency, response.real, response.imag))
+
+
+def test_bandwidth_of_the_loop_pole_alone_and_with_a_buffer():
+    law = SquarerLaw.square(K)
+    divider = Divider(divisor=law, dividend=law, node_capacitance=1e-12)
+    pole = divider.pole_hz(0.3)
+    assert divider.bandwidth_hz(0.3) == pytest.approx(pole, rel=2e-3)
+    flat = Divider(divisor=law, dividend=law, node_capacitance=1e-12, buffer_response=buffer_table(0))
+    assert flat.bandwidth_hz(0.3) == pytest.approx(pole, rel=2e-3)
+    # two equal poles fall 3 dB at sqrt(sqrt(2) - 1) of either
+    equal = Divider(divisor=law, dividend=law, node_capacitance=1e-12, buffer_response=buffer_table(pole))
+    assert equal.bandwidth_hz(0.3) == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=2e-3)
+
+
+def test_buffer_response_must_cover_the_band():
+    law = SquarerLaw.square(K)
+    short = buffer_table(0)[:40]
+    with pytest.raises(MeasureError):
+        Divider(divisor=law, dividend=law, node_capacitance=1e-12, buffer_response=short).bandwidth_hz(0.3)
+
+
+# ----------------------------------------------------------------------------
+# Fit from block tables
+# ----------------------------------------------------------------------------
+
+def block_tables(capacitance=1.2e-12, conductance=30e-9):
+    gate = np.arange(0.6, 2.4001, 0.002)
+    bare_threshold = 0.69
+    overdrive = gate - 0.5 - bare_threshold
+    on = np.clip(overdrive, 0, None)
+    frequency = np.array([1e5, 2e5, 3e5])
+    admittance = conductance + 2j * np.pi * frequency * capacitance
+    current = np.arange(1.0, 40.01, 0.5)
+    divisor = np.linspace(0.3, 0.8, 11)
+    node = np.linspace(1.35, 1.65, 13)
+    return {
+        "laws": np.column_stack([gate, 2 * K * on ** 2, gate, K * on ** 2, gate, 1.05 * K * on ** 2]),
+        "core": np.column_stack([frequency, admittance.real, admittance.imag]),
+        "buffer": np.array(buffer_table(20e6)),
+        "mirrors": np.column_stack([current, 0.8 + np.sqrt(current * 1e-6 / 100e-6), current,
+                                    0.7 + np.sqrt(current * 1e-6 / 20e-6)]),
+        "pool_x": np.column_stack([divisor, 0.001 + 0.002 * divisor]),
+        "pools": np.column_stack([node, -0.0005 - 0.001 * (1.5 - node), node, 0.0002 - 0.001 * (node - 1.5)]),
+        "buffer_offset": -0.0004,
+        "node_current": 2e-9,
+    }
+
+
+def test_fit_reads_each_block_table():
+    point = {"vtg": 1.2, "vs": 0.5, "vcp": 1.5, "drain": 2.2, "threshold": 1.19}
+    model = model_bench.fit_divider(point, block_tables())
+    assert model.threshold_offset == pytest.approx(0.01)
+    assert model.reference == pytest.approx(0.3)
+    assert model.divisor.k == pytest.approx(K, rel=1e-6)
+    assert model.dividend.k == pytest.approx(1.05 * K, rel=1e-6)
+    assert model.node_capacitance == pytest.approx(1.2e-12)
+    assert model.node_conductance == pytest.approx(30e-9)
+    assert model.pool_x.offset == pytest.approx(0.001) and model.pool_x.gain_error == pytest.approx(0.002)
+    assert model.pool_a.offset == pytest.approx(-0.0005) and model.pool_a.gain_error == pytest.approx(-0.001)
+    assert model.pool_b.offset == pytest.approx(0.0002) and model.pool_b.gain_error == pytest.approx(-0.001)
+    assert model.buffer_offset == -0.0004 and model.node_current == 2e-9
+
+
+def test_fit_refuses_tables_that_do_not_hold_together():
+    point = {"vtg": 1.2, "vs": 0.5, "vcp": 1.5, "drain": 2.2, "threshold": 1.21}
+    with pytest.raises(MeasureError):
+        model_bench.fit_divider(point, block_tables())
+    point["threshold"] = 1.19
+    with pytest.raises(MeasureError):
+        model_bench.fit_divider(point, block_tables(capacitance=-1e-12))

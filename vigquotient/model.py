@@ -2,7 +2,7 @@
 # model.py  fitted behavioural model of the divider
 # ============================================================================
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -14,6 +14,7 @@ LAW_OVERDRIVES = (0.10, 0.95)
 # A fit that misses its own points by more than this share of the largest
 # current cannot carry a bow of a few tenths of a percent.
 LAW_RESIDUAL = 2e-4
+HALF_POWER = 1 / math.sqrt(2)
 
 
 # ----------------------------------------------------------------------------
@@ -95,6 +96,8 @@ class Divider:
     node_current: float = 0.0
     dividend_skew: float = 0.0
     mirror_error: float = 0.0
+    # buffer's own response as rows of frequency, real and imaginary part
+    buffer_response: tuple = ()
 
     # The dividend pair sees V_R + delta +- V_C/2. Pool X forms X - VTG, and
     # pools A and B subtract and add N - VCM to it. Both sums meet at N, where
@@ -142,8 +145,42 @@ class Divider:
         """The divider loop's closed-loop pole, gm / (2 pi C_N)."""
         return self.loop_transconductance(divisor, dividend) / (2 * math.pi * self.node_capacitance)
 
-    def with_trim(self, dividend):
-        return replace(self, dividend=dividend)
+    def response(self, divisor, frequency):
+        """V_o over its low-frequency value: the loop's pole at N, then the buffer."""
+        frequency = np.asarray(frequency, float)
+        loop = 1 / (1 + 1j * frequency / self.pole_hz(divisor))
+        if not self.buffer_response:
+            return loop
+        table = np.asarray(self.buffer_response, float)
+        if table.ndim != 2 or table.shape[1] != 3 or np.any(np.diff(table[:, 0]) <= 0):
+            raise MeasureError("buffer response needs rising frequencies with a real and imaginary part")
+        if frequency.max() > table[-1, 0] or frequency.min() < table[0, 0]:
+            raise MeasureError("buffer response does not cover the frequencies asked")
+        follower = np.interp(frequency, table[:, 0], table[:, 1]) + 1j * np.interp(frequency, table[:, 0], table[:, 2])
+        follower_dc = table[0, 1] + 1j * table[0, 2]
+        return loop * follower / follower_dc
+
+    def bandwidth_hz(self, divisor):
+        """Where the response first falls 3 dB below its low-frequency value."""
+        pole = self.pole_hz(divisor)
+        low = pole / 100
+        high = 100 * pole
+        if self.buffer_response:
+            low = max(low, self.buffer_response[0][0])
+            high = min(high, self.buffer_response[-1][0])
+        frequency = np.logspace(math.log10(low), math.log10(high), 2001)
+        magnitude = np.abs(self.response(divisor, frequency))
+        below = np.nonzero(magnitude < HALF_POWER)[0]
+        if below.size == 0 or below[0] == 0:
+            raise MeasureError("no -3 dB point inside the buffer's table")
+        low, high = frequency[below[0] - 1], frequency[below[0]]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if abs(self.response(divisor, middle)) < HALF_POWER:
+                high = middle
+            else:
+                low = middle
+        return float(math.sqrt(low * high))
 
 
 # ----------------------------------------------------------------------------

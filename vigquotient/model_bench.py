@@ -138,7 +138,7 @@ cwire_b    gb 0 30f
 
 * buffer into 2 pF
 ibuf_bias  vdd ib_buf  dc 10u
-vbuf_in    buf_in     0  {{vcm_level}}
+vbuf_in    buf_in     0  dc {{vcm_level}} ac 1
 xbuffer    buf_in buf_out buf_out ib_buf vdd 0 vq_buffer
 cbuf_load  buf_out 0 2p
 
@@ -162,6 +162,10 @@ echo block_point $&buffer_offset $&node_current
 ac lin 3 100k 300k
 let admittance = -i(vhold)
 wrdata {tag}_core.txt admittance
+
+ac dec 20 10k 1g
+let follower = v(buf_out) / v(buf_in)
+wrdata {tag}_buffer.txt follower
 
 dc vgate 0.6 2.4 0.002
 let bare = -i(vdrain_b)
@@ -213,6 +217,7 @@ def block_benches(header, netlist, folder, tag, point, code):
     (buffer_offset, node_current), = spice.points(log, "block_point", 2)
     return {"buffer_offset": buffer_offset, "node_current": node_current,
             "core": measure.read_table(folder / f"{tag}_core.txt", 3),
+            "buffer": measure.read_table(folder / f"{tag}_buffer.txt", 3),
             "laws": measure.read_table(folder / f"{tag}_laws.txt", 6),
             "mirrors": measure.read_table(folder / f"{tag}_mirrors.txt", 4),
             "pool_x": measure.read_table(folder / f"{tag}_pool_x.txt", 2),
@@ -258,7 +263,8 @@ def fit_divider(point, blocks):
                    pool_a=fit_adder(1.5 - pools[:, 0], pools[:, 1]),
                    pool_b=fit_adder(pools[:, 0] - 1.5, pools[:, 3]),
                    buffer_offset=blocks["buffer_offset"], node_capacitance=capacitance,
-                   node_conductance=conductance, node_current=blocks["node_current"])
+                   node_conductance=conductance, node_current=blocks["node_current"],
+                   buffer_response=tuple(map(tuple, blocks["buffer"])))
 
 
 def transconductance_ratio(current, voltage, at):
@@ -419,7 +425,8 @@ def model_bench():
     worst = worst_error(models)
 
     pole = own_model.pole_hz(0.3)
-    density, rms = output_noise(header, netlist, folder, code, pole)
+    bandwidth = own_model.bandwidth_hz(0.3)
+    density, rms = output_noise(header, netlist, folder, code, bandwidth)
     sigma = offset_sigma(offset_terms(own_model, blocks_at[own]))
     error, (temperature, supply), divisor, dividend = worst
     print(f"trim_code = {code}")
@@ -432,6 +439,7 @@ def model_bench():
     print(f"threshold_offset_mv = {own_model.threshold_offset * 1000:.3f}")
     print(f"k_ua_v2 = {own_model.divisor.k * 1e6:.3f}")
     print(f"pole_low_vb_mhz = {pole / 1e6:.4f}")
+    print(f"f3db_low_vb_mhz = {bandwidth / 1e6:.4f}")
     print(f"node_capacitance_pf = {own_model.node_capacitance * 1e12:.4f}")
     print(f"offset_sigma_mv = {sigma * 1000:.3f}")
     print(f"noise_density_nv = {density * 1e9:.2f}")
