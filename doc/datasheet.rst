@@ -139,10 +139,11 @@ in the table below.
 The model bench's other figures in the same run are listed below. The model
 error is its worst over V_B from 0.3 to 0.8 V, V_C from −0.3 to 0.3 V, 3.0
 and 3.6 V and −40 to 125 C, and it fell at 125 C and 3.0 V at every corner.
-δ, K, the pole, C_N, the offset σ and the noise are the model's at the
-corner's own supply and temperature, K that of one degenerated squarer
-between 0.3 and 0.5 V of overdrive. The noise is the output density at
-10 kHz and its integral up to the pole at V_B = 0.3 V.
+δ, K, the pole, the bandwidth, C_N, the offset σ and the noise are the
+model's at the corner's own supply and temperature, K that of one
+degenerated squarer between 0.3 and 0.5 V of overdrive. The pole and the
+bandwidth are at V_B = 0.3 V. The noise is the output density at 10 kHz and
+its integral up to the model's bandwidth.
 
 ==================  ==========  ==========  ==========
 Figure              tt          slow_cold   fast_hot
@@ -152,10 +153,11 @@ model error (% FS)  1.354       1.158       1.626
 δ (mV)              16.27       12.35       11.88
 K (µA/V²)           24.5        29.4        17.6
 pole (MHz)          3.95        4.31        3.07
+bandwidth (MHz)     3.76        3.96        3.04
 C_N (pF)            1.227       1.345       1.110
 offset σ (mV)       1.97        2.01        1.94
 noise (nV/√Hz)      114         100         138
-noise (µV rms)      140         116         177
+noise (µV rms)      137         113         177
 ==================  ==========  ==========  ==========
 
 The offset σ counts threshold mismatch only and reads about 15% under the

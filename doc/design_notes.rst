@@ -472,8 +472,9 @@ supply and temperature (3.0 and 3.6 V at -40, 27 and 125 C, and the
 corner's own point) and compares it with a staircase of the whole divider at
 nine divisor points and V_C = +-0.3 V. Each grid point takes one power-up of
 the whole divider (the threshold reference in place) and one deck of block
-benches. The table gives the model bench's figures in the clean-clone CI run
-at commit 5ba5260, on the extracted core. A scratch ``signoff sim`` of the
+benches. The table gives the model bench's figures in the clean-clone CI runs
+at commits 5ba5260 and 9c7d3fc (the same figures in both), on the extracted
+core. A scratch ``signoff sim`` of the
 bench at tt and slow_cold before that run gave the same figures, and took
 408 s at slow_cold.
 
@@ -528,5 +529,5 @@ core_loop_cap       C_N drawn 40 um square, not 28 um   bandwidth            1.1
 layout_tie          substrate tie moved below the       LU.b (rules.py)      signoff fault run, vq_core.toml
                     squarer row
 logic_update_reset  update stage without TRSTN          logic_reset          16 unknown outputs; the logic bench
-                                                                             counts 2456 failed checks
+                                                                             counts 2366 failed checks
 ==================  ==================================  ===================  =========================================

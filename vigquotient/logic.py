@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "logic/vq_testreg.sv"
 BENCH = ROOT / "logic/bench"
 TOP = "vq_testreg"
-SEED = 20240611
+SEED = 1
 
 BENCH_TESTS = ("shift_and_tdo", "update_on_tld", "every_tap", "reset_during_shift", "reset_before_load",
                "reset_with_strobes_high", "reload_after_reset", "random_words", "random_pins")

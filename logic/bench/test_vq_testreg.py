@@ -12,7 +12,7 @@ from register_model import OUTPUTS, TAPS, RegisterModel, serial, word
 
 HALF_NS = 50
 SETTLE_NS = 1
-SEED = 20240611
+SEED = 1
 
 
 # ----------------------------------------------------------------------------
