@@ -38,7 +38,7 @@ built, and stands in ``signoff/pending``.
      - serious
      - vq_lift raises VBN and VTG by about 0.9 V through matched PMOS
        followers in their own n-wells.
-     - transfer at slow_cold, V_B = 0.8 V (open)
+     - transfer at slow_cold, V_B = 0.8 V
    * - R3
      - The divider loop's unity-gain frequency spreads about five times
        over corners, so 25 MHz poles left 33 degrees.
@@ -87,8 +87,8 @@ built, and stands in ``signoff/pending``.
        crossover.
      - minor
      - VTG is tapped in place of VS.
-     - testmux bench (open: the tap settling check with the whole divider is
-       not built)
+     - testmux bench; testmode bench, each tap's level and settling with
+       the whole divider (tapN_NODE_settle_us)
    * - R12
      - An off HV switch leaks about 9 nA/um at 125 C into N.
      - minor
@@ -113,8 +113,9 @@ built, and stands in ``signoff/pending``.
    * - R16
      - A model with its own trim search can pick the next code.
      - minor
-     - The model will take the code of the transistor bench.
-     - model (open, not built)
+     - The model bench runs the transistor trim search itself and fits the
+       model at the code that it picks, so the model never picks a code.
+     - model bench (trim_code, 5 at every corner as in the transfer bench)
    * - R17
      - A per-run time limit does not bound the whole run.
      - minor

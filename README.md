@@ -45,6 +45,14 @@ common-centroid array and simulated extracted.
 | vq_testreg | `logic/vq_testreg.sv` | serial register, synthesised to sg13g2_stdcell |
 | vigquotient | `circuits/vigquotient.sp` | top level, instances only |
 
+The fitted model is `vigquotient/model.py`, fitted and compared with the
+transistors by the model bench (`vigquotient/model_bench.py`). The
+register's cocotb bench, its Python model and the Icarus reset test are in
+`logic/bench/`, and its OpenROAD flow settings in `flow/`. Each command
+bench has a module of its own in `vigquotient/`, and the staircase and trim
+search sit in `vigquotient/staircase.py`. The datasheet is
+`doc/datasheet.rst`.
+
 ## 2. Pins
 
 The pins of the top level follow.
