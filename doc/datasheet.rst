@@ -127,8 +127,9 @@ input pairs and the buffer's input pair, each through the model's own
 sensitivity. The noise is an estimate from ngspice's ``.noise`` of the whole
 divider at V_B = 0.3 V, a small-signal figure about one operating point.
 
-The block benches are the threshold reference in place (the powered divider,
-with a bare replica swept at VS), the squarers at VS, the mirror diodes, pool
+The block benches are the threshold reference in place (VTG, VS and the
+squarers' drain level in the powered divider), a bare squarer and the two
+degenerated squarers swept at that VS and drain level, the mirror diodes, pool
 X with the lift, pools A and B on squarer loads, the buffer, and the core
 with its gates held and N driven. They run at −40, 27 and 125 C and at 3.0
 and 3.6 V, and at the corner's own supply and temperature. The figures of

@@ -488,9 +488,10 @@ slow_cold   0.177        1.158         12.35        4.31       1.345       2.01
 fast_hot    0.401        1.626         11.88        3.07       1.110       1.94
 ==========  ===========  ============  ===========  =========  ==========  ===========
 
-The model's delta is counted from a bare replica at VS with its drain at the
-squarers' own drain level (about 2.23 V at tt), where the vtref bench holds
-the replica's drain at 2.0 V. The vtref row is judged at -40 and 125 C
+The model's delta is counted from a bare squarer of the block deck, swept
+at the VS of the powered divider with its drain at the squarers' own drain
+level (about 2.23 V at tt), where the vtref bench holds its replica's drain
+at 2.0 V. The vtref row is judged at -40 and 125 C
 only, where it reads 11.3 and 12.4 mV at tt. At 27 C the vtref bench reads
 16.1 mV (scratch ``signoff sim ... vtref --corner tt --at temp=27``), and
 the model 16.3 mV, so the threshold offset peaks near 27 C and stays inside

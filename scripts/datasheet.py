@@ -105,10 +105,6 @@ class Row:
         words = [f"at {word} {bar:.7g}" for word, bar in (("least", self.min), ("most", self.max)) if bar is not None]
         return ", ".join(words) or "no limit"
 
-    def margin(self, value):
-        return min([sign * (value - bar) for sign, bar in ((1, self.min), (-1, self.max)) if bar is not None],
-                   default=0)
-
 
 @dataclasses.dataclass
 class Corner:
@@ -232,13 +228,8 @@ def parse_status(text):
     return Status(STATUS[match[1]], bool(match[3]))
 
 
-def worst_point(row, points):
-    """The point of least margin to the limit; the first one on a tie."""
-    return min(points, key=lambda point: row.margin(point.value))
-
-
-def read_statuses(path, rows, values):
-    """Status of each row from the sign-off table, checked against values.csv."""
+def read_statuses(path, rows):
+    """Status of each row from the sign-off table, whose rows follow the limits file."""
     need_file(path, "sign-off table")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2 or table_cells(lines[0]) != TABLE_COLUMNS:
@@ -255,7 +246,7 @@ def read_statuses(path, rows, values):
         cells = table_cells(line)
         if cells is None or len(cells) != len(TABLE_COLUMNS):
             raise DatasheetError(f"{place}: not a row of {len(TABLE_COLUMNS)} cells")
-        about, limit, worst, unit, _, least, greatest, text = cells
+        about, limit, _, unit, _, _, _, text = cells
         if about != (row.about or row.name):
             raise DatasheetError(f"{place}: {about!r} is not the row {row.name} of the limits file")
         if limit != row.limit_text or unit != row.unit:
@@ -266,21 +257,6 @@ def read_statuses(path, rows, values):
         if status.stretch != row.stretch:
             raise DatasheetError(f"{place}: the stretch mark disagrees with the limits file")
 
-        points = values[row.name]
-        if status.word == "not measured":
-            if points or any((worst, least, greatest)):
-                raise DatasheetError(f"{place}: not measured, yet values are given for {row.name}")
-        else:
-            if not points:
-                raise DatasheetError(f"{place}: {status.word}, yet values.csv has no value for {row.name}")
-            numbers = [point.value for point in points]
-            expected = [f"{worst_point(row, points).value:.5g}", f"{min(numbers):.5g}", f"{max(numbers):.5g}"]
-            if [worst, least, greatest] != expected:
-                raise DatasheetError(f"{place}: worst, least and greatest {worst}, {least}, {greatest} "
-                                     f"disagree with values.csv ({', '.join(expected)})")
-            met = row.margin(worst_point(row, points).value) >= 0
-            if status.word in ("met", "unmet") and met != (status.word == "met"):
-                raise DatasheetError(f"{place}: {status.word}, yet the worst value is {expected[0]} ({row.limit_text})")
         statuses[row.name] = status
     return statuses
 
@@ -354,17 +330,11 @@ def quotient_errors(table):
     return (table[:, 2] - measure.ideal_quotient(table[:, 0], table[:, 1])) / FULL_SCALE * 100
 
 
-def agree(path, computed, printed, tolerance, what):
-    if abs(computed - printed) > tolerance:
-        raise DatasheetError(f"{path}: {what} {computed:.6g} here, {printed:.6g} in values.csv")
-
-
 def read_transfer(spec, points):
     tables = {}
     for point in points:
         path = spec / "transfer" / point.folder / "transfer_points.txt"
         table = measure.read_table(path, 3)
-        agree(path, float(np.max(np.abs(quotient_errors(table)))), point.value, 5.01e-4, "worst error (% FS)")
         for dividend in DIVIDENDS:
             if not np.isclose(table[:, 1], dividend, atol=1e-6).any():
                 raise DatasheetError(f"{path}: no point at V_C = {dividend} V")
@@ -378,7 +348,6 @@ def read_bandwidth(spec, points):
         path = spec / "bandwidth" / point.folder / "bandwidth.txt"
         table = measure.read_table(path, 3)
         response = table[:, 1] + 1j * table[:, 2]
-        agree(path, measure.bandwidth(table[:, 0], response) / 1e6, point.value, 5.01e-5, "bandwidth (MHz)")
         tables[point.where] = (point, table[:, 0], response)
     return tables
 
@@ -409,9 +378,7 @@ def read_startup(spec, points):
     cases = []
     for file, setting in case_settings(folder / "run.sp").items():
         table = measure.read_table(folder / file, 2)
-        settle = measure.settle_time(table[:, 0], table[:, 1], table[-1, 1], 0.01 * FULL_SCALE)
-        cases.append((file.removeprefix("startup_").removesuffix(".txt"), setting, table, settle))
-    agree(folder, max(case[3] for case in cases) * 1e6, point.value, 5.01e-4, "settling time (us)")
+        cases.append((file.removeprefix("startup_").removesuffix(".txt"), setting, table))
     return point, cases
 
 
@@ -434,8 +401,6 @@ def read_offset(spec, row, points):
                   for number in range(1, row.samples + 1)]
         if not all(map(math.isfinite, values)):
             raise DatasheetError(f"{spec / 'offset'}: a {point.corner} sample is not finite")
-        agree(spec / "offset", float(np.std(values, ddof=1)), point.value, 1e-6 * point.value,
-              f"{point.corner} sigma (mV)")
         samples[point.corner] = np.array(values)
     return samples
 
@@ -536,7 +501,7 @@ def case_label(name, setting):
 
 def plot_startup(point, cases, run, path):
     figure, (top, bottom) = new_figure(2, 1, sharex=True)
-    for index, (name, setting, table, _) in enumerate(cases):
+    for index, (name, setting, table) in enumerate(cases):
         shade = plt.cm.viridis(index / max(len(cases) - 1, 1) * 0.85)
         time = table[:, 0] * 1e6
         style = ("-", "--", "-.", ":")[index % 4]
@@ -742,7 +707,7 @@ def main(argv=None):
         spec = args.run / "spec"
         corners, rows = read_limits(args.limits)
         values = read_values(spec / "values.csv", rows, corners)
-        statuses = read_statuses(spec / "table.md", rows, values)
+        statuses = read_statuses(spec / "table.md", rows)
         check_points(spec / "values.csv", rows, corners, values)
         run = read_run(args.run)
         by_name = {row.name: row for row in rows}

@@ -238,7 +238,7 @@ def block_tables(capacitance=1.2e-12, conductance=30e-9):
 
 
 def test_fit_reads_each_block_table():
-    point = {"vtg": 1.2, "vs": 0.5, "vcp": 1.5, "drain": 2.2, "threshold": 1.19}
+    point = {"vtg": 1.2, "vs": 0.5, "vcp": 1.5, "drain": 2.2}
     model = model_bench.fit_divider(point, block_tables())
     assert model.threshold_offset == pytest.approx(0.01)
     assert model.reference == pytest.approx(0.3)
@@ -253,9 +253,10 @@ def test_fit_reads_each_block_table():
 
 
 def test_fit_refuses_tables_that_do_not_hold_together():
-    point = {"vtg": 1.2, "vs": 0.5, "vcp": 1.5, "drain": 2.2, "threshold": 1.21}
+    point = {"vtg": 1.2, "vs": 0.5, "vcp": 1.5, "drain": 2.2}
+    dark = block_tables()
+    dark["laws"][:, 1] = 0.0
     with pytest.raises(MeasureError):
-        model_bench.fit_divider(point, block_tables())
-    point["threshold"] = 1.19
+        model_bench.fit_divider(point, dark)
     with pytest.raises(MeasureError):
         model_bench.fit_divider(point, block_tables(capacitance=-1e-12))

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -28,13 +29,10 @@ THRESHOLD_MATCHING = {"nmos": 7.0, "pmos": 4.5}
 # Threshold reference, in place
 # ----------------------------------------------------------------------------
 # The reference is measured inside the powered divider, where its unit
-# squarer, shunt and VS load are the real ones. A bare replica at VS gives
-# the threshold that every overdrive counts from.
+# squarer, shunt and VS load are the real ones. The block deck then sweeps a
+# bare squarer at that VS and drain level for the threshold that every
+# overdrive counts from.
 IN_PLACE_BODY = """
-xreplica replica_drain replica_gate replica_source 0 sg13_hv_nmos w=6u l=10u
-vreplica_drain  replica_drain  0 2.0
-vreplica_gate   replica_gate   0 1.2
-vreplica_source replica_source 0 0.5
 .control
 op
 let gate = v(xdut.vtg)
@@ -42,28 +40,18 @@ let source = v(xdut.vs)
 let dividend_gate = v(vcp)
 let drain = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 echo reference_point $&gate $&source $&dividend_gate $&drain
-alter vreplica_source dc = $&source
-alter vreplica_drain dc = $&drain
-let start = gate - 0.2
-let stop = gate + 1.0
-dc vreplica_gate $&start $&stop 0.005
-let current = -i(vreplica_drain)
-wrdata {file} current
 .endc
 """
 
 
 def in_place(header, netlist, folder, tag, code):
-    """VTG, VS, VCP at V_C = 0, the squarer drains and the bare threshold at VS."""
+    """VTG, VS, VCP at V_C = 0 and the squarers' drain level, in the powered divider."""
     parameters = levels(vb=0.5, vc=0.0, code=code)
     nodeset = power_up_nodeset(header, netlist, folder, f"reference_power_up_{tag}", parameters)
-    body = IN_PLACE_BODY.format(file=f"replica_{tag}.txt")
     log = spice.run(spice.divider_deck("threshold reference in place", header, netlist, parameters,
-                                       nodeset + body, static=STEADY), folder, f"reference_{tag}")
+                                       nodeset + IN_PLACE_BODY, static=STEADY), folder, f"reference_{tag}")
     (gate, source, dividend_gate, drain), = spice.points(log, "reference_point", 4)
-    table = measure.read_table(folder / f"replica_{tag}.txt", 2)
-    return {"vtg": gate, "vs": source, "vcp": dividend_gate, "drain": drain,
-            "threshold": squarer.threshold(table[:, 0], table[:, 1])}
+    return {"vtg": gate, "vs": source, "vcp": dividend_gate, "drain": drain}
 
 
 # ----------------------------------------------------------------------------
@@ -193,8 +181,8 @@ wrdata {tag}_pools.txt error_a error_b
 SEGMENT_WIDTHS = (0.48, 0.96, 1.92, 3.84)
 
 
-def segment_lines(code):
-    """The dividend squarer's trim segments, switched as the code sets them."""
+def segment_lines():
+    """The dividend squarer's trim segments, each behind its switch."""
     lines = []
     for bit, width in enumerate(SEGMENT_WIDTHS):
         lines.append(f"xseg_{bit}    drain_c    gate  seg_{bit}  0  sg13_hv_nmos w={width}u l=80u")
@@ -210,7 +198,7 @@ def trim_lines(code):
 
 def block_benches(header, netlist, folder, tag, point, code):
     deck = BLOCK_DECK.format(vs=point["vs"], vtg=point["vtg"], drain=point["drain"],
-                             dividend=point["vcp"] - point["vtg"], segments=segment_lines(code),
+                             dividend=point["vcp"] - point["vtg"], segments=segment_lines(),
                              trim=trim_lines(code), tag=tag)
     deck = deck.replace(".control", header + "\n" + netlist + "\n.control", 1)
     log = spice.run(deck, folder, f"blocks_{tag}")
@@ -237,12 +225,8 @@ def fit_divider(point, blocks):
     """The model's parameters from the in-place reference and the block benches."""
     laws = blocks["laws"]
     gate = laws[:, 0]
-    threshold = squarer.threshold(gate, laws[:, 1]) - point["vs"]
-    bare_threshold = point["threshold"] - point["vs"]
-    if abs(threshold - bare_threshold) > 5e-3:
-        raise MeasureError(f"bare thresholds of the block deck ({threshold:.4f} V) and in place "
-                           f"({bare_threshold:.4f} V) differ")
-    overdrive = gate - point["vs"] - bare_threshold
+    threshold = squarer.threshold(gate, laws[:, 1])
+    overdrive = gate - threshold
     divisor = SquarerLaw.fit(overdrive, laws[:, 3])
     dividend = SquarerLaw.fit(overdrive, laws[:, 5])
 
@@ -257,7 +241,7 @@ def fit_divider(point, blocks):
     pools = blocks["pools"]
     # pool A sees P - M = VCM - N, pool B N - VCM
     return Divider(divisor=divisor, dividend=dividend,
-                   threshold_offset=point["vtg"] - point["threshold"],
+                   threshold_offset=point["vtg"] - threshold,
                    reference=point["vcp"] - point["vtg"],
                    pool_x=fit_adder(pool_x[:, 0], pool_x[:, 1]),
                    pool_a=fit_adder(1.5 - pools[:, 0], pools[:, 1]),
@@ -289,9 +273,11 @@ def device_size(path, instance):
 
 def pair_sigma(path, *instances):
     """Sigma of the threshold difference of a matched pair, each side the named devices in parallel."""
-    width, length, kind = device_size(path, instances[0])
-    area = sum(device_size(path, name)[0] * device_size(path, name)[1] for name in instances)
-    return math.sqrt(2) * THRESHOLD_MATCHING[kind] * 1e-3 / math.sqrt(area)
+    sizes = [device_size(path, name) for name in instances]
+    if len({kind for _, _, kind in sizes}) != 1:
+        raise MeasureError(f"{path}: {', '.join(instances)} mix device types")
+    area = sum(width * length for width, length, _ in sizes)
+    return math.sqrt(2) * THRESHOLD_MATCHING[sizes[0][2]] * 1e-3 / math.sqrt(area)
 
 
 def offset_terms(model, blocks):
@@ -299,7 +285,6 @@ def offset_terms(model, blocks):
     step = 1e-4
     base = model.output(0.5, 0.0)
     gain = lambda changed: (changed.output(0.5, 0.0) - base) / step
-    from dataclasses import replace
 
     branch = float(model.divisor.current(0.5 + model.threshold_offset)
                    + model.dividend.current(model.reference + model.threshold_offset))

@@ -16,8 +16,11 @@ def threshold(gate, current, rounds=20):
     root = np.sqrt(np.clip(np.asarray(current, float), 0, None))
     if gate.size < 10 or np.any(np.diff(gate) <= 0):
         raise MeasureError("I-V needs ten or more rising gate points")
-    steepest = np.argmax(np.gradient(root, gate))
-    guess = gate[steepest] - root[steepest] / np.gradient(root, gate)[steepest]
+    rise = np.gradient(root, gate)
+    steepest = np.argmax(rise)
+    if rise[steepest] <= 0:
+        raise MeasureError("the I-V carries no current that rises with the gate")
+    guess = gate[steepest] - root[steepest] / rise[steepest]
     for _ in range(rounds):
         keep = (gate >= guess + FIT_OVERDRIVES[0]) & (gate <= guess + FIT_OVERDRIVES[1])
         if keep.sum() < 5:
