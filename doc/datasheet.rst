@@ -151,7 +151,7 @@ Figure              tt          slow_cold   fast_hot
 ==================  ==========  ==========  ==========
 agreement (% FS)    0.136       0.177       0.401
 model error (% FS)  1.354       1.158       1.626
-δ (mV)              16.27       12.35       11.88
+δ (mV)              16.11       12.33       11.57
 K (µA/V²)           24.5        29.4        17.6
 pole (MHz)          3.95        4.31        3.07
 bandwidth (MHz)     3.76        3.96        3.04

@@ -472,20 +472,20 @@ supply and temperature (3.0 and 3.6 V at -40, 27 and 125 C, and the
 corner's own point) and compares it with a staircase of the whole divider at
 nine divisor points and V_C = +-0.3 V. Each grid point takes one power-up of
 the whole divider (the threshold reference in place) and one deck of block
-benches. The table gives the model bench's figures in the clean-clone CI runs
-at commits 5ba5260 and 9c7d3fc (the same figures in both), on the extracted
-core. A scratch ``signoff sim`` of the
-bench at tt and slow_cold before that run gave the same figures, and took
-408 s at slow_cold.
+benches. The table gives the model bench's figures in the clean-clone CI run
+at commit f7f1263, on the extracted core. The runs at 5ba5260 and 9c7d3fc,
+which took the bare threshold from a second replica in the powered divider,
+gave the same figures but for delta (16.27, 12.35 and 11.88 mV). A scratch
+``signoff sim`` of the bench took 408 s at slow_cold.
 
 ==========  ===========  ============  ===========  =========  ==========  ===========
 Corner      Agreement    Model error   delta (mV)   Pole at    C_N (pF)    Offset
             (% FS)       (% FS)                     0.3 V                  sigma (mV)
                                                     (MHz)
 ==========  ===========  ============  ===========  =========  ==========  ===========
-tt          0.136        1.354         16.27        3.95       1.227       1.97
-slow_cold   0.177        1.158         12.35        4.31       1.345       2.01
-fast_hot    0.401        1.626         11.88        3.07       1.110       1.94
+tt          0.136        1.354         16.11        3.95       1.227       1.97
+slow_cold   0.177        1.158         12.33        4.31       1.345       2.01
+fast_hot    0.401        1.626         11.57        3.07       1.110       1.94
 ==========  ===========  ============  ===========  =========  ==========  ===========
 
 The model's delta is counted from a bare squarer of the block deck, swept
@@ -494,7 +494,7 @@ level (about 2.23 V at tt), where the vtref bench holds its replica's drain
 at 2.0 V. The vtref row is judged at -40 and 125 C
 only, where it reads 11.3 and 12.4 mV at tt. At 27 C the vtref bench reads
 16.1 mV (scratch ``signoff sim ... vtref --corner tt --at temp=27``), and
-the model 16.3 mV, so the threshold offset peaks near 27 C and stays inside
+the model 16.1 mV, so the threshold offset peaks near 27 C and stays inside
 its 20 mV row. The trim at 27 C absorbs the gain that this offset costs.
 The offset sigma counts threshold mismatch
 only, of the squaring pairs, the core mirrors, the pools' input pairs and

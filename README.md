@@ -119,7 +119,7 @@ netlist. The logic rows come from the register's RTL and its routed layout.
 <!-- end of results table -->
 
 The figures come from one `.ci/run` on a clean clone with an empty HOME, at
-commit 9c7d3fc, which took 1524 s: `signoff run signoff/vigquotient.toml`
+commit f7f1263, which took 1371 s: `signoff run signoff/vigquotient.toml`
 ended in SIGNOFF PASS (19 of 19 rows, three planted faults caught) and
 `signoff run signoff/vq_core.toml` in SIGNOFF PASS (DRC clean, LVS matched,
 core offset σ of 1.55, 1.59 and 1.52 mV at tt, slow_cold and fast_hot
