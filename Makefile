@@ -1,21 +1,36 @@
 # ============================================================================
 # Makefile  vigquotient build, benches and tests
 # ============================================================================
-CONFIG   := signoff/vigquotient.toml
-CORNER   ?= tt
-PYTHON   ?= python3
+CONFIG      := signoff/vigquotient.toml
+CORNER      ?= tt
+BASE_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist typ corners crossings testmode model logic flow datasheet gds layout test pytest signoff clean
+# Benches run python3 through signoff, so the project's environment leads PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlist typ corners crossings testmode model logic flow datasheet gds layout test pytest signoff clean
 
 all: netlist
 
 # ----------------------------------------------------------------------------
+# Python environment from requirements.txt
+# ----------------------------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
 # Test register netlist, generated from the SystemVerilog
 # ----------------------------------------------------------------------------
-netlist: build/logic/vq_testreg.sp
+netlist: venv build/logic/vq_testreg.sp
 
-build/logic/vq_testreg.sp: logic/vq_testreg.sv logic/synth.tcl scripts/netlist_spice.py
+build/logic/vq_testreg.sp: logic/vq_testreg.sv logic/synth.tcl scripts/netlist_spice.py | $(VENV)/installed
 	mkdir -p build/logic
 	yosys -q -c logic/synth.tcl
 	$(PYTHON) scripts/netlist_spice.py build/logic/vq_testreg.v $@
@@ -72,11 +87,11 @@ model: netlist gds
 # ----------------------------------------------------------------------------
 # Test register logic
 # ----------------------------------------------------------------------------
-logic:
+logic: venv
 	$(PYTHON) -m vigquotient.logic bench
 	$(PYTHON) -m vigquotient.logic reset
 
-flow:
+flow: venv
 	$(PYTHON) -m vigquotient.flow
 
 # ----------------------------------------------------------------------------
@@ -86,7 +101,7 @@ flow:
 # last whole sign-off run; with none yet, the run is made first.
 RUN := build/signoff/vigquotient
 
-datasheet:
+datasheet: venv
 	test -f $(RUN)/spec/values.csv || $(MAKE) netlist gds signoff
 	$(PYTHON) scripts/datasheet.py $(RUN)
 
@@ -95,7 +110,7 @@ datasheet:
 # ----------------------------------------------------------------------------
 # gds only draws, for CI and the layout fault; layout also signs off the core
 # and runs the transfer bench on the extracted core.
-gds:
+gds: venv
 	$(PYTHON) scripts/layout_core.py
 
 layout: gds
@@ -107,7 +122,7 @@ layout: gds
 # ----------------------------------------------------------------------------
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the verdict is each run's last line.

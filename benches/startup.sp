@@ -24,6 +24,10 @@ vsource_tdi   tdi_source   0  0
 vsource_tld   tld_source   0  0
 vsource_trstn trstn_source 0  0
 
+* levels written beside the output, for the ideal quotient
+vprobe_vb     probe_vb     0  {vb}
+vprobe_vc     probe_vc     0  {vc}
+
 * trim pins follow the supply
 bsource_trim3 trim3_source 0  v = {t3} * v(vdd)
 bsource_trim2 trim2_source 0  v = {t2} * v(vdd)
@@ -34,7 +38,7 @@ bsource_trim0 trim0_source 0  v = {t0} * v(vdd)
 .include benches/divider.inc
 
 .control
-save v(vout) v(vcm)
+save v(vout) v(vcm) v(probe_vb) v(probe_vc)
 
 * cases: VDDD ramped (1, 2) or held at 0 V (3, 4), V_C of 0.3 and -0.3 V
 * Each run starts unpowered, every node at 0 V (uic).
@@ -43,8 +47,10 @@ alterparam vc = 0.3
 reset
 tran 10n 12u uic
 let output = v(vout) - v(vcm)
-linearize output
-wrdata startup_case1.txt output
+let divisor = v(probe_vb)
+let dividend = v(probe_vc)
+linearize output divisor dividend
+wrdata startup_case1.txt output divisor dividend
 destroy all
 
 alterparam digital_on = 1
@@ -52,8 +58,10 @@ alterparam vc = -0.3
 reset
 tran 10n 12u uic
 let output = v(vout) - v(vcm)
-linearize output
-wrdata startup_case2.txt output
+let divisor = v(probe_vb)
+let dividend = v(probe_vc)
+linearize output divisor dividend
+wrdata startup_case2.txt output divisor dividend
 destroy all
 
 alterparam digital_on = 0
@@ -61,8 +69,10 @@ alterparam vc = 0.3
 reset
 tran 10n 12u uic
 let output = v(vout) - v(vcm)
-linearize output
-wrdata startup_case3.txt output
+let divisor = v(probe_vb)
+let dividend = v(probe_vc)
+linearize output divisor dividend
+wrdata startup_case3.txt output divisor dividend
 destroy all
 
 alterparam digital_on = 0
@@ -70,8 +80,10 @@ alterparam vc = -0.3
 reset
 tran 10n 12u uic
 let output = v(vout) - v(vcm)
-linearize output
-wrdata startup_case4.txt output
+let divisor = v(probe_vb)
+let dividend = v(probe_vc)
+linearize output divisor dividend
+wrdata startup_case4.txt output divisor dividend
 destroy all
 .endc
 .end

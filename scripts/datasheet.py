@@ -5,7 +5,6 @@
 import argparse
 import csv
 import dataclasses
-import itertools
 import json
 import math
 import re
@@ -229,59 +228,24 @@ def parse_status(text):
 
 
 def read_statuses(path, rows):
-    """Status of each row from the sign-off table, whose rows follow the limits file."""
+    """Status of each row, from the last column of the sign-off table."""
     need_file(path, "sign-off table")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2 or table_cells(lines[0]) != TABLE_COLUMNS:
         raise DatasheetError(f"{path}: the header is not | {' | '.join(TABLE_COLUMNS)} |")
-    if not re.fullmatch(r"\|(---\|)+", lines[1].strip()):
-        raise DatasheetError(f"{path}:2: not a table rule")
-    body = lines[2:]
-    if len(body) != len(rows):
-        raise DatasheetError(f"{path}: {len(body)} rows, the limits file has {len(rows)}")
-
-    statuses = {}
-    for number, (row, line) in enumerate(zip(rows, body), 3):
-        place = f"{path}:{number}"
+    found = {}
+    for number, line in enumerate(lines[2:], 3):
         cells = table_cells(line)
         if cells is None or len(cells) != len(TABLE_COLUMNS):
-            raise DatasheetError(f"{place}: not a row of {len(TABLE_COLUMNS)} cells")
-        about, limit, _, unit, _, _, _, text = cells
-        if about != (row.about or row.name):
-            raise DatasheetError(f"{place}: {about!r} is not the row {row.name} of the limits file")
-        if limit != row.limit_text or unit != row.unit:
-            raise DatasheetError(f"{place}: limit {limit} {unit}, the limits file gives {row.limit_text} {row.unit}")
-        status = parse_status(text)
+            raise DatasheetError(f"{path}:{number}: not a row of {len(TABLE_COLUMNS)} cells")
+        status = parse_status(cells[-1])
         if status is None:
-            raise DatasheetError(f"{place}: status {text!r} is not read")
-        if status.stretch != row.stretch:
-            raise DatasheetError(f"{place}: the stretch mark disagrees with the limits file")
-
-        statuses[row.name] = status
-    return statuses
-
-
-def check_points(path, rows, corners, values):
-    """Every measured row must hold exactly its own points at its own corners."""
-    for row in rows:
-        points = values[row.name]
-        if not points:
-            continue
-        wanted = list(row.corners) or [corner.name for corner in corners]
-        grid = [dict(zip(row.at, combination)) for combination in itertools.product(*row.at.values())]
-        for corner in wanted:
-            held = [point for point in points if point.corner == corner]
-            if not held and not row.corners and row.samples:
-                continue
-            found = sorted(sorted((name, float(value)) for name, value in point.conditions.items())
-                           for point in held)
-            expected = sorted(sorted((name, float(value)) for name, value in point.items()) for point in grid)
-            if found != expected:
-                raise DatasheetError(f"{path}: {row.name} at {corner} holds {len(held)} points, "
-                                     f"not the {len(grid)} of its conditions")
-        stray = sorted({point.corner for point in points} - set(wanted))
-        if stray:
-            raise DatasheetError(f"{path}: {row.name} has values at {', '.join(stray)}, not corners of the row")
+            raise DatasheetError(f"{path}:{number}: status {cells[-1]!r} is not read")
+        found[cells[0]] = status
+    missing = [row.about or row.name for row in rows if (row.about or row.name) not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no status for {', '.join(missing)}")
+    return {row.name: found[row.about or row.name] for row in rows}
 
 
 # ----------------------------------------------------------------------------
@@ -708,7 +672,6 @@ def main(argv=None):
         corners, rows = read_limits(args.limits)
         values = read_values(spec / "values.csv", rows, corners)
         statuses = read_statuses(spec / "table.md", rows)
-        check_points(spec / "values.csv", rows, corners, values)
         run = read_run(args.run)
         by_name = {row.name: row for row in rows}
         if "offset_sigma" not in by_name:

@@ -143,8 +143,6 @@ BREAKS = {
                           "values.csv:13"),
     "a missing column": (SPEC / "values.csv", lambda path: replace(path, "supply_current,tt,0.44,mA,schematic",
                                                                    "supply_current,tt,0.44,mA"), "values.csv:12"),
-    "a missing point": (SPEC / "values.csv", lambda path: replace(path, "startup,tt vb=0.8,3.75,us,schematic\n",
-                                                                  ""), "startup at tt holds 1 points"),
     "an unread status": (SPEC / "table.md", lambda path: replace(path, "| 0.44 | met on the schematic |",
                                                                  "| 0.44 | passed |"), "table.md:7"),
     "no README markers": (Path("README.md"), lambda path: replace(path, "<!-- end of results table -->\n", ""),

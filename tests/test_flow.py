@@ -74,3 +74,12 @@ def test_entry_fails_without_the_flow(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     assert flow.main([]) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_entry_fails_with_flow_home_or_kit_root_unset(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        with monkeypatch.context() as scope:
+            scope.delenv(name, raising=False)
+            assert flow.main([]) != 0
+            assert name in capsys.readouterr().err

@@ -81,3 +81,114 @@ def test_taps_refuse_a_node_still_moving():
         post.taps(time, output, observed)
     with pytest.raises(MeasureError):
         post.taps(time[:1000], output[:1000], observed[:1000])
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def startup_run(path, final, constant, divisor=0.5, dividend=0.3, stop=12e-6, start=1e-6):
+    """Output rising from -0.15 V to final with a time constant from start."""
+    time = np.arange(0, stop + 1e-9, 10e-9)
+    output = np.where(time < start, -0.15, final + (-0.15 - final) * np.exp(-(time - start) / constant))
+    table = np.column_stack([time, output, time, np.full(time.size, divisor), time, np.full(time.size, dividend)])
+    np.savetxt(path, table)
+
+
+def test_startup_reads_the_settling_of_each_case(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # 0.09 V ideal at V_B = 0.5 V, V_C = 0.3 V; 240 mV decays into 1.5 mV after ln(160) time constants
+    startup_run(tmp_path / "fast.txt", 0.091, 0.3e-6)
+    startup_run(tmp_path / "slow.txt", -0.089, 0.6e-6, dividend=-0.3)
+    for names in (("fast.txt", "slow.txt"), ("slow.txt", "fast.txt")):
+        post.startup(*names)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        expected = 1 + 0.6 * np.log((0.15 - 0.089) / 1.5e-3)
+        assert float(printed["settle_us"]) == pytest.approx(expected, abs=0.02)
+    assert float(printed["final_case2_mv"]) == pytest.approx(91.0, abs=0.01)
+
+
+def test_startup_refuses_a_wrong_final_level(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # Settled, but at the opposite sign of the ideal quotient
+    startup_run(tmp_path / "wrong.txt", -0.09, 0.3e-6)
+    with pytest.raises(MeasureError):
+        post.startup("wrong.txt")
+
+
+def test_startup_refuses_a_tail_still_moving(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup_run(tmp_path / "drift.txt", 0.09, 8e-6)
+    with pytest.raises(MeasureError):
+        post.startup("drift.txt")
+
+
+def test_startup_refuses_missing_short_and_garbled_runs(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.startup("absent.txt")
+    with pytest.raises(MeasureError):
+        post.startup()
+    startup_run(tmp_path / "short.txt", 0.09, 0.3e-6, stop=6e-6)
+    with pytest.raises(MeasureError):
+        post.startup("short.txt")
+    (tmp_path / "garbled.txt").write_text("0 0.1 0 0.5\n1e-6 0.1 1e-6 0.5\n")
+    with pytest.raises(MeasureError):
+        post.startup("garbled.txt")
+
+
+# ----------------------------------------------------------------------------
+# Loop, test-mode gain and supply figures
+# ----------------------------------------------------------------------------
+
+def test_loop_prints_the_margin_of_a_written_loop_gain(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = np.logspace(3, 10, 1401)
+    s = 1j * frequency
+    # 60 dB, poles at 1 kHz and 1 MHz: crossing near 0.79 MHz with about 52 deg
+    gain = 1000 / ((1 + s / 1e3) * (1 + s / 1e6))
+    fine = np.logspace(5, 7, 200001)
+    crossing = fine[np.argmin(np.abs(np.abs(1000 / ((1 + 1j * fine / 1e3) * (1 + 1j * fine / 1e6))) - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing / 1e3) + np.arctan(crossing / 1e6))
+    np.savetxt(tmp_path / "loop.txt", np.column_stack([frequency, gain.real, gain.imag]))
+    post.loop("loop.txt")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(expected, abs=0.5)
+    assert float(printed["ugf_mhz"]) == pytest.approx(crossing / 1e6, rel=0.01)
+    np.savetxt(tmp_path / "loop.txt", np.column_stack([frequency, -gain.real, -gain.imag]))
+    with pytest.raises(MeasureError):
+        post.loop("loop.txt")
+
+
+def log_of_testmode(normal_gain, test_gain):
+    lines = []
+    for mode, gain in (("normal", normal_gain), ("test", test_gain)):
+        for level, dividend in (("low", -0.3), ("mid", 0.0), ("high", 0.3)):
+            lines += [f"{mode}_vc_{level} = {dividend}", f"{mode}_vo_{level} = {gain * dividend + 0.001}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_testmode_gain_error_of_known_gains(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(post, "taps", lambda *columns: None)
+    np.savetxt(tmp_path / "testmode_taps.txt", np.zeros((3, 4)))
+    for normal, test, expected in ((0.3, 0.303, 1.0), (0.303, 0.3, 0.990)):
+        run_with_log(monkeypatch, tmp_path, log_of_testmode(normal, test))
+        post.testmode()
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["gain_error_pct"]) == pytest.approx(expected, abs=0.001)
+        assert float(printed["normal_gain"]) == pytest.approx(normal, abs=1e-5)
+    run_with_log(monkeypatch, tmp_path, log_of_testmode(0.3, 0.3).replace("test_vo_mid", "test_vo_gone"))
+    with pytest.raises(MeasureError):
+        post.testmode()
+
+
+def test_supply_change_takes_the_worse_case(monkeypatch, tmp_path, capsys):
+    for first, second in ((0.0015, 0.003), (0.003, 0.0015)):
+        run_with_log(monkeypatch, tmp_path, f"low_case1 = 0.09\nhigh_case1 = {0.09 + first}\n"
+                                            f"low_case2 = -0.09\nhigh_case2 = {-0.09 - second}\n")
+        post.supply()
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["change_pct_fs"]) == pytest.approx(2.0, abs=1e-3)
+    run_with_log(monkeypatch, tmp_path, "low_case1 = 0.09\nhigh_case1 = 0.09\nlow_case2 = 0.0\n")
+    with pytest.raises(MeasureError):
+        post.supply()

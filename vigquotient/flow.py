@@ -102,8 +102,9 @@ def run_folder():
 def environment():
     env = dict(os.environ)
     env["TMPDIR"] = "/tmp"
-    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not env.get(name):
+            raise FlowError(f"{name} is not set: it must name the OpenROAD flow and the kit's root")
     for tool in ("make", "yosys", "openroad", "klayout"):
         if shutil.which(tool, path=env.get("PATH")) is None:
             raise FlowError(f"{tool} is not on PATH")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vigquotient import measure, squarer
+from vigquotient import measure, squarer, staircase
 from vigquotient.measure import FULL_SCALE, MeasureError
 
 
@@ -33,14 +33,36 @@ def loop(name):
     print(f"ugf_mhz = {crossing / 1e6:.4f}")
 
 
+# The final level of a start-up is the limit of its tail, taken from samples
+# at these times, and must lie within the quotient error row of the ideal
+# 0.15 V_C / V_B, so a run that settles to a wrong level or still drifts at
+# its end is refused rather than judged against its own last sample.
+FINAL_SAMPLES = (8e-6, 10e-6, 12e-6)
+QUOTIENT_ERROR_ROW = 0.08 * FULL_SCALE
+
+
+def startup_final(time, output, divisor, dividend):
+    """Settled output level of one start-up run, checked against the ideal quotient."""
+    if time[-1] < FINAL_SAMPLES[-1] * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.2f} us, before {FINAL_SAMPLES[-1] * 1e6:.0f} us")
+    final = staircase.settled_value(*np.interp(FINAL_SAMPLES, time, output))
+    ideal = float(measure.ideal_quotient(divisor[-1], dividend[-1]))
+    if abs(final - ideal) > QUOTIENT_ERROR_ROW:
+        raise MeasureError(f"settles at {final * 1e3:.2f} mV where 0.15 V_C / V_B is {ideal * 1e3:.2f} mV")
+    return final
+
+
 def startup(*names):
     """Worst settling time to 1% of full scale over the start-up cases."""
     times = {}
     if not names:
         raise MeasureError("no start-up runs named")
     for case, name in enumerate(names, 1):
-        table = measure.read_table(run_folder() / name, 2)
-        times[name] = measure.settle_time(table[:, 0], table[:, 1], table[-1, 1], 0.01 * FULL_SCALE)
+        table = measure.read_table(run_folder() / name, 6)
+        time, output = table[:, 0], table[:, 1]
+        final = startup_final(time, output, table[:, 3], table[:, 5])
+        times[name] = measure.settle_time(time, output, final, 0.01 * FULL_SCALE)
+        print(f"final_case{case}_mv = {final * 1e3:.3f}")
         print(f"settle_case{case}_us = {times[name] * 1e6:.3f}")
     print(f"settle_us = {max(times.values()) * 1e6:.3f}")
 
