@@ -21,10 +21,7 @@ rbnl     vdd     ibnl    10meg
 * ----------------------------------------------------------------------------
 * Pools A and B
 * ----------------------------------------------------------------------------
-* inputs X, VCM and N
-vx       xsrc    0       dc 1.8
-rx       xsrc    x       1k
-cx       x       0       2p
+* inputs VCM and N; X comes from pool X below
 vvcm     vcmsrc  0       dc 1.5
 rvcm     vcmsrc  vcm     1k
 cvcm     vcm     0       2p
@@ -73,13 +70,17 @@ rbp      bpsrc   bp      1k
 cbp      bp      0       2p
 
 * lift loaded by pool X, pool X by the inputs of pools A and B
+* Pool X's loop is broken between its OUT and FB gate as pool A's is, and
+* its OUT drives the IN gates of pools A and B.
 xlift    tg      bn      liftp   liftm   ibnl    vdd     0       vq_lift
-xpoolx   xo      xo      bp      liftp   liftm   ibnx    vdd     0       vq_pool
-cwx      xo      0       30f
+xpoolx   x       fbx     bp      liftp   liftm   ibnx    vdd     0       vq_pool
+vinjx    fbx     x       dc 0 ac 0
+iinjx    0       x       dc 0 ac 0
+cwx      x       0       30f
 
 .control
-save v(out) v(fb) v(outb) v(x) v(vcm) v(n) v(tg) v(bn) v(liftp) v(liftm)
-+ i(vdda) i(vinj)
+save v(out) v(fb) v(outb) v(x) v(fbx) v(vcm) v(n) v(tg) v(bn) v(bp) v(liftp) v(liftm)
++ i(vdda) i(vinj) i(vinjx)
 
 * current and lift
 op
@@ -89,8 +90,9 @@ echo idd_ua = $&idd_ua
 echo lift_error_mv = $&lift_error_mv
 
 * adder error over X and N - VCM
+* X = VTG + VBP - VBN runs from 1.5 to 2.0 V as VBP runs from 1.4 to 1.9 V.
 * The worst value by magnitude is printed with its sign.
-dc vx 1.5 2.0 0.125 vn 1.35 1.65 0.15
+dc vbp 1.4 1.9 0.125 vn 1.35 1.65 0.15
 let error_a = (v(out) - v(x) - (v(vcm) - v(n))) * 1e3
 let error_b = (v(outb) - v(x) - (v(n) - v(vcm))) * 1e3
 let high = vecmax(error_a)
@@ -106,6 +108,12 @@ if abs(low) > abs(high)
   let error_mv = low
 end
 echo error_mv = $&error_mv
+let error_x = (v(x) - v(tg) - (v(bp) - v(bn))) * 1e3
+let error_x_mv = vecmax(error_x)
+if abs(vecmin(error_x)) > abs(error_x_mv)
+  let error_x_mv = vecmin(error_x)
+end
+echo error_x_mv = $&error_x_mv
 
 * loop gain by double injection, voltage then current
 ac dec 40 1k 10g
@@ -117,6 +125,19 @@ let into_fb = -i(vinj)
 let ti = (1 - into_fb) / into_fb
 let T = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 wrdata pool_loop.txt T
+
+* pool X into its real load, the same way
+alter iinj acmag = 0
+alter vinjx acmag = 1
+ac dec 40 1k 10g
+let tvx = -v(x) / v(fbx)
+alter vinjx acmag = 0
+alter iinjx acmag = 1
+ac dec 40 1k 10g
+let into_fbx = -i(vinjx)
+let tix = (1 - into_fbx) / into_fbx
+let TX = (ac3.tvx * tix - 1) / (ac3.tvx + tix + 2)
+wrdata pool_x_loop.txt TX
 .endc
 
 .end

@@ -6,7 +6,7 @@ vigquotient design review findings
 =========
 
 The plan was read against the specification by reviewers who had no part in
-it. Each finding below is a case worked through by hand that breaks the plan
+it. Each finding below is a case, calculated from the plan's own figures, that breaks the plan
 as first written. The plan was then fixed, and no limit was eased. A second
 reading of the fixed plan added the cases C1 to C3.
 
@@ -66,7 +66,8 @@ built, and stands in ``signoff/pending``.
      - Five 1% mirrors put the offset sigma near 4 mV.
      - serious
      - Mirrors held to 0.6% and the total planned at 3.3 mV or less.
-     - offset bench (offset_sigma, open)
+     - offset bench (offset_sigma), met: 2.26 to 2.33 mV at the three
+       corners in the clean-clone CI run at f7f1263
    * - R8
      - Low-current mirrors put a 5 MHz pole in the loop.
      - serious
@@ -75,8 +76,11 @@ built, and stands in ``signoff/pending``.
    * - R9
      - The unit squarer's gate charged too slowly after the ramp.
      - serious
-     - A start-up path charges VTG to about 0.8 V and turns itself off.
-     - startup bench (open)
+     - A start-up path charges VTG to about 0.8 V and turns itself off,
+       and a 5 uA boost charges VTG until it is about 30 mV short of its
+       level (design notes 2.19).
+     - startup bench (startup), met: 2.63 to 4.02 us in the clean-clone
+       CI run at f7f1263
    * - R10
      - A latching level shifter with VDDD at 0 V turned every tap on.
      - serious
@@ -344,7 +348,7 @@ table gives each finding and what covers it.
 
 A fresh reviewer read the specification and the changed part of the plan
 (the folded-cascode pool, the core's mirrors and the zero at N) and worked
-cases by hand. The table gives its findings, each checked against the
+cases as calculations from the plan's figures. The table gives its findings, each checked against the
 benches.
 
 .. list-table::
@@ -417,7 +421,7 @@ reference. Its findings were checked against the vtref bench.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - V1
+   * - T1
      - A moderate-inversion model put the threshold offset at +33 mV at
        slow, -40 C and -30 mV at fast, 125 C, since the current at
        threshold scales with the square of the thermal voltage.
@@ -426,7 +430,7 @@ reference. Its findings were checked against the vtref bench.
        +13.1 mV at every corner and both temperature ends, with the
        threshold fitted on a bare replica over the working overdrives.
      - vtref bench (vtref_error)
-   * - V2
+   * - T2
      - The amplifier's input offset (about 3 mV sigma) was taken to move
        the threshold offset, which could then go negative in a mismatch
        sample.
@@ -440,7 +444,7 @@ reference. Its findings were checked against the vtref bench.
        load is also degenerated (0.5u by 23u rhigh), which the case left
        out.
      - offset bench, 30 samples at each corner
-   * - V3
+   * - T3
      - A figure of the plan's text was written in mV^2 where 1e-3 V^2 was
        meant.
      - minor

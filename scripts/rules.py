@@ -10,7 +10,7 @@ import sys
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# SG13G2 layers (libs.tech/klayout/tech/drc/rule_decks/layers_def.drc)
+# SG13G2 layers (SG13G2 Layout Rules, section 2, Layer Table)
 # ----------------------------------------------------------------------------
 ACTIV     = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -20,7 +20,8 @@ NWELL     = (31, 0)
 PWELL_BLOCK = (46, 21)
 
 # ----------------------------------------------------------------------------
-# Rule values (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
+# Rule values (SG13G2 Layout Rules: LU.b in section 7.2.2, M1.e in 5.16,
+# Mn.e in 5.17, TM2.bR in 5.25)
 # ----------------------------------------------------------------------------
 TIE_DISTANCE = 20.0
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from vigquotient import function, loop, spice, staircase
+from vigquotient import function, loop, spice, staircase, transfer
 from vigquotient.measure import MeasureError
 
 
@@ -174,3 +174,24 @@ def test_bench_levels_leave_out_only_the_named_sources():
     assert "vcontrol_vc " in levels and "vcontrol_bit1 " in levels
     assert "vcontrol_vb " not in levels and "vcontrol_bit0 " not in levels
     assert "vsupply " in spice.bench_levels()
+
+
+def test_worst_margins_take_the_least_of_each_device():
+    devices = ["xpos_in", "xturn_out"]
+    rows = [(0.3, 0.3, 0, 0.9, 0.5), (0.8, 0.3, 0, 0.6, 0.5), (0.3, 0.3, 1, 0.2, 0.4), (0.8, 0.3, 1, 0.7, 0.4)]
+    for ordered in (rows, rows[::-1]):
+        margins = transfer.worst_margins(ordered, devices)
+        assert margins["xpos_in"] == pytest.approx(0.1)
+        assert margins["xturn_out"] == pytest.approx(-0.2)
+    with pytest.raises(MeasureError):
+        transfer.worst_margins(rows[:3], devices)
+    with pytest.raises(MeasureError):
+        transfer.worst_margins(rows + [(0.3, 0.3, 2, 1.0, 0.5)], devices)
+
+
+def test_schematic_core_replaces_only_the_core():
+    netlist = ".subckt vq_pool a b\nx1 a b sg13_hv_nmos\n.ends vq_pool\n.subckt vq_core A B\nX0 A B sg13_hv_nmos\n.ends\n"
+    replaced = transfer.schematic_core(netlist)
+    assert "X0 A B" not in replaced and "xpos_out_cas" in replaced and "x1 a b" in replaced
+    with pytest.raises(MeasureError):
+        transfer.schematic_core(".subckt vq_pool a b\n.ends vq_pool\n")

@@ -25,10 +25,20 @@ def run_log():
     return measure.printed_values(path.read_text())
 
 
-def loop(name):
-    """Phase margin from a wrdata file of frequency, real and imaginary loop gain."""
-    table = measure.read_table(run_folder() / name, 3)
-    margin, crossing = measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+def loop(*names):
+    """Phase margin from wrdata files of frequency, real and imaginary loop gain; the worst of them."""
+    if not names:
+        raise MeasureError("no loop-gain files named")
+    margins = {}
+    for name in names:
+        table = measure.read_table(run_folder() / name, 3)
+        margin, crossing = measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        label = name.removesuffix(".txt")
+        if len(names) > 1:
+            print(f"{label}_pm_deg = {margin:.3f}")
+            print(f"{label}_ugf_mhz = {crossing / 1e6:.4f}")
+        margins[label] = (margin, crossing)
+    margin, crossing = min(margins.values())
     print(f"pm_deg = {margin:.3f}")
     print(f"ugf_mhz = {crossing / 1e6:.4f}")
 

@@ -1,12 +1,14 @@
 # ============================================================================
 # transfer.py  quotient error over the input range
 # ============================================================================
+import re
 import sys
 
 import numpy as np
 
 from vigquotient import measure, spice
-from vigquotient.staircase import run_staircase, trim_search
+from vigquotient.measure import MeasureError
+from vigquotient.staircase import STEADY, levels, power_up_nodeset, run_staircase, trim_search
 
 DIVISOR_POINTS = [round(0.30 + 0.05 * step, 2) for step in range(11)]
 DIVIDEND_POINTS = [-0.3, 0.0, 0.3]
@@ -43,6 +45,72 @@ def transfer():
     print(f"offset_high_vb_mv = {offsets[max(offsets)] * 1000:.3f}")
     print(f"offset_worst_mv = {offsets[largest] * 1000:.3f}")
     print(f"offset_worst_vb = {largest:.2f}")
+
+    margins = saturation_margins(header, netlist, folder, code)
+    for device, margin in margins.items():
+        print(f"sat_{device.removeprefix('x')}_mv = {margin * 1000:.1f}")
+    worst_device = min(margins, key=margins.get)
+    print(f"sat_worst_mv = {margins[worst_device] * 1000:.1f}")
+
+
+# ----------------------------------------------------------------------------
+# Saturation of the core mirrors
+# ----------------------------------------------------------------------------
+# V_DS - V_dsat of every core mirror and cascode device at the four corners
+# of the input range. The extraction renames the devices but leaves the DC
+# levels as drawn (capacitance only), so this operating point takes the
+# core's schematic in place of its extracted netlist.
+MIRROR_DEVICES = ["xpos_in", "xpos_in_cas", "xpos_out", "xpos_out_cas", "xneg_in", "xneg_in_cas", "xneg_out",
+                  "xneg_out_cas", "xturn_in", "xturn_in_cas", "xturn_out", "xturn_out_cas"]
+RANGE_CORNERS = [(0.3, -0.3), (0.3, 0.3), (0.8, -0.3), (0.8, 0.3)]
+
+
+def schematic_core(netlist):
+    """The netlist with vq_core replaced by its schematic."""
+    block = re.compile(r"(?ims)^\.subckt\s+vq_core\b.*?^\.ends\b[^\n]*\n?")
+    found = block.findall(netlist)
+    if len(found) != 1:
+        raise MeasureError(f"the netlist holds {len(found)} vq_core subcircuits, not one")
+    schematic = (spice.ROOT / "circuits/vq_core.sp").read_text()
+    return block.sub(lambda _: schematic.rstrip() + "\n", netlist)
+
+
+def saturation_body(devices, points):
+    lines = [".control"]
+    for divisor, dividend in points:
+        lines += [f"alter vcontrol_vb dc = {divisor}", f"alter vcontrol_vc dc = {dividend}", "op"]
+        for index, device in enumerate(devices):
+            kind = "pmos" if device.startswith(("xpos", "xneg")) else "nmos"
+            probe = f"@n.xdut.xcore.{device}.nsg13_hv_{kind}"
+            lines += [f"let vds = {probe}[vds]", f"let vdss = {probe}[vdss]",
+                      f"echo saturation {divisor} {dividend} {index} $&vds $&vdss"]
+    return "\n".join(lines + [".endc", ""])
+
+
+def worst_margins(rows, devices):
+    """{device: least V_DS - V_dsat} from rows of (vb, vc, index, vds, vdss); every device at every point."""
+    found = {}
+    for divisor, dividend, index, drain, saturation in rows:
+        if index != int(index) or not 0 <= index < len(devices):
+            raise MeasureError(f"saturation row names device {index}")
+        found.setdefault(devices[int(index)], {})[(divisor, dividend)] = drain - saturation
+    counts = {len(points) for points in found.values()}
+    if len(found) != len(devices) or len(counts) != 1:
+        raise MeasureError("saturation rows do not cover every device at every point")
+    return {device: min(found[device].values()) for device in devices}
+
+
+def saturation_margins(header, netlist, folder, code):
+    netlist = schematic_core(netlist)
+    start = levels(vb=RANGE_CORNERS[0][0], vc=RANGE_CORNERS[0][1], code=code)
+    nodeset = power_up_nodeset(header, netlist, folder, "saturation_power_up", start)
+    deck = spice.divider_deck("core mirror saturation", header, netlist, start,
+                              nodeset + saturation_body(MIRROR_DEVICES, RANGE_CORNERS), static=STEADY)
+    log = spice.run(deck, folder, "saturation")
+    rows = spice.points(log, "saturation", 5)
+    if len(rows) != len(MIRROR_DEVICES) * len(RANGE_CORNERS):
+        raise MeasureError(f"{len(rows)} saturation rows, not {len(MIRROR_DEVICES) * len(RANGE_CORNERS)}")
+    return worst_margins(rows, MIRROR_DEVICES)
 
 
 if __name__ == "__main__":

@@ -87,8 +87,9 @@ A range covers the row's own points at that corner. It is written by
 `scripts/datasheet.py` (`make datasheet`) from the same sign-off run as the
 characteristics table of `doc/datasheet.rst`. In every whole-divider
 testbench vq_core is simulated as extracted from its drawn layout (`make gds`,
-Magic extraction by signoff) and every other block from its hand-written
-netlist. The logic rows come from the register's RTL and its routed layout.
+Magic extraction by signoff), every other analog block from its hand-written
+netlist, and the register from the netlist that `scripts/netlist_spice.py`
+generates from its synthesised SystemVerilog. The logic rows come from the register's RTL and its routed layout.
 
 <!-- results table: written by scripts/datasheet.py -->
 
@@ -133,11 +134,22 @@ Rows not met and items still open are listed with their reasons in
 
 ## 4. Use
 
+On a machine with the tools below, two commands cover the main job and the
+tests. Each makes the project's Python environment (`build/venv`, from
+`requirements.txt`) when it is missing and runs everything in it, so the
+system Python needs only its venv module.
+
+```
+make typ     # the whole divider on transistors at typical
+make test    # pytest, then signoff run on each configuration in signoff/
+```
+
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice, Yosys, Magic, netgen, Icarus Verilog, OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME`, make and the IHP SG13G2 kit under
-`PDK_ROOT`. Python packages (NumPy, matplotlib, cocotb, KLayout, pytest)
-are listed in `requirements.txt`.
+`PDK_ROOT`. Both variables must be set, and the flow and CI stop with a
+message when either is missing. The Python packages (NumPy, matplotlib,
+cocotb, KLayout, pytest) are listed in `requirements.txt`.
 
 | Command | Does |
 |---|---|
