@@ -30,7 +30,7 @@ from vigquotient import measure  # noqa: E402
 from vigquotient.measure import FULL_SCALE, MeasureError  # noqa: E402
 
 RUN     = ROOT / "build" / "signoff" / "vigquotient"
-LIMITS  = ROOT / "signoff" / "vigquotient.limits.toml"
+LIMITS  = ROOT / "signoff" / "vigquotient.toml"
 README  = ROOT / "README.md"
 DOC     = ROOT / "doc"
 BEGIN   = "<!-- results table: written by scripts/datasheet.py -->"
@@ -50,6 +50,8 @@ NETLIST = {
     "quotient_error":       "extracted core",
     "bandwidth":            "extracted core",
     "loop_phase_margin":    "extracted core",
+    "loop_gain_margin":     "extracted core",
+    "step_settling":        "extracted core",
     "offset_sigma":         "extracted core",
     "startup":              "extracted core",
     "testmode_gain":        "extracted core",
@@ -146,12 +148,21 @@ def need_file(path, what):
         raise DatasheetError(f"{path}: no {what}")
 
 
-def read_limits(path):
-    need_file(path, "limits file")
+def read_toml(path):
+    need_file(path, "configuration")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_limits(path):
+    """Corners and rows of a sign-off configuration, with those of the file it includes."""
+    data = read_toml(path)
+    if "include" in data:
+        included = read_toml(ROOT / data["include"])
+        for key in ("corner", "spec"):
+            data[key] = included.get(key, []) + data.get(key, [])
     try:
         corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
                    for entry in data.get("corner", [])]

@@ -186,3 +186,18 @@ def test_numbers_keep_their_digits_and_counts_read_as_integers():
     assert datasheet.number(0.0, 3) == "0"
     assert datasheet.number(2.5, 3) == "2.50"
     assert datasheet.number(-0.104, 3) == "-0.104"
+
+
+def test_configuration_rows_follow_its_included_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((CASE / "limits.toml").read_text())
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n\n[[spec]]\nname = "step_settling"\nfigure = "step.settle_us"\n'
+                      'max = 1\nunit = "us"\n')
+    corners, rows = datasheet.read_limits(config)
+    names = [row.name for row in rows]
+    assert names[0] == "quotient_error" and names[-1] == "step_settling"
+    assert [corner.name for corner in corners] == ["tt", "slow_cold"]
+    config.write_text(f'include = "{tmp_path / "absent.toml"}"\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(config)
