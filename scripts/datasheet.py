@@ -317,13 +317,20 @@ def read_transfer(spec, points):
     return tables
 
 
+BANDWIDTH_CASES = {"neg": -0.3, "zero": 0.0, "pos": 0.3}
+
+
 def read_bandwidth(spec, points):
+    """Each point's response at the V_C whose bandwidth is lowest."""
     tables = {}
     for point in points:
-        path = spec / "bandwidth" / point.folder / "bandwidth.txt"
-        table = measure.read_table(path, 3)
-        response = table[:, 1] + 1j * table[:, 2]
-        tables[point.where] = (point, table[:, 0], response)
+        cases = []
+        for name, dividend in BANDWIDTH_CASES.items():
+            table = measure.read_table(spec / "bandwidth" / point.folder / f"bandwidth_{name}.txt", 3)
+            response = table[:, 1] + 1j * table[:, 2]
+            cases.append((measure.bandwidth(table[:, 0], response), dividend, table[:, 0], response))
+        _, dividend, frequency, response = min(cases, key=lambda case: case[0])
+        tables[point.where] = (point, dividend, frequency, response)
     return tables
 
 
@@ -352,7 +359,7 @@ def read_startup(spec, points):
     folder = spec / "startup" / point.folder
     cases = []
     for file, setting in case_settings(folder / "run.sp").items():
-        table = measure.read_table(folder / file, 2)
+        table = measure.read_table(folder / file, 6)[:, :2]
         cases.append((file.removeprefix("startup_").removesuffix(".txt"), setting, table))
     return point, cases
 
@@ -451,10 +458,11 @@ def plot_transfer(tables, run, path):
 
 def plot_bandwidth(tables, run, path):
     figure, axis = new_figure()
-    for point, frequency, response in tables.values():
+    for point, dividend, frequency, response in tables.values():
         width, style = temperature_style(point.conditions.get("temp"))
         temp = point.conditions.get("temp")
-        label = f"{point.corner}" + (f", {temp} C" if temp is not None else "") + f", {point.value:.2f} MHz"
+        label = (f"{point.corner}" + (f", {temp} C" if temp is not None else "")
+                 + f", V_C = {dividend:+.1f} V, {point.value:.2f} MHz")
         axis.semilogx(frequency, 20 * np.log10(np.abs(response)), style, linewidth=1.2, color=colour(point.corner),
                       label=label)
     axis.set_xlabel("frequency (Hz)")
@@ -462,7 +470,7 @@ def plot_bandwidth(tables, run, path):
     axis.grid(alpha=0.3, which="both")
     axis.tick_params(labelsize=8)
     axis.legend(fontsize=7, title="-3 dB bandwidth", title_fontsize=7)
-    finish(figure, "Frequency response at V_B = 0.3 V into 2 pF", run, SOURCE, path)
+    finish(figure, "Frequency response at V_B = 0.3 V into 2 pF, slowest V_C", run, SOURCE, path)
 
 
 def case_label(name, setting):

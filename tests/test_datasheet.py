@@ -5,6 +5,7 @@ import importlib.util
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 from PIL import Image
 
@@ -149,8 +150,8 @@ BREAKS = {
                           "README.md"),
     "no transfer table": (SPEC / "transfer" / "slow_cold_temp_27" / "transfer_points.txt", remove,
                           "transfer_points.txt"),
-    "a garbled bandwidth row": (SPEC / "bandwidth" / "tt_temp_27" / "bandwidth.txt",
-                                lambda path: append(path, " 2.0e9 0.001\n"), "bandwidth.txt"),
+    "a garbled bandwidth row": (SPEC / "bandwidth" / "tt_temp_27" / "bandwidth_pos.txt",
+                                lambda path: append(path, " 2.0e9 0.001\n"), "bandwidth_pos.txt"),
     "a transfer table without V_C = -0.3 V": (SPEC / "transfer" / "slow_cold_temp_27" / "transfer_points.txt",
                                               lambda path: replace(path, "0.500 -0.300 -9.000000e-02",
                                                                           "0.500 0.000 0.000000e+00"),
@@ -201,3 +202,18 @@ def test_configuration_rows_follow_its_included_limits(tmp_path):
     config.write_text(f'include = "{tmp_path / "absent.toml"}"\n')
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_limits(config)
+
+
+def test_bandwidth_takes_the_slowest_dividend_in_either_order(tmp_path):
+    frequency = np.logspace(3, 9, 241)
+    point = datasheet.Point("tt temp=27", "tt", {"temp": "27"}, 2.0)
+    folder = tmp_path / "bandwidth" / point.folder
+    folder.mkdir(parents=True)
+    for slow in ("neg", "pos"):
+        for name in datasheet.BANDWIDTH_CASES:
+            pole = 2e6 if name == slow else 4e6
+            response = 1 / (1 + 1j * frequency / pole)
+            np.savetxt(folder / f"bandwidth_{name}.txt", np.column_stack([frequency, response.real, response.imag]))
+        (_, dividend, _, response), = datasheet.read_bandwidth(tmp_path, [point]).values()
+        assert dividend == datasheet.BANDWIDTH_CASES[slow]
+        assert abs(response[np.argmin(abs(frequency - 2e6))]) == pytest.approx(2 ** -0.5, abs=0.02)
