@@ -35,23 +35,48 @@ xres_n2      deg_n2 VS   VSS  rppd w=2u l=33.7u
 * ----------------------------------------------------------------------------
 * Gain trim
 * ----------------------------------------------------------------------------
-* Segments add 1, 2, 4 and 8% of the divisor K to the dividend's 0.95, so
-* codes 0 to 15 span 0.95 to 1.10. W/L = 0.006 per percent at L = 80u keeps
-* every segment wider than 0.45u.
-xtrim_p0     sum_p  VCP  seg_p0 VSS sg13_hv_nmos w=0.48u l=80u
-xtrim_p1     sum_p  VCP  seg_p1 VSS sg13_hv_nmos w=0.96u l=80u
-xtrim_p2     sum_p  VCP  seg_p2 VSS sg13_hv_nmos w=1.92u l=80u
-xtrim_p3     sum_p  VCP  seg_p3 VSS sg13_hv_nmos w=3.84u l=80u
-xtrim_n0     sum_n  VCN  seg_n0 VSS sg13_hv_nmos w=0.48u l=80u
-xtrim_n1     sum_n  VCN  seg_n1 VSS sg13_hv_nmos w=0.96u l=80u
-xtrim_n2     sum_n  VCN  seg_n2 VSS sg13_hv_nmos w=1.92u l=80u
-xtrim_n3     sum_n  VCN  seg_n3 VSS sg13_hv_nmos w=3.84u l=80u
+* Four equal segments per side add 8% of the divisor K each at full drive
+* (W/L = 0.048 against the divisor's 0.6). Each takes its gate from a tap of
+* a ladder across VCP and VCN that passes 1/8, 1/4, 1/2 or all of V_C, so the
+* steps are 1, 2, 4 and 8% and codes 0 to 15 span 0.95 to 1.10.
+* L = 10u as in the squarers, so the models see the segments' channels as
+* truly as theirs; the 80u segments of equal step had a transit near 1 us.
+xtrim_p0     sum_p  tap_p0 seg_p0 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_p1     sum_p  tap_p1 seg_p1 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_p2     sum_p  tap_p2 seg_p2 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_p3     sum_p  VCP    seg_p3 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_n0     sum_n  tap_n0 seg_n0 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_n1     sum_n  tap_n1 seg_n1 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_n2     sum_n  tap_n2 seg_n2 VSS sg13_hv_nmos w=0.48u l=10u
+xtrim_n3     sum_n  VCN    seg_n3 VSS sg13_hv_nmos w=0.48u l=10u
+
+* tap ladder
+* Sixteen equal units from VCN to VCP. Every tap sits at the V_C inputs'
+* own common mode at V_C = 0, so the ladder's mismatch moves the gain only.
+* About 0.95 MOhm in all loads the 1 kOhm sources by 0.2%; the worst tap,
+* about 0.24 MOhm against some 25 fF of gate, keeps its pole near 25 MHz.
+xladder_1    VCN       ladder_1  VSS rhigh w=0.5u l=20u
+xladder_2    ladder_1  ladder_2  VSS rhigh w=0.5u l=20u
+xladder_3    ladder_2  ladder_3  VSS rhigh w=0.5u l=20u
+xladder_4    ladder_3  tap_n2    VSS rhigh w=0.5u l=20u
+xladder_5    tap_n2    ladder_5  VSS rhigh w=0.5u l=20u
+xladder_6    ladder_5  tap_n1    VSS rhigh w=0.5u l=20u
+xladder_7    tap_n1    tap_n0    VSS rhigh w=0.5u l=20u
+xladder_8    tap_n0    ladder_8  VSS rhigh w=0.5u l=20u
+xladder_9    ladder_8  tap_p0    VSS rhigh w=0.5u l=20u
+xladder_10   tap_p0    tap_p1    VSS rhigh w=0.5u l=20u
+xladder_11   tap_p1    ladder_11 VSS rhigh w=0.5u l=20u
+xladder_12   ladder_11 tap_p2    VSS rhigh w=0.5u l=20u
+xladder_13   tap_p2    ladder_13 VSS rhigh w=0.5u l=20u
+xladder_14   ladder_13 ladder_14 VSS rhigh w=0.5u l=20u
+xladder_15   ladder_14 ladder_15 VSS rhigh w=0.5u l=20u
+xladder_16   ladder_15 VCP       VSS rhigh w=0.5u l=20u
 
 * segment switches
 * Each switch sits at its segment's source. Switched at the drain, an off
 * segment left a floating node that charged far above VDD in simulation; at
 * the source it rests one threshold below the gate. About 3 kOhm of switch
-* against a segment gm of a few uS costs under 2% of its 1% step.
+* against a segment gm near 1.3 uS costs under 1% of its step.
 xswitch_p0   seg_p0 TRIM0 VS     VSS sg13_hv_nmos w=1u l=0.5u
 xswitch_p1   seg_p1 TRIM1 VS     VSS sg13_hv_nmos w=1u l=0.5u
 xswitch_p2   seg_p2 TRIM2 VS     VSS sg13_hv_nmos w=1u l=0.5u
