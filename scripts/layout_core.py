@@ -22,11 +22,9 @@ SIZES = {
     "dividend":   ("nmosHV",   2.85,   10.0,   1),
     "res_divisor":  ("rppd",   2.0,    32.0,   1),
     "res_dividend": ("rppd",   2.0,    33.7,   1),
-    "trim0":      ("nmosHV",   0.48,   80.0,   1),
-    "trim1":      ("nmosHV",   0.96,   80.0,   1),
-    "trim2":      ("nmosHV",   1.92,   80.0,   1),
-    "trim3":      ("nmosHV",   3.84,   80.0,   1),
+    "trim":       ("nmosHV",   0.48,   10.0,   1),
     "switch":     ("nmosHV",   1.0,    0.5,    1),
+    "ladder":     ("rhigh",    0.5,    20.0,   1),
     "bias_n":     ("nmosHV",   2.0,    2.0,    1),
     "bias_sink":  ("nmosHV",   2.0,    2.0,    1),
     "bias_p":     ("pmosHV",   4.0,    6.0,    1),
@@ -86,16 +84,44 @@ PORTS = ["VCP", "VCN", "GA", "GB", "N", "VS", "TRIM3", "TRIM2", "TRIM1",
 UP, DOWN = "up", "down"
 
 
-def trim_row(bit, flipped):
-    near, far = (DOWN, UP) if flipped else (UP, DOWN)
+# Each segment sits beside its switch, with the two sides of a bit side by
+# side. The segments' gates face the ladder below them.
+TRIM_GATES = {"p": ("tap_p0", "tap_p1", "tap_p2", "VCP"),
+              "n": ("tap_n0", "tap_n1", "tap_n2", "VCN")}
+
+
+def trim_row():
     entries = []
-    for side, control in (("p", "VCP"), ("n", "VCN")):
-        segment, total = f"seg_{side}{bit}", f"sum_{side}"
-        entries.append((f"xtrim_{side}{bit}", f"trim{bit}",
-                        segment, far, total, near, control, near))
-        entries.append((f"xswitch_{side}{bit}", "switch",
-                        "VS", far, segment, far, f"TRIM{bit}", near))
-    return {"name": f"trim{bit}", "entries": entries}
+    for bit in range(4):
+        for side in "pn":
+            segment = f"seg_{side}{bit}"
+            entries.append((f"xswitch_{side}{bit}", "switch",
+                            "VS", DOWN, segment, DOWN, f"TRIM{bit}", UP))
+            entries.append((f"xtrim_{side}{bit}", "trim",
+                            segment, DOWN, f"sum_{side}", UP, TRIM_GATES[side][bit], DOWN))
+    return {"name": "trim", "entries": entries}
+
+
+# Ladder units run from VCN (node 0) to VCP (node 16); even nodes meet below
+# the row and odd nodes above it.
+LADDER_NODES = ["VCN", "ladder_1", "ladder_2", "ladder_3", "tap_n2", "ladder_5", "tap_n1",
+                "tap_n0", "ladder_8", "tap_p0", "tap_p1", "ladder_11", "tap_p2",
+                "ladder_13", "ladder_14", "ladder_15", "VCP"]
+LADDER_OFFSET = 1.0
+
+
+def ladder_row():
+    entries = []
+    for unit in range(1, 17):
+        low, high = LADDER_NODES[unit - 1], LADDER_NODES[unit]
+        top, bottom = (high, low) if unit % 2 else (low, high)
+        entries.append((f"xladder_{unit}", "ladder", top, UP, bottom, DOWN))
+    return {"name": "ladder", "entries": entries, "offset": LADDER_OFFSET}
+
+
+def ladder_local(parity):
+    return tuple(node for index, node in enumerate(LADDER_NODES)
+                 if index % 2 == parity and node.startswith("ladder_"))
 
 
 SQUARER_ORDER = ["a1", "p1", "b1", "n1", "n2", "b2", "p2", "a2"]
@@ -171,20 +197,16 @@ TURN_ROW = {"name": "turn", "offset": 2.0, "entries": [
 
 # Channels list their tracks from the bottom. A tuple shares one track among
 # local nets that never overlap; "ptap" and "ntap" are tie strips.
-def segments(bit):
-    return tuple(f"seg_{side}{bit}" for side in "pn")
+SEGMENTS = tuple(f"seg_{side}{bit}" for bit in range(4) for side in "pn")
 
 
 STACK = [
-    ["ptap", "VS", segments(0)],
-    trim_row(0, flipped=False),
-    ["TRIM0", "sum_p", "sum_n", "VCP", "VCN", "ptap", "TRIM1"],
-    trim_row(1, flipped=True),
-    [segments(1), "VS", "ptap", segments(2)],
-    trim_row(2, flipped=False),
-    ["TRIM2", "sum_p", "sum_n", "VCP", "VCN", "ptap", "TRIM3"],
-    trim_row(3, flipped=True),
-    [segments(3), "VS", "ptap"],
+    ["ptap", "VCN", "tap_n2", "tap_n1", "tap_p1", "tap_p2", "VCP", ladder_local(0)],
+    ladder_row(),
+    [ladder_local(1), "tap_n0", "tap_p0", "tap_n2", "tap_n1", "tap_p1", "tap_p2",
+     "VCN", "VCP", SEGMENTS, "VS", "ptap"],
+    trim_row(),
+    ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "sum_p", "sum_n", "VS", "ptap"],
     squarer_rows()[0],
     [tuple(f"deg_{unit}" for unit in SQUARER_ORDER)],
     squarer_rows()[1],

@@ -157,3 +157,61 @@ def test_drawn_core_meets_the_project_rules(drawn):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "rules.py"), str(path)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Gain trim
+# ----------------------------------------------------------------------------
+def schematic_lines(text):
+    return [line.split() for line in text.splitlines() if re.match(r"x\w+\s", line)]
+
+
+def ladder_fractions(lines):
+    """Each ladder node's share of V_C about the centre, from VCN (-1) to VCP (+1)."""
+    units = {fields[0]: (fields[1], fields[2]) for fields in lines if fields[0].startswith("xladder_")}
+    position, node = {"VCN": 0}, "VCN"
+    while len(position) <= len(units):
+        following = [b if a == node else a for a, b in units.values()
+                     if node in (a, b) and (b if a == node else a) not in position]
+        if len(following) != 1:
+            raise ValueError(f"ladder breaks or branches at {node}")
+        node = following[0]
+        position[node] = len(position)
+    if node != "VCP":
+        raise ValueError(f"ladder ends at {node}, not VCP")
+    middle = len(units) / 2
+    return {name: (place - middle) / middle for name, place in position.items()}
+
+
+def test_trim_taps_pass_binary_shares_of_vc():
+    lines = schematic_lines(SCHEMATIC.read_text())
+    share = ladder_fractions(lines)
+    gates = {fields[0]: fields[2] for fields in lines if fields[0].startswith("xtrim_")}
+    for bit in range(4):
+        assert share[gates[f"xtrim_p{bit}"]] == pytest.approx(2 ** bit / 8)
+        assert share[gates[f"xtrim_n{bit}"]] == pytest.approx(-(2 ** bit) / 8)
+
+
+def test_drawn_ladder_follows_the_schematic():
+    share = ladder_fractions(schematic_lines(SCHEMATIC.read_text()))
+    drawn = sorted(share, key=share.get)
+    assert drawn == layout_core.LADDER_NODES
+
+
+def test_ladder_fractions_refuse_a_broken_ladder():
+    good = [["xladder_1", "VCN", "mid"], ["xladder_2", "mid", "VCP"]]
+    assert ladder_fractions(good) == {"VCN": -1, "mid": 0, "VCP": 1}
+    with pytest.raises(ValueError):
+        ladder_fractions([["xladder_1", "VCN", "mid"], ["xladder_2", "other", "VCP"]])
+    with pytest.raises(ValueError):
+        ladder_fractions([["xladder_1", "VCN", "mid"], ["xladder_2", "mid", "VCM"]])
+
+
+def test_no_channel_on_vc_is_longer_than_the_squarers():
+    lines = schematic_lines(SCHEMATIC.read_text())
+    nodes = set(ladder_fractions(lines))
+    length = {fields[0]: next(float(f[2:-1]) for f in fields if f.startswith("l="))
+              for fields in lines if fields[5:6] == ["sg13_hv_nmos"]}
+    driven = [fields[0] for fields in lines if fields[5:6] == ["sg13_hv_nmos"] and fields[2] in nodes]
+    assert len(driven) == 12
+    assert max(length[name] for name in driven) <= length["xdividend_p1"]
