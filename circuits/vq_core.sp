@@ -53,8 +53,9 @@ xtrim_n3     sum_n  VCN    seg_n3 VSS sg13_hv_nmos w=0.48u l=10u
 * tap ladder
 * Sixteen equal units from VCN to VCP. Every tap sits at the V_C inputs'
 * own common mode at V_C = 0, so the ladder's mismatch moves the gain only.
-* About 0.95 MOhm in all loads the 1 kOhm sources by 0.2%; the worst tap,
-* about 0.24 MOhm against some 25 fF of gate, keeps its pole near 25 MHz.
+* About 0.95 MOhm in all loads the 1 kOhm sources by 0.2%. The worst tap,
+* 0.24 to 0.34 MOhm over the corners against some 22 fF of gate, keeps its
+* pole above 20 MHz.
 xladder_1    VCN       ladder_1  VSS rhigh w=0.5u l=20u
 xladder_2    ladder_1  ladder_2  VSS rhigh w=0.5u l=20u
 xladder_3    ladder_2  ladder_3  VSS rhigh w=0.5u l=20u
