@@ -42,12 +42,15 @@ the extrapolated threshold at tt.
 --------
 
 The centred trim raises the dividend K by 3.0 to 3.8% with the 10 mV offset.
-The slope V_o(0.3 V) - V_o(0) at V_B = 0.5 V that this centring gives is
-88.2 mV at every corner within 0.3 mV, so the trim search aims at 88.3 mV
-(``TRIM_TARGET_SLOPE``). The trim adds 1, 2, 4 and 8% of the dividend K
-through switched segments (W/L = 0.006 per percent, L = 80 um), so codes 0 to
-15 span a gain of 1.00 to 1.15 in 1% steps. The needed gain of 1.030 to 1.038
-sits 3% above the bottom of the range and 11% below its top.
+With the degenerated squarers the slope V_o(0.3 V) - V_o(0) at V_B = 0.5 V
+that this centring gives is 89.5 mV (``TRIM_TARGET_SLOPE``). The dividend
+units are 0.95 of the divisor units, and four switched segment pairs add 1,
+2, 4 and 8% of the divisor K, so codes 0 to 15 span a gain of 0.95 to 1.10.
+Each segment is a short device (0.48 um by 10 um, 8% of the divisor K at
+full drive) whose gate sits on a tap of a resistor ladder across VCP and
+VCN that passes 1/8, 1/4, 1/2 or all of V_C (section 2.21). The code picked
+at 27 C leaves 4.8 to 5.7% of spare gain below and 8.7 to 10.0% above it at
+the three corners (transfer bench, extracted core).
 
 1.3 Budget re-based
 -------------------
@@ -386,31 +389,40 @@ VTG - VS settles with the units' own time constant, about 0.7 us. The
 2.21 Trim segments in the quasi-static models
 ----------------------------------------------
 
-The trim segments are single L = 80 um devices, and the kit's models are
-quasi-static, so the channel's transit (review P5) does not show in any
-bench. A scratch copy of vq_core.sp with each segment split into eight
-series L = 10 um devices of the same width was run in the bandwidth bench
-on the schematic (``signoff sim ... bandwidth --corner slow_cold --at
-temp=125 --schematic``), at the bench's code 4 and at code 15.
+The first trim segments were single L = 80 um devices (W/L = 0.006 a
+percent), and the kit's models are quasi-static, so the channel's transit,
+near a microsecond at that length, did not show in any bench. A scratch copy
+of vq_core.sp with each segment split into eight series L = 10 um devices
+read 2.47 MHz at code 4 and 1.68 MHz at code 15 in the bandwidth bench at
+slow_cold, 125 C, on the schematic, where the single long devices read 2.91
+and 5.15 MHz. Shorter devices cannot make 1% steps at the kit's least width.
+
+Each side now has four equal segments of the squarers' own length (0.48 um by
+10 um), and the step is set by the share of V_C on each gate instead of by
+the width. A ladder of sixteen equal rhigh units (0.5 um by 20 um, about
+0.95 MOhm in all) from VCN to VCP gives each segment 1/8, 1/4, 1/2 or all of
+V_C, so the steps stay 1, 2, 4 and 8%. A segment pair at share s sinks
+2k V_R s V_C across the sum nodes, while its common part cancels. Every tap
+sits at the inputs' own common mode at V_C = 0, so the ladder's mismatch
+moves the gain only, never the offset. No channel on V_C is longer than the
+squarers', so the models read the segments as truly as they read the
+squarers. The bandwidth bench at slow_cold, 125 C, V_B = 0.3 V, with a
+scratch change of its code, read the figures below.
 
 ==========  ===============  ===============
-Code        80 um segments   8 x 10 um
+Code        Schematic        Extracted core
             f3db (MHz)       f3db (MHz)
 ==========  ===============  ===============
-4           2.91             2.47
-15          5.15             1.68
+0           2.685            2.746
+5           2.635            2.714
+15          2.585            2.679
 ==========  ===============  ===============
 
-The single long device lets the segments' gate charge pass V_C to the sum
-nodes at once, which raises the bandwidth with the code; the split stack
-shows the channel's delay and lowers it. The split run is pessimistic by the
-junctions of its seven inner nodes, which the long device does not have.
-At the codes that the trim picks (5 at every corner) the split stack still
-gives more than 2 MHz, but codes above about 10 would miss the bandwidth
-row. Shorter segments cannot reach 1% steps at the kit's least width
-(W/L = 0.006 a percent), so a fix changes the trim circuit and the drawn
-core, and is not done. The item stays in ``signoff/pending``
-(trim_segment_speed).
+The core's own offset share (``signoff run signoff/vq_core.toml``) rose from
+1.52 to 1.59 mV to 1.78 to 1.85 mV against its 2 mV row. With 200 samples at
+tt in scratch runs the new core reads 1.72 mV and the old one 1.65 mV, so most
+of the rise is the draw of a 30-sample run. From the kit's threshold
+mismatch of 7 mV um each short segment adds about 0.08 mV.
 
 3. Crossings
 ============
