@@ -4,27 +4,48 @@
 import sys
 
 from vigquotient import measure, spice
-from vigquotient.staircase import STEADY, levels, power_up_nodeset
-
+from vigquotient.staircase import STEADY, levels, power_up_nodeset, trim_search
 
 BANDWIDTH_BODY = """
 .control
 alter vcontrol_vc acmag = 1
 ac dec 40 1k 1g
 let response = (v(vout) - v(vcm)) / (v(vcp) - v(vcn))
-wrdata bandwidth.txt response
+wrdata {file} response
 .endc
 """
 
+DIVISOR = 0.3
+DIVIDENDS = {"neg": -0.3, "zero": 0.0, "pos": 0.3}
+READ_FREQUENCIES = {"300k": 300e3, "1m": 1e6}
+
 
 def bandwidth():
+    """Response from V_C at V_B = 0.3 V and three V_C points, at the trimmed code."""
     header, netlist, folder = spice.environment()
-    parameters = levels(vb=0.3)
-    nodeset = power_up_nodeset(header, netlist, folder, "bandwidth_power_up", parameters)
-    deck = spice.divider_deck("bandwidth", header, netlist, parameters, nodeset + BANDWIDTH_BODY, static=STEADY)
-    spice.run(deck, folder, "bandwidth")
-    table = measure.read_table(folder / "bandwidth.txt", 3)
-    print(f"f3db_mhz = {measure.bandwidth(table[:, 0], table[:, 1] + 1j * table[:, 2]) / 1e6:.4f}")
+    code, _ = trim_search(header, netlist, folder)
+    print(f"trim_code = {code}")
+
+    bandwidths, peakings = [], []
+    for name, dividend in DIVIDENDS.items():
+        parameters = levels(vb=DIVISOR, vc=dividend, code=code)
+        nodeset = power_up_nodeset(header, netlist, folder, f"bandwidth_{name}_power_up", parameters)
+        body = BANDWIDTH_BODY.format(file=f"bandwidth_{name}.txt")
+        deck = spice.divider_deck(f"bandwidth at V_C = {dividend}", header, netlist, parameters, nodeset + body,
+                                  static=STEADY)
+        spice.run(deck, folder, f"bandwidth_{name}")
+        table = measure.read_table(folder / f"bandwidth_{name}.txt", 3)
+        frequency, response = table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+        bandwidths.append(measure.bandwidth(frequency, response))
+        peakings.append(measure.peaking_db(frequency, response))
+        print(f"f3db_{name}_mhz = {bandwidths[-1] / 1e6:.4f}")
+        print(f"peaking_{name}_db = {peakings[-1]:.4f}")
+        for label, point in READ_FREQUENCIES.items():
+            print(f"relative_{label}_{name} = {measure.relative_response(frequency, response, point):.4f}")
+
+    print(f"f3db_mhz = {min(bandwidths) / 1e6:.4f}")
+    print(f"peaking_db = {max(peakings):.4f}")
 
 
 if __name__ == "__main__":

@@ -211,3 +211,84 @@ def worst(values, names):
     if not all(math.isfinite(values[name]) for name in names):
         raise MeasureError("a value to compare is not finite")
     return max(values[name] for name in names)
+
+
+# ----------------------------------------------------------------------------
+# Response shape and step settling
+# ----------------------------------------------------------------------------
+
+def response_magnitude(frequency, response):
+    """|response| over rising frequencies, checked; the first value must not be zero."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.abs(np.asarray(response, complex))
+    if frequency.size != magnitude.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("response needs rising frequencies, one value each")
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("response is not finite")
+    if magnitude[0] <= 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    return frequency, magnitude
+
+
+def peaking_db(frequency, response):
+    """Largest |response| over its value at the lowest frequency, in dB; 0 when it never rises."""
+    _, magnitude = response_magnitude(frequency, response)
+    return max(20 * math.log10(magnitude.max() / magnitude[0]), 0.0)
+
+
+def relative_response(frequency, response, point):
+    """|response| at point over its value at the lowest frequency, interpolated in log frequency."""
+    frequency, magnitude = response_magnitude(frequency, response)
+    if not frequency[0] <= point <= frequency[-1]:
+        raise MeasureError(f"{point:g} Hz lies outside the swept {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log(point), np.log(frequency), magnitude)) / magnitude[0]
+
+
+def held_level(time, value, stop, hold, still=0.05e-3, largest_correction=2e-3):
+    """Final level of a hold ending at stop, from samples at 0.6, 0.8 and 1.0 of it.
+
+    A tail still moving is taken to its geometric limit. A hold that ends with
+    the output moving by no steady ratio, or still far from its limit, fails.
+    """
+    first, second, third = np.interp([stop - 0.4 * hold, stop - 0.2 * hold, stop], time, value)
+    first_step, second_step = second - first, third - second
+    if abs(second_step) <= still:
+        return float(third)
+    ratio = second_step / first_step if first_step else math.inf
+    if not 0 < abs(ratio) < 0.9:
+        raise MeasureError(f"output still moves at the end of the hold (steps {first_step * 1000:.3f} and "
+                           f"{second_step * 1000:.3f} mV)")
+    correction = second_step * ratio / (1 - ratio)
+    if abs(correction) > largest_correction:
+        raise MeasureError(f"output is {correction * 1000:.2f} mV from its final level at the end of the hold")
+    return float(third + correction)
+
+
+def step_settling(time, value, edges, hold, band, least_step):
+    """Time from each edge to the last entry into +-band of the level that its hold settles to.
+
+    Every edge is followed by a hold of its own, over which the output must
+    step by at least least_step.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.size != value.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("settling needs rising times, one value each")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("output is not finite")
+    if not edges or hold <= 0:
+        raise MeasureError("settling needs edges and a hold")
+    if any(later - earlier < hold * (1 - 1e-9) for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("edges come closer than one hold")
+    times = []
+    for edge in edges:
+        if edge <= time[0] or edge + hold > time[-1] * (1 + 1e-9):
+            raise MeasureError(f"the run does not cover the edge at {edge:g} s and its hold")
+        final = held_level(time, value, edge + hold, hold)
+        before = float(np.interp(edge, time, value))
+        if abs(final - before) < least_step:
+            raise MeasureError(f"output steps {abs(final - before) * 1000:.2f} mV at {edge:g} s, "
+                               f"under {least_step * 1000:.1f} mV")
+        inside = (time >= edge) & (time <= edge + hold)
+        times.append(settle_time(time[inside], value[inside], final, band, start=edge))
+    return times
