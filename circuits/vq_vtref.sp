@@ -104,12 +104,12 @@ xboot        VTG    VS     cap_cmim w=50u  l=50u
 * Wide pairs near weak inversion with light degeneration keep each tail
 * saturated at VDD = 3.0 V, and the long loads give about 50 dB, so VS moves
 * under 1 mV over V_B and V_C.
-xone_a       amp_a  VTG    src_one_a VDD sg13_hv_pmos w=40u l=2u
-xone_b       amp_b  VREF   src_one_b VDD sg13_hv_pmos w=40u l=2u
+xone_a       amp_a  VREF   src_one_a VDD sg13_hv_pmos w=40u l=2u
+xone_b       amp_b  VTG    src_one_b VDD sg13_hv_pmos w=40u l=2u
 xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=37u
 xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=37u
-xtwo_a       amp_b  vcmc   src_two_a VDD sg13_hv_pmos w=40u l=2u
-xtwo_b       amp_a  VCM    src_two_b VDD sg13_hv_pmos w=40u l=2u
+xtwo_a       amp_b  VCM    src_two_a VDD sg13_hv_pmos w=40u l=2u
+xtwo_b       amp_a  vcmc   src_two_b VDD sg13_hv_pmos w=40u l=2u
 xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=37u
 xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=37u
 
@@ -125,21 +125,19 @@ xcomp        amp_b  VSS    cap_cmim w=42u  l=42u
 * ----------------------------------------------------------------------------
 * Shunt at VS
 * ----------------------------------------------------------------------------
-* Sinks every squarer's current, 10 to 55 uA, and stays saturated at
-* VS = 0.38 V (slow_cold).
-xshunt       VS     amp_b  VSS  VSS  sg13_hv_nmos w=20u  l=2u
+* A flipped voltage follower holds VS one gate-source drop under amp_b. The
+* follower carries a fixed 10 uA, so the sink takes every change of the
+* squarers' current through a local loop that crosses far above the
+* threshold loop, and VS stays near 100 Ohm to beyond 2 MHz.
+xshunt       sink_gate amp_b VS   VSS  sg13_hv_nmos w=20u  l=1u
+xfollow_src  sink_gate pref  VDD  VDD  sg13_hv_pmos w=32u  l=4u
+* Narrow, so that its gate sits above VS by the follower's saturation
+* voltage where VS is highest (ff, 125 C).
+xsink        VS     sink_gate VSS VSS  sg13_hv_nmos w=6u   l=2u
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* While the replica carries less than about 0.5 uA, VS is far above its
-* target, so 5 uA charges the shunt gate. The amplifier alone slews it at
-* only 1 V/us. The kick lets go once VS is within about 0.1 V of its target.
-xready_p     ready  rep    VDD  VDD  sg13_hv_pmos w=4u    l=10u
-xready_n     ready  IBN    VSS  VSS  sg13_hv_nmos w=1u    l=17u
-xkick_src    kick   pref   VDD  VDD  sg13_hv_pmos w=16u   l=4u
-xkick        amp_b  ready  kick VDD  sg13_hv_pmos w=2u    l=1u
-
 * VTG boost: the feed alone, about 1 uA, takes 2 to 3 us to charge the
 * bootstrap capacitor and the units' gates to the threshold. A sense unit
 * (the units' own size) holds boost_n at VDD while it carries under its
@@ -159,6 +157,6 @@ xw_amp_a     amp_a  VSS cparasitic c=5f
 xw_amp_b     amp_b  VSS cparasitic c=10f
 xw_vcmc      vcmc   VSS cparasitic c=10f
 xw_rep       rep    VSS cparasitic c=10f
-xw_ready     ready  VSS cparasitic c=5f
+xw_sink_gate sink_gate VSS cparasitic c=10f
 xw_boost_n   boost_n VSS cparasitic c=5f
 .ends vq_vtref
