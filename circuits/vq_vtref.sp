@@ -120,7 +120,7 @@ xdeg_load_a  load_a VSS    VSS  rhigh w=0.5u l=23u
 xdeg_load_b  load_b VSS    VSS  rhigh w=0.5u l=23u
 
 * compensation
-xcomp        amp_b  VSS    cap_cmim w=42u  l=42u
+xcomp        amp_b  VSS    cap_cmim w=21u  l=21u
 
 * ----------------------------------------------------------------------------
 * Shunt at VS
