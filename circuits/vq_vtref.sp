@@ -103,7 +103,8 @@ xboot        VTG    VS     cap_cmim w=50u  l=50u
 * ----------------------------------------------------------------------------
 * Wide pairs near weak inversion with light degeneration keep each tail
 * saturated at VDD = 3.0 V, and the long loads give about 50 dB, so VS moves
-* under 1 mV over V_B and V_C.
+* under 1 mV over V_B and V_C. VTG drives the amp_b side, since the follower
+* at VS raises VS with amp_b.
 xone_a       amp_a  VREF   src_one_a VDD sg13_hv_pmos w=40u l=2u
 xone_b       amp_b  VTG    src_one_b VDD sg13_hv_pmos w=40u l=2u
 xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=37u
