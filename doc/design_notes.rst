@@ -424,6 +424,46 @@ tt in scratch runs the new core reads 1.72 mV and the old one 1.65 mV, so most
 of the rise is the draw of a 30-sample run. From the kit's threshold
 mismatch of 7 mV um each short segment adds about 0.08 mV.
 
+2.22 Common source node and the V_C doublet
+--------------------------------------------
+
+The bandwidth bench first ran at V_C = 0 only. At V_C = +-0.3 V the dividend
+pair's total current K(2 V_R^2 + V_C^2 / 2) moves with V_C, VS followed
+through the slow threshold loop, and every squarer's overdrive moved with
+it. At slow_cold, 125 C, V_B = 0.3 V the response read 0.919 and 0.932 of DC
+at 300 kHz and 0.758 and 0.769 at 1 MHz for V_C of -0.3 and +0.3 V, against
+0.999 and 0.988 at V_C = 0 (bandwidth bench, schematic). The relative error
+is about Z_VS K V_C^2 / V_R, so VS must stay near a few hundred ohms from DC
+to past 2 MHz, which no capacitor of practical size gives at 300 kHz.
+
+The shunt at VS is now a flipped voltage follower. The device on amp_b
+carries a fixed 10 uA and its drain drives the gate of a sink at VS, so every
+change of the squarers' current goes through a local loop that crosses far
+above the threshold loop. The threshold amplifier still sets the level, with
+its inputs swapped since VS now rises with amp_b. VS reads about 150 Ohm at
+1 MHz and 170 Ohm at 2 MHz at slow_cold, 125 C (scratch AC current probe at
+VS in the whole divider), and moves under 10 uV over V_C and V_B. The same
+bench then read 0.9955, 0.9991 and 0.9988 of DC at 300 kHz and 0.953, 0.985
+and 0.985 at 1 MHz. The lower figure at V_C = -0.3 V is no doublet. A 10 uF
+capacitor on VS in a scratch run left it at 0.955, which is near the 0.937
+that a single pole at its -3 dB point of 2.69 MHz gives. At that V_C the
+signal runs mostly
+through the dividend squarer on the turn-around side, whose NMOS mirror adds
+a pole that the direct side does not have.
+
+Two steps on the way failed. The old start-up kick charged amp_b while the
+replica was off, which with the follower raises VS, so it was removed. With
+the old 2.6 pF compensation on amp_b the threshold loop crossed at only 180
+to 210 kHz, and start-up read 6.41 us at slow_cold, 125 C, V_B = 0.3 V. The
+follower gives the loop unity gain from amp_b to VS, so the capacitor was cut
+to a quarter, which gave 3.44 us and kept 72.7 degrees or more (vtref and
+startup benches at every corner and both temperature ends).
+
+At slow_cold, -40 C, VS sits at 0.378 V and the sink's gate at 1.09 V, so
+the sink is just saturated at V_B = 0.3 V and may run in triode at 0.8 V.
+The local loop then has less gain, and the transfer and quotient rows at that
+point are what show it.
+
 3. Crossings
 ============
 
