@@ -44,30 +44,94 @@ def read_table(path, columns):
 # Loop gain
 # ----------------------------------------------------------------------------
 
-def phase_margin(frequency, loop_gain):
-    """Phase margin (deg) and unity-gain frequency (Hz) of a loop gain T(f).
+def double_injection(voltage_gain, current_gain):
+    """Loop gain from a series voltage and a shunt current injection at one break.
 
-    T is taken with the sign that makes it large and positive at low
-    frequency, so the margin is 180 deg plus its phase where |T| first
-    falls through one.
+    T = (T_v T_i - 1) / (T_v + T_i + 2), which holds whatever the impedances
+    on either side of the break.
     """
+    voltage_gain = np.asarray(voltage_gain, complex)
+    current_gain = np.asarray(current_gain, complex)
+    if voltage_gain.shape != current_gain.shape or voltage_gain.size < 2:
+        raise MeasureError("the two injections need one value each at the same frequencies")
+    if not (np.all(np.isfinite(voltage_gain)) and np.all(np.isfinite(current_gain))):
+        raise MeasureError("an injection's loop gain is not finite")
+    denominator = voltage_gain + current_gain + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the injections do not combine: T_v + T_i = -2")
+    return (voltage_gain * current_gain - 1) / denominator
+
+
+def loop_phase(frequency, loop_gain):
+    """Checked rising frequencies, |T| and unwrapped phase (deg) of a loop gain."""
     frequency = np.asarray(frequency, float)
     loop_gain = np.asarray(loop_gain, complex)
     if frequency.size != loop_gain.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("loop gain needs rising frequencies, one value each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))) or frequency[0] <= 0:
+        raise MeasureError("loop gain has a value that is not finite")
     if loop_gain[0].real <= 0 or abs(loop_gain[0]) <= 1:
         raise MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {loop_gain[0]:.3g}, not above one and positive")
-    magnitude = np.abs(loop_gain)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls below one")
-    after = below[0]
-    before = after - 1
-    share = math.log(magnitude[before]) / (math.log(magnitude[before]) - math.log(magnitude[after]))
-    log_crossing = math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before]))
-    crossing_phase = phase[before] + share * (phase[after] - phase[before])
-    return 180.0 + crossing_phase, math.exp(log_crossing)
+    if np.any(loop_gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    return frequency, np.abs(loop_gain), np.degrees(np.unwrap(np.angle(loop_gain)))
+
+
+def crossings(frequency, level, other, threshold):
+    """(frequency, other) where level passes threshold, interpolated in log f."""
+    found = []
+    above = level > threshold
+    for before in np.nonzero(above[:-1] != above[1:])[0]:
+        after = before + 1
+        share = (level[before] - threshold) / (level[before] - level[after])
+        log_frequency = math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before]))
+        found.append((math.exp(log_frequency), other[before] + share * (other[after] - other[before])))
+    return found
+
+
+def unity_crossings(frequency, loop_gain):
+    """(frequency, phase in deg) at every point where |T| passes one."""
+    frequency, magnitude, phase = loop_phase(frequency, loop_gain)
+    found = crossings(frequency, np.log(magnitude), phase, 0.0)
+    if not found:
+        raise MeasureError(f"loop gain never falls below one up to {frequency[-1]:.3g} Hz")
+    return found
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin (deg) at the worst unity crossing of T(f), and that crossing's frequency (Hz).
+
+    T is taken with the sign that makes it large and positive at low
+    frequency. The margin at a crossing is 180 deg plus its phase, taken
+    within +-180 deg, so a crossing past -180 deg reads negative.
+    """
+    margins = [((180.0 + phase + 180.0) % 360.0 - 180.0, crossing)
+               for crossing, phase in unity_crossings(frequency, loop_gain)]
+    return min(margins)
+
+
+def gain_margin(frequency, loop_gain):
+    """Gain margin (dB): the least 1/|T| where the phase passes -180 deg (mod 360) above the first unity crossing.
+
+    A loop whose phase never gets there inside the sweep fails, because its
+    margin is then unknown rather than infinite.
+    """
+    first = unity_crossings(frequency, loop_gain)[0][0]
+    frequency, magnitude, phase = loop_phase(frequency, loop_gain)
+    turns = np.floor((phase + 180.0) / 360.0)
+    # Every change of the turn count is a passage through -180 deg.
+    found = []
+    for before in np.nonzero(np.diff(turns) != 0)[0]:
+        after = before + 1
+        edge = -180.0 + 360.0 * max(turns[before], turns[after])
+        share = (phase[before] - edge) / (phase[before] - phase[after])
+        log_frequency = math.log(frequency[before]) + share * (math.log(frequency[after]) - math.log(frequency[before]))
+        log_gain = math.log(magnitude[before]) + share * (math.log(magnitude[after]) - math.log(magnitude[before]))
+        if math.exp(log_frequency) > first:
+            found.append(-20 * log_gain / math.log(10))
+    if not found:
+        raise MeasureError(f"phase never reaches -180 deg between the unity crossing and {frequency[-1]:.3g} Hz")
+    return min(found)
 
 
 # ----------------------------------------------------------------------------
