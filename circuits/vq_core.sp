@@ -105,15 +105,18 @@ xturn_out_cas N      cas_n out_s VSS sg13_hv_nmos w=8u  l=1u
 * ----------------------------------------------------------------------------
 * Loop capacitance at N
 * ----------------------------------------------------------------------------
-* Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N). With
-* 1.2 pF the fastest case (ff, -40 C, V_B = 0.8 V) keeps its phase margin and
-* the slowest (ss, 125 C, V_B = 0.3 V) still has twice the 2 MHz bandwidth.
-xcap_n       cap_n  VSS  cap_cmim w=28u l=28u
+* Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N). 1.6 pF
+* holds the fastest case (ff, -40 C, V_B = 0.8 V) near 11 MHz, where pools A
+* and B and the core mirrors leave 10 dB of gain margin, and leaves the
+* slowest (ss, 125 C, V_B = 0.3 V) above 2.4 MHz of bandwidth.
+xcap_n       cap_n  VSS  cap_cmim w=32.5u l=32.5u
 
-* About 10 kOhm in series with C_N puts a zero near 13 MHz, which returns the
-* phase that the pools and the mirrors take where K and V_B are highest.
+* About 3.4 kOhm in series with C_N puts a zero near 29 MHz, which returns
+* part of the phase of the pools and the mirrors at the crossover. A larger
+* resistor buys phase margin but holds the loop gain flat up to where its
+* phase reaches -180 degrees, and cost gain margin at 10 kOhm.
 * rppd, because rhigh rises by a third at -40 C with wcs passives and its
 * zero then falls below the loop's own crossover.
-xzero        N      cap_n VSS rppd w=1u l=38u
+xzero        N      cap_n VSS rppd w=1u l=13u
 
 .ends vq_core

@@ -38,13 +38,15 @@ xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 * W/L = 4 (about 0.25 V of overdrive) balances the body effect between
 * pairs at different common modes against the pair's own curvature at
 * 0.15 V. Wider devices raise the crossover and the error together.
-* 100 um^2 a device keeps each pair near 1 mV of offset.
-xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
-xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
+* L = 2.5u: the gates of FB load OUT, and those of P and M load the divider's
+* N, so 10u/2.5u moves pools A and B well past the divider loop's crossover.
+* Each pair's offset is near 2 mV at 25 um^2 a device.
+xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
+xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
 
 * pair two, P against M
-xn_p         FA    P     T2    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
-xn_m         FO    M     T2    VSS   sg13_hv_nmos w=20u  l=5u   ng=2
+xn_p         FA    P     T2    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
+xn_m         FO    M     T2    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
 
 * ----------------------------------------------------------------------------
 * Folded cascode
@@ -58,10 +60,12 @@ xp_cascodea  DA    PC    FA    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
 xp_cascodeo  OUT   PC    FO    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
 
 * NMOS mirror
+* 2u/2u puts the mirror pole at DA, with its half of the signal, far above
+* the crossover; a 4u/4u mirror cost the pool about 6 degrees.
 xn_ncasa     DA    IBN   NA    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
 xn_ncaso     OUT   IBN   NO    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
-xn_mirra     NA    DA    VSS   VSS   sg13_hv_nmos w=4u   l=4u
-xn_mirro     NO    DA    VSS   VSS   sg13_hv_nmos w=4u   l=4u
+xn_mirra     NA    DA    VSS   VSS   sg13_hv_nmos w=2u   l=2u
+xn_mirro     NO    DA    VSS   VSS   sg13_hv_nmos w=2u   l=2u
 
 * ----------------------------------------------------------------------------
 * Wire loads
