@@ -12,11 +12,12 @@ xin_mirror  PBIAS  IBIAS  VSS    VSS  sg13_hv_nmos w=4u  l=4u
 xp_diode    PBIAS  PBIAS  VDD    VDD  sg13_hv_pmos w=8u  l=4u
 
 * copies, 10 uA each
-* Pools A and B take 17.5 uA, which raises their crossover about 1.4 times
-* and with it the divider loop's gain margin.
+* Pools A and B take 15 uA, which raises their crossover about 1.2 times
+* and with it the divider loop's gain margin. At 17.5 uA the pool's output
+* cascode ran short of headroom at 3.0 V and 125 C, and its error grew.
 xp_px       IB_PX    PBIAS VDD  VDD  sg13_hv_pmos w=8u  l=4u
-xp_pa       IB_PA    PBIAS VDD  VDD  sg13_hv_pmos w=14u l=4u
-xp_pb       IB_PB    PBIAS VDD  VDD  sg13_hv_pmos w=14u l=4u
+xp_pa       IB_PA    PBIAS VDD  VDD  sg13_hv_pmos w=12u l=4u
+xp_pb       IB_PB    PBIAS VDD  VDD  sg13_hv_pmos w=12u l=4u
 xp_lift     IB_LIFT  PBIAS VDD  VDD  sg13_hv_pmos w=8u  l=4u
 xp_vtref    IB_VTREF PBIAS VDD  VDD  sg13_hv_pmos w=8u  l=4u
 xp_buf      IB_BUF   PBIAS VDD  VDD  sg13_hv_pmos w=8u  l=4u

@@ -36,7 +36,7 @@ SIZES = {
     "cascode":    ("pmosHV",   16.0,   1.0,    2),
     "turn":       ("nmosHV",   4.0,    8.0,    1),
     "turn_cas":   ("nmosHV",   8.0,    1.0,    1),
-    "cap_n":      ("cmim",     32.5,   32.5,   1),
+    "cap_n":      ("cmim",     33.0,   33.0,   1),
     "res_zero":   ("rppd",     1.0,    13.0,   1),
 }
 
