@@ -106,7 +106,7 @@ xturn_out_cas N      cas_n out_s VSS sg13_hv_nmos w=8u  l=1u
 * Loop capacitance at N
 * ----------------------------------------------------------------------------
 * Sets the divider loop's unity-gain frequency, 4K V_B / (2 pi C_N). 1.7 pF
-* holds the fastest case (ff, -40 C, V_B = 0.8 V) near 11 MHz, where pools A
+* holds the fastest case (ff, -40 C, V_B = 0.8 V) near 10 MHz, where pools A
 * and B and the core mirrors leave 10 dB of gain margin, and leaves the
 * slowest (ss, 125 C, V_B = 0.3 V) above 2.4 MHz of bandwidth.
 xcap_n       cap_n  VSS  cap_cmim w=33u l=33u

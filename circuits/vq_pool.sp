@@ -40,7 +40,7 @@ xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 * 0.15 V. Wider devices raise the crossover and the error together.
 * L = 2.5u: the gates of FB load OUT, and those of P and M load the divider's
 * N, so 10u/2.5u moves pools A and B well past the divider loop's crossover.
-* Each pair's offset is near 2 mV at 25 um^2 a device.
+* Pelgrom scaling puts each pair's offset near 2 mV at 25 um^2 a device.
 xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
 xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
 
@@ -61,7 +61,7 @@ xp_cascodeo  OUT   PC    FO    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
 
 * NMOS mirror
 * 2u/2u puts the mirror pole at DA, with its half of the signal, far above
-* the crossover; a 4u/4u mirror cost the pool about 6 degrees.
+* the crossover; a 4u/4u mirror cost the pool 7 degrees at ff and -40 C.
 xn_ncasa     DA    IBN   NA    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
 xn_ncaso     OUT   IBN   NO    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
 xn_mirra     NA    DA    VSS   VSS   sg13_hv_nmos w=2u   l=2u
