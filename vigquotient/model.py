@@ -89,7 +89,7 @@ class Divider:
     pool_b: Adder = field(default_factory=Adder)
     buffer_offset: float = 0.0
     # output pole: capacitance and conductance at N
-    node_capacitance: float = 1.2e-12
+    node_capacitance: float = 1.7e-12
     node_conductance: float = 0.0
     reference: float = REFERENCE
     # systematic current into N with the pairs balanced, and mismatch steps
