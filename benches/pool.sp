@@ -32,12 +32,12 @@ cn       n       0       2p
 * pool A, loop broken between OUT and the FB gate
 * Both injections sit at the break and have no dc value, so the loop is
 * closed for every operating point.
-xpool    out     fb      x       vcm     n       ibn     vdda    0       vq_pool
+xpool    out     fb      x       vcm     n       out     ibn     vdda    0       vq_pool
 vinj     fb      out     dc 0 ac 1
 iinj     0       out     dc 0 ac 0
 
 * pool B, closed
-xpoolb   outb    outb    x       n       vcm     ibnb    vdd     0       vq_pool
+xpoolb   outb    outb    x       n       vcm     outb    ibnb    vdd     0       vq_pool
 
 * squarer loads, two degenerated units each
 vsqd     sqd     0       dc 1.8
@@ -73,7 +73,7 @@ cbp      bp      0       2p
 * Pool X's loop is broken between its OUT and FB gate as pool A's is, and
 * its OUT drives the IN gates of pools A and B.
 xlift    tg      bn      liftp   liftm   ibnl    vdd     0       vq_lift
-xpoolx   x       fbx     bp      liftp   liftm   ibnx    vdd     0       vq_pool
+xpoolx   x       fbx     bp      liftp   liftm   0       ibnx    vdd     0       vq_pool
 vinjx    fbx     x       dc 0 ac 0
 iinjx    0       x       dc 0 ac 0
 cwx      x       0       30f

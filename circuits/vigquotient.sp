@@ -19,9 +19,9 @@ xvtref   VREF VCM VCP VCN vtg vs ib_vtref VDD VSS vq_vtref
 
 * gate drives
 xlift    vtg bn vtg_lifted bn_lifted ib_lift VDD VSS vq_lift
-xpool_x  x  x  bp vtg_lifted bn_lifted ib_pool_x VDD VSS vq_pool
-xpool_a  ga ga x  VCM n               ib_pool_a VDD VSS vq_pool
-xpool_b  gb gb x  n   VCM             ib_pool_b VDD VSS vq_pool
+xpool_x  x  x  bp vtg_lifted bn_lifted VSS ib_pool_x VDD VSS vq_pool
+xpool_a  ga ga x  VCM n          ga   ib_pool_a VDD VSS vq_pool
+xpool_b  gb gb x  n   VCM        gb   ib_pool_b VDD VSS vq_pool
 
 * squaring core
 xcore    VCP VCN ga gb n vs TRIM3 TRIM2 TRIM1 TRIM0 ib_core VDD VSS vq_core

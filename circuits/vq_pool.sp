@@ -1,7 +1,7 @@
 * ============================================================================
 * vq_pool.sp  folded-cascode pool-circuit adder
 * ============================================================================
-.subckt vq_pool OUT FB IN P M IBN VDD VSS
+.subckt vq_pool OUT FB IN P M COMP IBN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -66,6 +66,14 @@ xn_ncasa     DA    IBN   NA    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
 xn_ncaso     OUT   IBN   NO    VSS   sg13_hv_nmos w=20u  l=1u   ng=2
 xn_mirra     NA    DA    VSS   VSS   sg13_hv_nmos w=2u   l=2u
 xn_mirro     NO    DA    VSS   VSS   sg13_hv_nmos w=2u   l=2u
+
+* ----------------------------------------------------------------------------
+* Output compensation
+* ----------------------------------------------------------------------------
+* Strapped by COMP: to VSS in pool X, whose load (the IN gates of pools A and
+* B) is lighter than a squarer gate and left it 39 degrees, and to OUT in
+* pools A and B, which sit inside the divider loop and need their speed.
+xc_out       OUT   COMP  cap_cmim     w=14u l=14u
 
 * ----------------------------------------------------------------------------
 * Wire loads
