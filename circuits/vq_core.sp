@@ -94,13 +94,14 @@ xswitch_n3   seg_n3 TRIM3 VS     VSS sg13_hv_nmos w=1u l=0.5u
 * voltage, so the mirrors copy without the 3 to 4% error of their drain swing.
 * The bias diodes run at a fixed 10 uA while the mirror currents follow K
 * and V_B (4.4 to 14.2 uA at fast_hot, 125 C), so no one bias keeps every
-* mirror and cascode device saturated everywhere. The widths centre the worst
-* cases (-0.1 V at slow_cold, the turn-around at V_B = 0.8 V, and -0.09 V at
-* fast_hot, its diode-side cascode at V_B = 0.3 V).
+* mirror and cascode device saturated everywhere. The diode-side cascodes
+* run in triode at fast_hot, 125 C and V_B = 0.3 V. A wider PMOS bias diode
+* that cured them squeezed the PMOS mirrors at ff, -40 C and V_B = 0.8 V and
+* cost the divider loop 7 degrees there.
 xbias_n      IBN    IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
 xbias_sink   cas_p  IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
-xbias_p      cas_p  cas_p VDD VDD  sg13_hv_pmos w=6u  l=6u
-xbias_src    cas_n  cas_p VDD VDD  sg13_hv_pmos w=6u  l=6u
+xbias_p      cas_p  cas_p VDD VDD  sg13_hv_pmos w=4u  l=6u
+xbias_src    cas_n  cas_p VDD VDD  sg13_hv_pmos w=4u  l=6u
 xbias_cas_n  cas_n  cas_n VSS VSS  sg13_hv_nmos w=2u  l=10u
 
 * ----------------------------------------------------------------------------
