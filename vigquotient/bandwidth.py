@@ -16,26 +16,32 @@ wrdata {file} response
 """
 
 DIVISOR = 0.3
+HIGH_DIVISOR = 0.8
 DIVIDENDS = {"neg": -0.3, "zero": 0.0, "pos": 0.3}
 READ_FREQUENCIES = {"300k": 300e3, "1m": 1e6}
 
 
+def response_at(header, netlist, folder, name, divisor, dividend, code):
+    """Frequency and response from V_C to VOUT at one point, from its own power-up."""
+    parameters = levels(vb=divisor, vc=dividend, code=code)
+    nodeset = power_up_nodeset(header, netlist, folder, f"bandwidth_{name}_power_up", parameters)
+    body = BANDWIDTH_BODY.format(file=f"bandwidth_{name}.txt")
+    deck = spice.divider_deck(f"bandwidth at V_B = {divisor}, V_C = {dividend}", header, netlist, parameters,
+                              nodeset + body, static=STEADY)
+    spice.run(deck, folder, f"bandwidth_{name}")
+    table = measure.read_table(folder / f"bandwidth_{name}.txt", 3)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
 def bandwidth():
-    """Response from V_C at V_B = 0.3 V and three V_C points, at the trimmed code."""
+    """Response from V_C at V_B = 0.3 V and three V_C points, and its peaking at V_B = 0.8 V, at the trimmed code."""
     header, netlist, folder = spice.environment()
     code, _ = trim_search(header, netlist, folder)
     print(f"trim_code = {code}")
 
     bandwidths, peakings = [], []
     for name, dividend in DIVIDENDS.items():
-        parameters = levels(vb=DIVISOR, vc=dividend, code=code)
-        nodeset = power_up_nodeset(header, netlist, folder, f"bandwidth_{name}_power_up", parameters)
-        body = BANDWIDTH_BODY.format(file=f"bandwidth_{name}.txt")
-        deck = spice.divider_deck(f"bandwidth at V_C = {dividend}", header, netlist, parameters, nodeset + body,
-                                  static=STEADY)
-        spice.run(deck, folder, f"bandwidth_{name}")
-        table = measure.read_table(folder / f"bandwidth_{name}.txt", 3)
-        frequency, response = table[:, 0], table[:, 1] + 1j * table[:, 2]
+        frequency, response = response_at(header, netlist, folder, name, DIVISOR, dividend, code)
 
         bandwidths.append(measure.bandwidth(frequency, response))
         peakings.append(measure.peaking_db(frequency, response))
@@ -43,6 +49,13 @@ def bandwidth():
         print(f"peaking_{name}_db = {peakings[-1]:.4f}")
         for label, point in READ_FREQUENCIES.items():
             print(f"relative_{label}_{name} = {measure.relative_response(frequency, response, point):.4f}")
+
+    # The loop is least damped where its gain is highest, so the peaking is
+    # also read at V_B = 0.8 V.
+    frequency, response = response_at(header, netlist, folder, "high_vb", HIGH_DIVISOR, 0.0, code)
+    peakings.append(measure.peaking_db(frequency, response))
+    print(f"f3db_high_vb_mhz = {measure.bandwidth(frequency, response) / 1e6:.4f}")
+    print(f"peaking_high_vb_db = {peakings[-1]:.4f}")
 
     print(f"f3db_mhz = {min(bandwidths) / 1e6:.4f}")
     print(f"peaking_db = {max(peakings):.4f}")
