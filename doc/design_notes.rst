@@ -464,6 +464,86 @@ the sink is just saturated at V_B = 0.3 V and may run in triode at 0.8 V.
 The local loop then has less gain, and the transfer and quotient rows at that
 point are what show it.
 
+2.23 Divider loop margin by double injection
+---------------------------------------------
+
+The loop bench first broke the loop with one series voltage source between
+N and the gates of pools A and B and read the first unity crossing only. The
+source moved the pools' gate capacitance off N, so the bench read high. The
+bench now breaks N where it leaves the core, with every load of N (pools A
+and B, the buffer, the tap switch and the wire load) on the far side, and
+reads the loop gain by double injection from one series voltage run and one
+shunt current run at the same break, T = (T_v T_i - 1) / (T_v + T_i + 2). It
+takes the phase margin at the worst of every unity crossing and the gain
+margin at every -180 degree crossing, over a sweep to 10 GHz. On the drawn
+divider at fast_hot, -40 C, V_B = 0.8 V the old break read 52.6 degrees
+where double injection read 35.8 degrees with 3.5 dB of gain margin.
+
+The compensation was centred again from the true loop gain.
+
+* A series resistor alone could not reach 10 dB of gain margin with the
+  first pools. The 10 kOhm zero held the loop gain flat up to where its
+  phase reached -180 degrees, near 20 MHz.
+* A third capacitor at N cost more bandwidth than a larger C_N.
+* Pools A and B at 17.5 uA ran their output cascode short of headroom at
+  3.0 V and 125 C, and the in-divider pool error grew to -1.82 mV at
+  slow_cold, 125 C. More fold-source current dropped the pool's gain to
+  about 62 dB.
+
+The pools' pairs are now 10u/2.5u and their NMOS mirror 2u/2u, pools A and B
+take 15 uA, C_N is 1.7 pF (33 um square) and the zero resistor 3.4 kOhm
+(1u by 13u rppd, a zero near 28 MHz). Each loop point of the row then read
+51.9 to 70.1 degrees and 10.35 to 18.1 dB (loop bench, extracted core,
+before the trim and threshold changes of 2.21 and 2.22 were merged). The
+smaller pairs raise each pool's offset to about 2 mV, which the offset row
+measures. The supply current rose from 0.443 to 0.509 mA at tt.
+
+2.24 Saturation of the core mirrors
+-----------------------------------
+
+The transfer bench prints V_DS - V_dsat of every core mirror and cascode
+device at the four corners of the input range, from an operating point with
+the core's schematic, whose DC levels the capacitance-only extraction leaves
+as drawn. The first print read -101 mV on the NMOS turn-around at slow_cold,
+-40 C and -165 mV on the PMOS and -85 mV on the NMOS diode-side cascodes at
+fast_hot, 125 C, V_B = 0.3 V. The bias diodes run at a fixed 10 uA while the
+mirror currents follow K and V_B (4.4 to 14.2 uA at fast_hot, 125 C), and
+the sum of the mirror and cascode margins is only 108 to 132 mV at fast_hot.
+Three designs were measured with scratch copies of the bench's operating-point
+deck at slow_cold, -40 C and fast_hot, 125 C.
+
+=====  ==============================================================  ==========
+Try    Design                                                          Worst
+=====  ==============================================================  ==========
+1      NMOS cascode bias diode 1u/10u in place of 2u/10u               -425 mV
+2      bias widths over PMOS 4, 6, 8, 16 um and NMOS 1, 2, 4 um;       -100 mV
+       best 6 um and 2 um
+3      turn-around 8u/8u with 16u/1u cascodes (the same mismatch in    -214 mV
+       strong inversion), bias 6 um and 2 um
+=====  ==============================================================  ==========
+
+Try 2 left -100 mV at the two corners measured, but at fast_hot, -40 C,
+V_B = 0.8 V, which the sweep had not covered, the wider PMOS diode squeezed
+the PMOS mirrors, and the divider loop fell from 52.8 to 45.2 degrees and
+from 10.3 to 9.3 dB (loop bench). The first widths stay, and the item stands
+in ``signoff/pending`` (cascode_saturation). Try 3 widened the turn-around's
+window at fast_hot from 36 to 134 mV, but a bias at a fixed current moves
+the wrong way over temperature. A bias current that follows K, taken from a
+replica squarer without loading VS with a current that moves with V_C, is the
+next step. Every row is met with the cascodes as they are.
+
+2.25 Pool X into its real load
+------------------------------
+
+The pool bench first loaded pool X with a wire capacitance only. Benched into
+its real load, the IN gates of pools A and B, it kept 38.6 to 39.2 degrees
+(pool bench, tt, fast_hot -40 C and slow_cold 125 C), and pool A, driven by
+pool X instead of a source, fell from 51 to 45.8 degrees. The pool gained a
+COMP pin that straps a 14 um square MIM capacitor on its output: to VSS in
+pool X and to its own output in pools A and B, which sit inside the divider
+loop. Pool X then reads 64.2 to 68.8 degrees and pool A 59.9 to 62.1 degrees
+at every corner and both temperature ends (pool bench, schematic).
+
 3. Crossings
 ============
 

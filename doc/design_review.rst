@@ -396,15 +396,13 @@ benches.
      - The L = 80 um trim segments are slow on silicon (a pole near
        0.4 to 0.75 MHz), which the quasi-static models cannot show.
      - major at high codes
-     - Open. The case holds: with each segment split into eight series
+     - The case held: with each segment split into eight series
        L = 10 um devices in a scratch schematic, the bandwidth at
-       slow_cold, 125 C reads 2.47 MHz at code 4 (2.91 MHz unsplit) and
-       1.68 MHz at code 15 (5.15 MHz unsplit), design notes 2.21. At the
-       code picked (5 at every corner) the row is still met. Shorter
-       segments cannot make 1% steps at the least width, so the fix
-       changes the trim circuit and the drawn core, and is not done.
-     - scratch bandwidth runs of design notes 2.21; listed in
-       ``signoff/pending`` (trim_segment_speed)
+       slow_cold, 125 C read 2.47 MHz at code 4 and 1.68 MHz at code 15.
+       The segments are now four short pairs (0.48u by 10u) on a tap
+       ladder, no longer than the squarers (design notes 2.21, review V3).
+     - bandwidth at codes 0, 5 and 15 (design notes 2.21); bandwidth
+       bench at the picked code
 
 7. Review of the threshold reference
 ====================================
@@ -450,3 +448,83 @@ reference. Its findings were checked against the vtref bench.
      - minor
      - Corrected in the plan's text. No bench limit uses it.
      - none needed
+
+8. Review of the drawn divider
+==============================
+
+The divider with its core drawn and extracted was read as netlists and run
+again, at trim code 4, by a bench that printed the closed-loop response from
+V_C to N and VOUT and the divider loop gain both by the project's voltage
+injection and by double injection. The table gives its findings and the
+test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The loop bench's series source between N and the pools moved their
+       gate capacitance off N and read the first crossing only. At ff,
+       -40 C, V_B = 0.8 V it read 52.6 degrees where double injection read
+       35.8 degrees with 3.6 dB of gain margin and 10.9 dB of closed-loop
+       peaking at N. The gain margin was short at V_B = 0.8 V at every
+       corner.
+     - serious
+     - Double injection where N leaves the core with every load of N
+       beyond the break, the worst of every unity crossing and the gain
+       margin over a sweep to 10 GHz (design notes 2.23). Pools A and B on
+       smaller pairs at 15 uA, C_N 1.7 pF and a 3.4 kOhm zero resistor.
+       The gain margin is the project's own row at 10 dB.
+     - loop bench at every corner, both temperature ends and both V_B ends
+       (loop_phase_margin, loop_gain_margin); ``tests/test_loop.py``; the
+       bandwidth bench's peaking at V_B = 0.8 V
+   * - V2
+     - The bandwidth bench ran at V_C = 0 only. At V_C = +-0.3 V the common
+       source node followed the squarers' current through the slow shunt
+       loop, and the response fell to 0.92 of DC at 300 kHz and 0.76 at
+       1 MHz at ss, 125 C.
+     - serious
+     - A flipped voltage follower holds VS near 150 Ohm past 2 MHz (design
+       notes 2.22). The bandwidth bench runs at V_C of -0.3, 0 and 0.3 V at
+       the picked code and takes the worst, and a V_C step row of the
+       project's own holds settling to 1% of full scale within 1 us.
+     - bandwidth bench (bandwidth), step bench (step_settling),
+       ``tests/test_step.py``
+   * - V3
+     - Row benches ran at code 4 while the trim search picked 5, and the
+       L = 80 um trim segments lost bandwidth with code in a split model
+       (1.68 MHz at code 15).
+     - serious
+     - Four short segment pairs (0.48u by 10u) whose gates take binary
+       shares of V_C from a resistor ladder (design notes 2.21). The loop,
+       bandwidth, step, transfer and function benches run the trim search
+       and use its code. The deck benches run at a fixed code, see design
+       notes 6.
+     - bandwidth at codes 0, 5 and 15 (design notes 2.21); trim_code
+       printed by every command bench
+   * - V4
+     - The start-up figure was measured against the run's own last sample,
+       so a wrong final level was not caught.
+     - minor
+     - The final level is the limit of the tail at 8, 10 and 12 us and
+       must lie within the quotient error row of 0.15 V_C / V_B.
+     - startup bench; ``tests/test_post.py`` with a run that settles at the
+       wrong sign and one that still drifts
+   * - V5
+     - Pool X was benched with its input tied to a source, never into its
+       real load, and the core's cascode bias left the mirrors little
+       saturation margin at high current.
+     - minor
+     - The pool bench drives pools A and B from pool X and reads pool X's
+       own loop gain. The case held: pool X kept 39 degrees, and its output
+       now carries a strapped 14 um MIM capacitor (design notes 2.25). The
+       transfer bench prints each core mirror and cascode device's
+       V_DS - V_dsat at the corners of the range. The case held there
+       too, and is open after three tries (design notes 2.24).
+     - pool bench (pool_phase_margin); transfer bench print;
+       ``signoff/pending`` (cascode_saturation)

@@ -14,13 +14,18 @@ with their own rppd of about 4.2 kΩ) share one source node VS. The
 degeneration straightens the squarers' mobility bow. A threshold reference
 holds VTG 9 to 16 mV above the bare squarers' threshold over VS: its unit
 squarer is fed by a copy of a bare replica's current, so the feed tracks K.
-The dividend pair takes its gates from VCP and VCN, with overdrives
+A flipped voltage follower holds VS near 150 Ω to beyond 2 MHz, so the
+squarers' common current, which moves with V_C, leaves VS where the
+reference sets it. The dividend pair takes its gates from VCP and VCN, with overdrives
 V_R ± V_C/2 (V_R = VCM − VREF = 0.3 V), and sinks 2K·V_R·V_C. Three
 folded-cascode pool adders drive the divisor pair at VTG + V_B ∓ V_o, and it
 sinks −4K·V_B·V_o. Cascoded PMOS and NMOS mirrors sum both pairs at node N,
 whose only stable level is VCM + V_o, so V_o = V_R·V_C/(2V_B). K cancels
-between matched squarers. C_N with a 10 kΩ zero resistor sets the loop, and
-a two-stage Miller buffer copies N to VOUT. The core is drawn as one
+between matched squarers. The gain trim adds four short segment pairs whose
+gates take 1/8, 1/4, 1/2 and all of V_C from a resistor ladder. C_N of
+1.7 pF with a 3.4 kΩ zero resistor sets the loop, whose margins are read by
+double injection where N leaves the core, and a two-stage Miller buffer
+copies N to VOUT. The core is drawn as one
 common-centroid array and simulated extracted.
 
 ```
@@ -35,12 +40,12 @@ common-centroid array and simulated extracted.
 
 | Block | File | Function |
 |---|---|---|
-| vq_core | `circuits/vq_core.sp`, `scripts/layout_core.py` | squaring pairs, cascoded mirrors, 4-bit gain trim, drawn |
-| vq_vtref | `circuits/vq_vtref.sp` | replica-fed unit squarer, difference amplifier, VS shunt, start-up |
-| vq_pool | `circuits/vq_pool.sp` | folded-cascode pool-circuit adder, three instances |
+| vq_core | `circuits/vq_core.sp`, `scripts/layout_core.py` | squaring pairs, cascoded mirrors, 4-bit gain trim with its tap ladder, C_N, drawn |
+| vq_vtref | `circuits/vq_vtref.sp` | replica-fed unit squarer, difference amplifier, VS follower, start-up boost |
+| vq_pool | `circuits/vq_pool.sp` | folded-cascode pool-circuit adder, three instances, output capacitor strapped on in pool X |
 | vq_lift | `circuits/vq_lift.sp` | matched PMOS followers for pool X |
 | vq_buffer | `circuits/vq_buffer.sp` | two-stage Miller unity buffer into 2 pF |
-| vq_bias | `circuits/vq_bias.sp` | 10 µA copies of IBIAS |
+| vq_bias | `circuits/vq_bias.sp` | copies of IBIAS, 15 µA for pools A and B and 10 µA for the rest |
 | vq_testmux | `circuits/vq_testmux.sp` | level shifters, T-switches, observe buffers into 50 pF |
 | vq_testreg | `logic/vq_testreg.sv` | serial register, synthesised to sg13g2_stdcell |
 | vigquotient | `circuits/vigquotient.sp` | top level, instances only |
