@@ -2,7 +2,8 @@ offset: output offset at V_C = 0 and V_B = 0.5 V
 * ============================================================================
 * offset.sp  untrimmed output offset, one mismatch sample a run
 * ============================================================================
-.param vb=0.5 vc=0 cm_shift=0 code=4
+* trim code 5, the code that the trim search picks at tt and slow_cold
+.param vb=0.5 vc=0 cm_shift=0 code=5
 .include circuits/vigquotient.sp
 .include benches/divider.inc
 .include benches/static.inc

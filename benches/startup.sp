@@ -2,7 +2,8 @@ startup: output settling after a 1 us supply ramp
 * ============================================================================
 * startup.sp  supply ramp with VDDD ramped or held at 0 V
 * ============================================================================
-.param vb=0.5 vc=0.3 digital_on=1 t3=0 t2=1 t1=0 t0=0
+* trim code 5, the code that the trim search picks at tt and slow_cold
+.param vb=0.5 vc=0.3 digital_on=1 t3=0 t2=1 t1=0 t0=1
 .param vcm_level = 1.5
 .param vref_level = 1.2
 

@@ -2,7 +2,8 @@ supply: supply current and supply sensitivity
 * ============================================================================
 * supply.sp  supply current at V_B = 0.8 V and output against VDD
 * ============================================================================
-.param vb=0.8 vc=0 cm_shift=0 code=4
+* trim code 5, the code that the trim search picks at tt and slow_cold
+.param vb=0.8 vc=0 cm_shift=0 code=5
 .include circuits/vigquotient.sp
 .include benches/divider.inc
 .include benches/static.inc

@@ -11,7 +11,8 @@ testmode: three-point gain through the forced divisor
 .param vcm_level = 1.5
 .param vref_level = 1.2
 .param period = 200n
-.param t3=0 t2=1 t1=0 t0=0
+* trim code 5, the code that the trim search picks at tt and slow_cold
+.param t3=0 t2=1 t1=0 t0=1
 
 * At the project's reltol of 1e-4, and at times at 1e-5, the transient stops
 * while the register switches during the tap loads ('timestep too small');

@@ -16,7 +16,12 @@ TRIM_TARGET_SLOPE = 0.0895
 TRIM_CODES = range(16)
 
 
-def levels(vb=0.5, vc=0.0, code=4, shift=0.0):
+# The deck benches cannot run the search, so they and the default levels take
+# code 5, which the search picks at tt and slow_cold (fast_hot picks 6).
+PICKED_CODE = 5
+
+
+def levels(vb=0.5, vc=0.0, code=PICKED_CODE, shift=0.0):
     return {"vb": vb, "vc": vc, "code": code, "cm_shift": shift}
 
 

@@ -5,19 +5,21 @@ import sys
 
 from vigquotient import measure, spice, squarer
 from vigquotient.loop import add_before_ends, break_net, loop_gain
-from vigquotient.staircase import STEADY, levels, power_up_nodeset
+from vigquotient.staircase import STEADY, levels, power_up_nodeset, trim_search
 
 def vtref():
     """Threshold loop gain in the whole divider, broken at the shunt gate, and the threshold error."""
     header, netlist, folder = spice.environment()
+    code, _ = trim_search(header, netlist, folder)
     broken = break_net(netlist, {"xshunt"}, "amp_b", "shunt_gate")
     broken = add_before_ends(broken, "vq_vtref", "vloop_inject shunt_gate amp_b dc 0 ac 1")
     margins = []
     for divisor in (0.3, 0.8):
         margin, _ = loop_gain(header, broken, folder, None, "xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate",
-                              f"vtref_loop_{divisor}.txt", levels(vb=divisor))
+                              f"vtref_loop_{divisor}.txt", levels(vb=divisor, code=code))
         margins.append(margin)
-    error = threshold_error(header, netlist, folder)
+    error = threshold_error(header, netlist, folder, code)
+    print(f"trim_code = {code}")
     print(f"pm_deg = {min(margins):.3f}")
     print(f"pm_low_vb_deg = {margins[0]:.3f}")
     print(f"pm_high_vb_deg = {margins[1]:.3f}")
@@ -47,10 +49,11 @@ wrdata replica.txt current
 """
 
 
-def threshold_error(header, netlist, folder):
+def threshold_error(header, netlist, folder, code):
     """VTG less the gate voltage at a replica squarer's extrapolated threshold, with its source at VS."""
-    nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", levels())
-    deck = spice.divider_deck("threshold error", header, netlist, levels(), nodeset + REPLICA_BODY, static=STEADY)
+    parameters = levels(code=code)
+    nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", parameters)
+    deck = spice.divider_deck("threshold error", header, netlist, parameters, nodeset + REPLICA_BODY, static=STEADY)
     log = spice.run(deck, folder, "threshold")
     (gate, source), = spice.points(log, "reference_point", 2)
     table = measure.read_table(folder / "replica.txt", 2)
