@@ -664,3 +664,48 @@ layout_tie          substrate tie moved below the       LU.b (rules.py)      sig
 logic_update_reset  update stage without TRSTN          logic_reset          16 unknown outputs; the logic bench
                                                                              counts 2366 failed checks
 ==================  ==================================  ===================  =========================================
+
+6. Bench methods
+================
+
+Each bench below is placed where its row's failing case would show. The
+table says why its method reads the true figure.
+
+==================  ==========================================================
+Bench               Why it reads the worst case
+==================  ==========================================================
+loop                The loop is broken where N leaves the core, with every
+                    load of N beyond the break, and read by double injection,
+                    so no load moves across the break and no second path
+                    closes round it. Every unity crossing and every -180
+                    degree crossing up to 10 GHz is read, at both V_B ends
+                    and both temperature ends, where K and the loop gain are
+                    highest and lowest.
+bandwidth           V_C of -0.3, 0 and 0.3 V at V_B = 0.3 V, where the
+                    dividend's signal takes the turn-around side, the direct
+                    side and both, and the lowest -3 dB point is the figure.
+                    The response at 300 kHz and 1 MHz is printed, so a
+                    low-frequency doublet shows even where the -3 dB point
+                    does not move. Peaking is also read at V_B = 0.8 V.
+step                A full-scale V_C step each way, judged against the level
+                    at the end of a 20 us hold taken to the limit of its
+                    tail, so a slow tail from the common source node reads
+                    long instead of shifting the final value.
+startup             The final level is the limit of the tail at 8, 10 and
+                    12 us, and must lie within the quotient error row of
+                    0.15 V_C / V_B, so a run that settles to a wrong level
+                    or still drifts fails.
+pool                Pool X drives the IN gates of pools A and B, its real
+                    load, and each pool's own loop is read by double
+                    injection.
+transfer            The saturation print takes the four corners of the
+                    input range, where the mirror currents are lowest and
+                    highest.
+==================  ==========================================================
+
+The loop, bandwidth, step, transfer, function, threshold and model benches
+run the trim search at their corner and use the code it picks. The deck
+benches (startup, offset, supply and testmode) cannot, and run at code 5,
+which the search picks at tt and slow_cold. At fast_hot the search picks 6.
+One code moves the gain by 1% and leaves start-up, supply current and the
+test-mode gain ratio as they are.
