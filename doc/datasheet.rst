@@ -23,8 +23,13 @@ VS. The dividend pair, driven at V_R ± V_C/2 of overdrive, sinks
 V_B ∓ V_o, sinks −4K·V_B·V_o. Their PMOS mirrors meet at node N, whose only
 stable level is VCM + V_o. K cancels between matched squarers, so the scale
 rests on V_R = VCM − VREF. Each squarer carries its own rppd degeneration,
-which straightens the squarers' mobility bow. A two-stage Miller buffer
-copies N to VOUT.
+which straightens the squarers' mobility bow. A flipped voltage follower
+holds VS near 150 Ω to beyond 2 MHz, so the squarers' common current, which
+moves with V_C, does not move their overdrives. The gain trim adds four
+short segment pairs whose gates take 1/8, 1/4, 1/2 and all of V_C from a
+resistor ladder across VCP and VCN. C_N of 1.7 pF with a 3.4 kΩ zero
+resistor sets the divider loop, and a two-stage Miller buffer copies N to
+VOUT.
 
 ::
 
@@ -41,12 +46,12 @@ The blocks are listed below.
 ==========  ===================================================================
 Block       Function
 ==========  ===================================================================
-vq_core     squaring pairs, cascoded mirrors, 4-bit gain trim, C_N (drawn)
-vq_vtref    replica-fed unit squarer, difference amplifier, VS shunt, start-up
-vq_pool     folded-cascode pool-circuit adder, three instances
+vq_core     squaring pairs, cascoded mirrors, 4-bit gain trim on a tap ladder, C_N (drawn)
+vq_vtref    replica-fed unit squarer, difference amplifier, VS follower, start-up
+vq_pool     folded-cascode pool-circuit adder, three instances, output capacitor in pool X
 vq_lift     matched PMOS followers that lift VTG and VBN for pool X
 vq_buffer   two-stage Miller unity buffer into 2 pF
-vq_bias     10 µA copies of IBIAS
+vq_bias     copies of IBIAS, 15 µA for pools A and B, 10 µA for the rest
 vq_testmux  level shifters, T-switches, observe buffers
 vq_testreg  serial test register on sg13g2_stdcell
 ==========  ===================================================================
@@ -171,8 +176,8 @@ are compared in the figure of section 5.
 vq_core is drawn by ``scripts/layout_core.py`` from the kit's PCells. The
 divisor and dividend squarers are split into equal units interleaved about a
 common centre with dummies at both ends, and their mirrors form a second
-array above them. The trim segments, the cascode bias and C_N sit beside
-the arrays. The script checks that each matched group's centroids coincide,
+array above them. The trim segments and their switches form one row above
+the tap ladder, and the cascode bias and C_N sit beside the arrays. The script checks that each matched group's centroids coincide,
 and ``scripts/rules.py`` measures LU.b and the wide-metal spacing rules on
 the GDS.
 
@@ -229,15 +234,10 @@ Every row of the specification is built and signed off in one configuration
 Item                Reason
 ==================  ====================================================================
 pool_gain           The pool bench reads the folded pool's own error OUT − IN − (P − M)
-                    at up to −1.66 mV at 125 C (fast_hot) against its 1 mV budget after
+                    at up to −1.65 mV at 125 C (fast_hot) against its 1 mV budget after
                     three recorded designs. Inside the divider every row is met.
-trim_segment_speed  The L = 80 µm trim segments' channel delay is not in the kit's
-                    quasi-static models. With each segment split into eight series
-                    L = 10 µm devices in a scratch schematic, the bandwidth at
-                    slow_cold and 125 C is 2.47 MHz at code 4 and 1.68 MHz at code 15.
-                    The picked code (5) meets the 2 MHz row, codes above about 10
-                    would not. The fix changes the trim circuit and is not done.
-core offset share   The core's 2 mV share of the offset budget stands as a second row,
-                    because signoff's ``[limits]`` does not accept a tighter bar on a
-                    project row.
+cascode_saturation  The core's diode-side cascodes run in triode at fast_hot, 125 C and
+                    V_B = 0.3 V (V_DS − V_dsat −165 mV PMOS, −85 mV NMOS). Three bias
+                    designs moved the miss to another corner or cost the divider loop
+                    7° where K is highest. Every row is met with it.
 ==================  ====================================================================

@@ -707,5 +707,5 @@ The loop, bandwidth, step, transfer, function, threshold and model benches
 run the trim search at their corner and use the code it picks. The deck
 benches (startup, offset, supply and testmode) cannot, and run at code 5,
 which the search picks at tt and slow_cold. At fast_hot the search picks 6.
-One code moves the gain by 1% and leaves start-up, supply current and the
-test-mode gain ratio as they are.
+One code moves the gain by 1%, and none of these rows depends on the
+gain: the start-up band, the supply current and the test-mode gain ratio.
