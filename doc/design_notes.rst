@@ -263,7 +263,9 @@ bench, extracted core), 37.7 degrees on the schematic. A 10 kOhm resistor in
 series with C_N places a zero near 13 MHz, which gave 54.4 degrees there. It
 was first rhigh. A review found that rhigh, with its spread and its
 temperature coefficient, grows by a third at -40 C with wcs passives, so the
-zero moves below the crossover. It is now rppd (1u by 38u).
+zero moves below the crossover. It was then rppd (1u by 38u). The 54.4
+degrees were read by the single voltage injection, which reads high, and the
+compensation was centred again from the true loop gain (2.23).
 
 2.16 Tap loads in the testmode bench
 ------------------------------------
@@ -351,7 +353,8 @@ Over the 12 points of the startup row and both signs of V_C the scratch
 runs read 2.0 to 3.9 us, and the clean-clone CI run 2.63 to 4.02 us, the
 worst at slow_cold, 125 C, V_B = 0.3 V, where
 VTG - VS settles with the units' own time constant, about 0.7 us. The
-3.5 us aim is not reached there.
+3.5 us aim was not reached there then; with the follower at VS (2.22) the
+startup bench reads 3.04 us at that point.
 
 2.20 Bench transients and run time
 ----------------------------------
@@ -656,9 +659,9 @@ bench for core_loop_cap).
 Fault               Slip                                Caught by            Patched copy
 ==================  ==================================  ===================  =========================================
 buffer_miller_cap   buffer Miller capacitor too small   buffer_phase_margin  signoff fault run
-core_loop_cap       C_N drawn 40 um square, not 28 um   bandwidth            1.18 MHz at slow_cold, 125 C; model C_N
-                                                                             2.46 pF and pole 1.98 MHz at tt (1.23
-                                                                             pF and 3.95 MHz unpatched)
+core_loop_cap       C_N drawn 47 um square, not 33 um   bandwidth            signoff fault run (the earlier 40 um
+                                                                             against 28 um read 1.18 MHz at
+                                                                             slow_cold, 125 C)
 layout_tie          substrate tie moved below the       LU.b (rules.py)      signoff fault run, vq_core.toml
                     squarer row
 logic_update_reset  update stage without TRSTN          logic_reset          16 unknown outputs; the logic bench
