@@ -498,8 +498,10 @@ take 15 uA, C_N is 1.7 pF (33 um square) and the zero resistor 3.4 kOhm
 (1u by 13u rppd, a zero near 28 MHz). Each loop point of the row then read
 51.9 to 70.1 degrees and 10.35 to 18.1 dB (loop bench, extracted core,
 before the trim and threshold changes of 2.21 and 2.22 were merged). The
-smaller pairs raise each pool's offset to about 2 mV, which the offset row
-measures. The supply current rose from 0.443 to 0.509 mA at tt.
+smaller pairs raise each pool's offset to about 2 mV, and the offset row
+rose from 2.29 to 3.21 mV at tt, 3.23 mV at slow_cold and 3.19 mV at
+fast_hot (offset bench, 30 samples, extracted core), against the 4 mV limit
+and the plan's 3.3 mV design figure. The supply current rose from 0.443 to 0.509 mA at tt.
 
 2.24 Saturation of the core mirrors
 -----------------------------------
