@@ -549,6 +549,18 @@ pool X and to its own output in pools A and B, which sit inside the divider
 loop. Pool X then reads 64.2 to 68.8 degrees and pool A 59.9 to 62.1 degrees
 at every corner and both temperature ends (pool bench, schematic).
 
+2.26 Staircase edges past 100 us
+--------------------------------
+
+The staircase wrote its pwl times with four significant digits. Past 100 us
+a corner such as 155.99 us and its 10 ns edge both printed as 156 us, so the
+control stepped at once, and the read 4 ns before each corner caught the
+step's feedthrough. The clean-clone CI run read a jump of 0.056 mV at the
+end of step 35 at tt, -40 C, and the transfer bench refused the step as not
+settling. The saturation print's operating point also failed at slow_cold
+in the same run. The times are now written with nine digits, with a test at
+156 us, and the saturation print reads each point from one transient.
+
 3. Crossings
 ============
 

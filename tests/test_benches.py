@@ -70,6 +70,13 @@ def test_staircase_holds_each_level_for_one_step():
         staircase.staircase([])
 
 
+def test_staircase_keeps_its_edges_late_in_a_long_run():
+    # Past 100 us a four-digit time folded each 10 ns edge into its corner.
+    text = staircase.staircase([0.3] * 36 + [0.35], start=12e-6, step=4e-6, edge=1e-8)
+    times = [float(word) for word in text.removeprefix("pwl(").removesuffix(")").split()[::2]]
+    assert times[-2:] == [pytest.approx(156e-6, abs=1e-12), pytest.approx(156.01e-6, abs=1e-12)]
+
+
 def test_settled_value_of_an_exponential_tail():
     final, tau, spacing = 0.1, 1e-6, 0.8e-6
     samples = [final - 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
@@ -187,6 +194,17 @@ def test_worst_margins_take_the_least_of_each_device():
         transfer.worst_margins(rows[:3], devices)
     with pytest.raises(MeasureError):
         transfer.worst_margins(rows + [(0.3, 0.3, 2, 1.0, 0.5)], devices)
+    with pytest.raises(MeasureError):
+        transfer.worst_margins(rows[:3] + [(0.8, 0.3, 1, 1e30, 0.4)], devices)
+
+
+def test_saturation_body_reads_each_device_at_the_end_of_its_step():
+    body = transfer.saturation_body(["xpos_in", "xturn_out"], [(0.3, -0.3), (0.8, 0.3)], "20n")
+    assert body.count("echo saturation") == 4
+    assert "@n.xdut.xcore.xpos_in.nsg13_hv_pmos[vdss]" in body
+    assert "@n.xdut.xcore.xturn_out.nsg13_hv_nmos[vds]" in body
+    # Second point read 50 ns before the end of its step
+    assert f"at={transfer.POWER_UP + 2 * transfer.SATURATION_STEP - 50e-9:.9g}" in body
 
 
 def test_schematic_core_replaces_only_the_core():

@@ -48,7 +48,7 @@ def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
         corner = start + index * step
         if index and level != levels[index - 1]:
             points += [(corner, levels[index - 1]), (corner + edge, level)]
-    return "pwl(" + " ".join(f"{time:.4g} {level:.6g}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
 
 
 def settled_value(first, second, third, spacing_free_limit=0.05e-3, largest_correction=2e-3):
@@ -147,7 +147,7 @@ def run_staircase(header, netlist, folder, name, points):
                  "shift": staircase(list(columns[3]))}
     # Each trim bit gets its own ramp, since a code's bits change at once.
     levels_of.update({f"bit{bit}": staircase([(code >> bit) & 1 for code in columns[2]]) for bit in range(4)})
-    body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * STEP:.4g}", file=f"{name}.txt",
+    body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * STEP:.9g}", file=f"{name}.txt",
                                  largest="{largest}")
     static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc", "vcontrol_shift"] + [f"vcontrol_bit{bit}" for bit in range(4)])
     run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, levels(),
@@ -219,7 +219,7 @@ STEADY = steady_supplies(spice.bench_levels())
 
 def power_up_nodeset(header, netlist, folder, name, parameters, top=None):
     """A .nodeset of every node, taken at the end of a power-up transient."""
-    body = POWER_UP_BODY.format(stop=f"{POWER_UP:.4g}", file=f"{name}.ic", largest="{largest}")
+    body = POWER_UP_BODY.format(stop=f"{POWER_UP:.9g}", file=f"{name}.ic", largest="{largest}")
     run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, parameters,
                                                       body.replace("{largest}", largest), top=top), folder, name)
     return nodeset_from_ic((folder / f"{name}.ic").read_text())

@@ -8,7 +8,7 @@ import numpy as np
 
 from vigquotient import measure, spice
 from vigquotient.measure import MeasureError
-from vigquotient.staircase import STEADY, levels, power_up_nodeset, run_staircase, trim_search
+from vigquotient.staircase import POWER_UP, levels, run_staircase, run_with_steps, staircase, trim_search
 
 DIVISOR_POINTS = [round(0.30 + 0.05 * step, 2) for step in range(11)]
 DIVIDEND_POINTS = [-0.3, 0.0, 0.3]
@@ -58,8 +58,8 @@ def transfer():
 # ----------------------------------------------------------------------------
 # V_DS - V_dsat of every core mirror and cascode device at the four corners
 # of the input range. The extraction renames the devices but leaves the DC
-# levels as drawn (capacitance only), so this operating point takes the
-# core's schematic in place of its extracted netlist.
+# levels as drawn (capacitance only), so this run takes the core's schematic
+# in place of its extracted netlist.
 MIRROR_DEVICES = ["xpos_in", "xpos_in_cas", "xpos_out", "xpos_out_cas", "xneg_in", "xneg_in_cas", "xneg_out",
                   "xneg_out_cas", "xturn_in", "xturn_in_cas", "xturn_out", "xturn_out_cas"]
 RANGE_CORNERS = [(0.3, -0.3), (0.3, 0.3), (0.8, -0.3), (0.8, 0.3)]
@@ -75,14 +75,29 @@ def schematic_core(netlist):
     return block.sub(lambda _: schematic.rstrip() + "\n", netlist)
 
 
-def saturation_body(devices, points):
-    lines = [".control"]
-    for divisor, dividend in points:
-        lines += [f"alter vcontrol_vb dc = {divisor}", f"alter vcontrol_vc dc = {dividend}", "op"]
-        for index, device in enumerate(devices):
-            kind = "pmos" if device.startswith(("xpos", "xneg")) else "nmos"
-            probe = f"@n.xdut.xcore.{device}.nsg13_hv_{kind}"
-            lines += [f"let vds = {probe}[vds]", f"let vdss = {probe}[vdss]",
+# The points are read from one transient, each at the end of its own step,
+# since the direct operating point has failed at slow_cold.
+SATURATION_STEP = 4e-6
+
+
+def saturation_body(devices, points, largest):
+    """Control sources and lines that step through the points and echo V_DS and V_dsat of each device."""
+    divisors = staircase([divisor for divisor, _ in points], step=SATURATION_STEP)
+    dividends = staircase([dividend for _, dividend in points], step=SATURATION_STEP)
+    probes = [f"@n.xdut.xcore.{device}.nsg13_hv_{'pmos' if device.startswith(('xpos', 'xneg')) else 'nmos'}"
+              for device in devices]
+    stop = POWER_UP + len(points) * SATURATION_STEP
+    lines = [f"vcontrol_vb control_vb 0 {divisors}", f"vcontrol_vc control_vc 0 {dividends}", ".control",
+             "save " + " ".join(f"{probe}[vds] {probe}[vdss]" for probe in probes),
+             f"tran 100n {stop:.9g} 0 {largest} uic"]
+    for number, (divisor, dividend) in enumerate(points):
+        read = POWER_UP + (number + 1) * SATURATION_STEP - 50e-9
+        for index, probe in enumerate(probes):
+            # A failed meas keeps its old value, so each starts from one
+            # that worst_margins refuses.
+            lines += ["let vds = 1e30", "let vdss = 1e30",
+                      f"meas tran vds find {probe}[vds] at={read:.9g}",
+                      f"meas tran vdss find {probe}[vdss] at={read:.9g}",
                       f"echo saturation {divisor} {dividend} {index} $&vds $&vdss"]
     return "\n".join(lines + [".endc", ""])
 
@@ -93,6 +108,8 @@ def worst_margins(rows, devices):
     for divisor, dividend, index, drain, saturation in rows:
         if index != int(index) or not 0 <= index < len(devices):
             raise MeasureError(f"saturation row names device {index}")
+        if not (abs(drain) < 10 and abs(saturation) < 10):
+            raise MeasureError(f"device {devices[int(index)]} at V_B = {divisor}, V_C = {dividend} was not read")
         found.setdefault(devices[int(index)], {})[(divisor, dividend)] = drain - saturation
     counts = {len(points) for points in found.values()}
     if len(found) != len(devices) or len(counts) != 1:
@@ -102,11 +119,10 @@ def worst_margins(rows, devices):
 
 def saturation_margins(header, netlist, folder, code):
     netlist = schematic_core(netlist)
-    start = levels(vb=RANGE_CORNERS[0][0], vc=RANGE_CORNERS[0][1], code=code)
-    nodeset = power_up_nodeset(header, netlist, folder, "saturation_power_up", start)
-    deck = spice.divider_deck("core mirror saturation", header, netlist, start,
-                              nodeset + saturation_body(MIRROR_DEVICES, RANGE_CORNERS), static=STEADY)
-    log = spice.run(deck, folder, "saturation")
+    static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc"])
+    log = run_with_steps(lambda largest: spice.divider_deck("core mirror saturation", header, netlist, levels(code=code),
+                                                            saturation_body(MIRROR_DEVICES, RANGE_CORNERS, largest),
+                                                            static=static), folder, "saturation")
     rows = spice.points(log, "saturation", 5)
     if len(rows) != len(MIRROR_DEVICES) * len(RANGE_CORNERS):
         raise MeasureError(f"{len(rows)} saturation rows, not {len(MIRROR_DEVICES) * len(RANGE_CORNERS)}")
