@@ -31,11 +31,15 @@ def levels(vb=0.5, vc=0.0, code=PICKED_CODE, shift=0.0):
 # Every static point is taken from one transient that powers the divider up
 # and then steps its controls, as a tester would. The direct operating-point
 # search has failed at some corners and mismatch samples.
-POWER_UP = 12e-6
+# The slowest start-up reads 3.04 us (slow_cold, 125 C, V_B = 0.3 V).
+POWER_UP = 8e-6
 # ngspice has stopped with 'timestep too small' at a few power-ups and control
 # edges, at one largest step but not at another; each run is tried at these.
 LARGEST_STEPS = ("20n", "50n", "10n")
 STEP = 4e-6
+# The trim search steps only the code at a fixed V_B, and a full-scale V_C
+# step settles within 0.5 us, so its steps are shorter.
+TRIM_STEP = 2e-6
 EDGE = 10e-9
 
 
@@ -137,23 +141,24 @@ def run_with_steps(deck_at, folder, name):
     raise MeasureError(f"{name}: timestep too small at every largest step ({', '.join(failures)})")
 
 
-def run_staircase(header, netlist, folder, name, points):
+def run_staircase(header, netlist, folder, name, points, step=STEP):
     """Settled V_o at each (vb, vc, code, shift) point, in order."""
     if not points:
         raise MeasureError("a staircase needs points")
     held, read = with_holds(points)
     columns = list(zip(*held))
-    levels_of = {"vb": staircase(list(columns[0])), "vc": staircase(list(columns[1])),
-                 "shift": staircase(list(columns[3]))}
+    levels_of = {"vb": staircase(list(columns[0]), step=step), "vc": staircase(list(columns[1]), step=step),
+                 "shift": staircase(list(columns[3]), step=step)}
     # Each trim bit gets its own ramp, since a code's bits change at once.
-    levels_of.update({f"bit{bit}": staircase([(code >> bit) & 1 for code in columns[2]]) for bit in range(4)})
-    body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * STEP:.9g}", file=f"{name}.txt",
+    levels_of.update({f"bit{bit}": staircase([(code >> bit) & 1 for code in columns[2]], step=step)
+                      for bit in range(4)})
+    body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * step:.9g}", file=f"{name}.txt",
                                  largest="{largest}")
     static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc", "vcontrol_shift"] + [f"vcontrol_bit{bit}" for bit in range(4)])
     run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, levels(),
                                                       body.replace("{largest}", largest), static=static), folder, name)
     table = measure.read_table(folder / f"{name}.txt", 2)
-    return step_values(table[:, 0], table[:, 1], len(held), read=read)
+    return step_values(table[:, 0], table[:, 1], len(held), step=step, read=read)
 
 
 # ----------------------------------------------------------------------------
@@ -168,7 +173,8 @@ TRIM_BASIS = (0, 1, 2, 4, 8)
 def trim_search(header, netlist, folder):
     """The code whose slope at V_B = 0.5 V, 27 C and 3.3 V is nearest the target."""
     points = [(0.5, dividend, code, 0.0) for dividend in (0.0, 0.3) for code in TRIM_BASIS]
-    outputs = run_staircase(spice.at_conditions(header, temp=27, vdd=3.3), netlist, folder, "trim", points)
+    outputs = run_staircase(spice.at_conditions(header, temp=27, vdd=3.3), netlist, folder, "trim", points,
+                            step=TRIM_STEP)
     measured = slopes_by_code((code, dividend, output) for (_, dividend, code, _), output in zip(points, outputs))
     slopes = slopes_from_basis(measured)
     return measure.pick_trim(slopes, TRIM_TARGET_SLOPE), slopes
