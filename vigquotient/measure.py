@@ -308,24 +308,28 @@ def relative_response(frequency, response, point):
     return float(np.interp(math.log(point), np.log(frequency), magnitude)) / magnitude[0]
 
 
-def held_level(time, value, stop, hold, still=0.05e-3, largest_correction=2e-3):
-    """Final level of a hold ending at stop, from samples at 0.6, 0.8 and 1.0 of it.
+def settled_value(first, second, third, spacing_free_limit=0.05e-3, largest_correction=2e-3):
+    """Final value of an exponential tail from three equally spaced samples.
 
-    A tail still moving is taken to its geometric limit. A hold that ends with
-    the output moving by no steady ratio, or still far from its limit, fails.
+    A tail still moving is taken to its limit, v3 + d2 r / (1 - r) with
+    r = d2 / d1, which holds for a damped ring (r < 0) too. A tail that does
+    not shrink by a steady ratio fails.
     """
-    first, second, third = np.interp([stop - 0.4 * hold, stop - 0.2 * hold, stop], time, value)
     first_step, second_step = second - first, third - second
-    if abs(second_step) <= still:
-        return float(third)
-    ratio = second_step / first_step if first_step else math.inf
+    if abs(second_step) <= spacing_free_limit:
+        return third
+    ratio = second_step / first_step if first_step else float("inf")
     if not 0 < abs(ratio) < 0.9:
-        raise MeasureError(f"output still moves at the end of the hold (steps {first_step * 1000:.3f} and "
-                           f"{second_step * 1000:.3f} mV)")
+        raise MeasureError(f"output is not settling (steps {first_step * 1000:.3f} and {second_step * 1000:.3f} mV)")
     correction = second_step * ratio / (1 - ratio)
     if abs(correction) > largest_correction:
-        raise MeasureError(f"output is {correction * 1000:.2f} mV from its final level at the end of the hold")
-    return float(third + correction)
+        raise MeasureError(f"output is {correction * 1000:.2f} mV from its final value at the end of a step")
+    return third + correction
+
+
+def held_level(time, value, stop, hold):
+    """Final level of a hold ending at stop, from samples at 0.6, 0.8 and 1.0 of it."""
+    return float(settled_value(*np.interp([stop - 0.4 * hold, stop - 0.2 * hold, stop], time, value)))
 
 
 def step_settling(time, value, edges, hold, band, least_step):

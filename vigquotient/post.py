@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vigquotient import measure, squarer, staircase
+from vigquotient import measure, squarer
 from vigquotient.measure import FULL_SCALE, MeasureError
 
 
@@ -55,7 +55,7 @@ def startup_final(time, output, divisor, dividend):
     """Settled output level of one start-up run, checked against the ideal quotient."""
     if time[-1] < FINAL_SAMPLES[-1] * (1 - 1e-6):
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.2f} us, before {FINAL_SAMPLES[-1] * 1e6:.0f} us")
-    final = staircase.settled_value(*np.interp(FINAL_SAMPLES, time, output))
+    final = measure.settled_value(*np.interp(FINAL_SAMPLES, time, output))
     ideal = float(measure.ideal_quotient(divisor[-1], dividend[-1]))
     if abs(final - ideal) > QUOTIENT_ERROR_ROW:
         raise MeasureError(f"settles at {final * 1e3:.2f} mV where 0.15 V_C / V_B is {ideal * 1e3:.2f} mV")

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from vigquotient import measure, spice
-from vigquotient.measure import MeasureError
+from vigquotient.measure import MeasureError, settled_value
 
 # The code is picked where V_o(V_C = 0.3 V) - V_o(0) at V_B = 0.5 V, 27 C and
 # 3.3 V lies nearest this slope. It is 0.994 of the ideal 0.09 V, the point
@@ -53,25 +53,6 @@ def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
         if index and level != levels[index - 1]:
             points += [(corner, levels[index - 1]), (corner + edge, level)]
     return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
-
-
-def settled_value(first, second, third, spacing_free_limit=0.05e-3, largest_correction=2e-3):
-    """Final value of an exponential tail from three equally spaced samples.
-
-    A tail still moving is taken to its limit, v3 + d2 r / (1 - r) with
-    r = d2 / d1, which holds for a damped ring (r < 0) too. A tail that does
-    not shrink by a steady ratio fails.
-    """
-    first_step, second_step = second - first, third - second
-    if abs(second_step) <= spacing_free_limit:
-        return third
-    ratio = second_step / first_step if first_step else float("inf")
-    if not 0 < abs(ratio) < 0.9:
-        raise MeasureError(f"output is not settling (steps {first_step * 1000:.3f} and {second_step * 1000:.3f} mV)")
-    correction = second_step * ratio / (1 - ratio)
-    if abs(correction) > largest_correction:
-        raise MeasureError(f"output is {correction * 1000:.2f} mV from its final value at the end of a step")
-    return third + correction
 
 
 def step_values(time, value, count, start=POWER_UP, step=STEP, read=None):
