@@ -501,7 +501,19 @@ before the trim and threshold changes of 2.21 and 2.22 were merged). The
 smaller pairs raise each pool's offset to about 2 mV, and the offset row
 rose from 2.29 to 3.21 mV at tt, 3.23 mV at slow_cold and 3.19 mV at
 fast_hot (offset bench, 30 samples, extracted core), against the 4 mV limit
-and the plan's 3.3 mV design figure. The supply current rose from 0.443 to 0.509 mA at tt.
+and the plan's 3.3 mV design figure.
+
+A V_C step from -0.1 to +0.1 V at fast_hot, -40 C, V_B = 0.8 V, where the
+loop has its least margin, overshot by 18.6% and settled to 1% in 108 ns and
+to 0.1% in 147 ns (scratch transient deck, extracted core, code 6, before the
+merge of 2.21 and 2.22), which is what a 52 degree margin gives and shows
+no ringing beyond it. The closed-loop peaking from V_C to VOUT at V_B =
+0.8 V read 4.35 dB in that run. The loop itself, T / (1 + T), peaked by
+only 0.4 dB, and the peaking from V_C to N grew with the trim code (about
+0.5 dB at code 0 and 10 dB at code 15 on the schematic), so it came through
+the long segments' gate charge. With the short segments the bandwidth bench
+reads 0.89 dB at most. The supply current rose from 0.443 to 0.509 mA at
+tt.
 
 2.24 Saturation of the core mirrors
 -----------------------------------
