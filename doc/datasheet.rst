@@ -154,20 +154,20 @@ its integral up to the model's bandwidth.
 ==================  ==========  ==========  ==========
 Figure              tt          slow_cold   fast_hot
 ==================  ==========  ==========  ==========
-agreement (% FS)    0.136       0.177       0.401
-model error (% FS)  1.354       1.158       1.626
-δ (mV)              16.11       12.33       11.57
+agreement (% FS)    0.555       0.399       0.933
+model error (% FS)  1.091       0.946       2.115
+δ (mV)              16.26       12.33       12.61
 K (µA/V²)           24.5        29.4        17.6
-pole (MHz)          3.95        4.31        3.07
-bandwidth (MHz)     3.76        3.96        3.04
-C_N (pF)            1.227       1.345       1.110
-offset σ (mV)       1.97        2.01        1.94
-noise (nV/√Hz)      114         100         138
-noise (µV rms)      137         113         177
+pole (MHz)          2.88        3.14        2.24
+bandwidth (MHz)     2.80        2.98        2.23
+C_N (pF)            1.685       1.848       1.522
+offset σ (mV)       2.62        2.64        2.59
+noise (nV/√Hz)      131         115         157
+noise (µV rms)      120         100         150
 ==================  ==========  ==========  ==========
 
-The offset σ counts threshold mismatch only and reads about 15% under the
-30-sample transistor figure. The transistors' quotient error and the model's
+The offset σ counts threshold mismatch only and reads about 20% under the
+30-sample transistor figure (3.19 to 3.23 mV). The transistors' quotient error and the model's
 are compared in the figure of section 5.
 
 7. Layout
@@ -187,10 +187,13 @@ the GDS.
    vq_core as drawn by ``make gds``.
 
 The drawn core passes the kit's DRC and matches its schematic in LVS
-(``signoff run signoff/vq_core.toml``, SIGNOFF PASS in the run of section
-4). Its own offset bench on the extracted core reads σ = 1.55 mV (tt), 1.59
-mV (slow_cold) and 1.52 mV (fast_hot) over 30 samples, against the core's
-2 mV share of the 4 mV budget. The core measures 34954 µm².
+(``signoff run signoff/vq_core.toml`` in the run of section 4). Its own
+offset bench on the extracted core reads σ = 2.05 to 2.16 mV over the three
+corners from 30 fixed-seed samples, which passes the specification's 4 mV
+but misses the core's own 2 mV share of the budget, so that configuration
+ends open. 300 samples at tt read 1.70 mV (``signoff sim signoff/vq_core.toml
+core --corner tt --samples 300``), so the 30-sample draw reads about 25%
+high. The core measures 28589 µm².
 
 8. Test mode
 ============
@@ -204,18 +207,17 @@ measured while one is on. ``make testmode`` runs the whole sequence on
 transistors (the register as kit cells), then selects each tap in turn.
 
 In the run of section 4 the test-mode gain matched the output gain within
-0.0031% (tt), 0.0026% (slow_cold) and 0.0038% (fast_hot) against the 1%
-limit. The taps read the levels below at tt, each with its settling into
+0.0001% at every corner against the 1% limit. The taps read the levels below at tt, each with its settling into
 1 mV after TLD (slowest of the three corners in brackets).
 
 ===  ========  ==========  ==================
 TAP  Node      Level (V)   Settling (µs)
 ===  ========  ==========  ==================
-1    VTG       1.2048      2.29 (2.80)
-2    X         1.9964      1.37 (1.51)
-3    GA        1.9409      0.63 (0.71)
-4    GB        2.0516      0.74 (0.81)
-5    N         1.5535      0.98 (1.08)
+1    VTG       1.2037      1.78 (1.99)
+2    X         1.9953      1.27 (1.38)
+3    GA        1.9392      0.63 (0.71)
+4    GB        2.0511      0.74 (0.82)
+5    N         1.5539      0.98 (1.08)
 6    VREF      1.2048      1.28 (1.48)
 7    bias      2.0347      1.20 (1.48)
 ===  ========  ==========  ==================
@@ -226,9 +228,9 @@ ramps with VDD or stays at 0 V, and the mux holds normal mode in both.
 9. Not met
 ==========
 
-Every row of the specification is built and signed off in one configuration
-(``signoff/vigquotient.toml``). The items that stay open are listed in
-``signoff/pending`` and below.
+Every row of the specification is built and met, and
+``signoff/vigquotient.toml`` ends in SIGNOFF PASS. The items that stay open
+are listed in ``signoff/pending`` and below.
 
 ==================  ====================================================================
 Item                Reason
@@ -240,4 +242,8 @@ cascode_saturation  The core's diode-side cascodes run in triode at fast_hot, 12
                     V_B = 0.3 V (V_DS − V_dsat −165 mV PMOS, −85 mV NMOS). Three bias
                     designs moved the miss to another corner or cost the divider loop
                     7° where K is highest. Every row is met with it.
+core offset share   The core's 30-sample offset σ reads 2.05 to 2.16 mV against its own
+                    2 mV share (a row of the project's own). 300 samples at tt read
+                    1.70 mV. Larger core mirrors would lower it but load the loop,
+                    whose gain margin is 10.3 dB at its worst.
 ==================  ====================================================================

@@ -427,6 +427,17 @@ tt in scratch runs the new core reads 1.72 mV and the old one 1.65 mV, so most
 of the rise is the draw of a 30-sample run. From the kit's threshold
 mismatch of 7 mV um each short segment adds about 0.08 mV.
 
+After the larger C_N of 2.23 the core was drawn again, the extraction
+numbered its devices in another order, and the same 30 fixed-seed samples
+read 2.05 to 2.16 mV, over the 2 mV share, in the clean-clone CI run at
+648d926. 300 samples at tt read 1.70 mV (``signoff sim signoff/vq_core.toml
+core --corner tt --samples 300``). The design itself sits at about 1.7 mV
+against the plan's 1.6 mV share, and the 30-sample draw reads about 25%
+high. The core mirrors carry most of it (turn-around about 1 mV, each PMOS
+mirror about 0.8 mV by the kit's threshold matching), and larger mirrors
+would put more capacitance inside the divider loop, whose gain margin is
+10.3 dB at its worst, so the share row stands in ``signoff/pending``.
+
 2.22 Common source node and the V_C doublet
 --------------------------------------------
 
@@ -634,7 +645,9 @@ corner's own point) and compares it with a staircase of the whole divider at
 nine divisor points and V_C = +-0.3 V. Each grid point takes one power-up of
 the whole divider (the threshold reference in place) and one deck of block
 benches. The table gives the model bench's figures in the clean-clone CI run
-at commit f7f1263, on the extracted core. The runs at 5ba5260 and 9c7d3fc,
+at commit 648d926, on the extracted core. At f7f1263, before the
+compensation, trim and follower changes of section 2, the agreement read
+0.136 to 0.401% FS. The runs at 5ba5260 and 9c7d3fc,
 which took the bare threshold from a second replica in the powered divider,
 gave the same figures but for delta (16.27, 12.35 and 11.88 mV). A scratch
 ``signoff sim`` of the bench took 408 s at slow_cold.
@@ -644,9 +657,9 @@ Corner      Agreement    Model error   delta (mV)   Pole at    C_N (pF)    Offse
             (% FS)       (% FS)                     0.3 V                  sigma (mV)
                                                     (MHz)
 ==========  ===========  ============  ===========  =========  ==========  ===========
-tt          0.136        1.354         16.11        3.95       1.227       1.97
-slow_cold   0.177        1.158         12.33        4.31       1.345       2.01
-fast_hot    0.401        1.626         11.57        3.07       1.110       1.94
+tt          0.555        1.091         16.26        2.88       1.685       2.62
+slow_cold   0.399        0.946         12.33        3.14       1.848       2.64
+fast_hot    0.933        2.115         12.61        2.24       1.522       2.59
 ==========  ===========  ============  ===========  =========  ==========  ===========
 
 The model's delta is counted from a bare squarer of the block deck, swept
@@ -659,8 +672,8 @@ the model 16.1 mV, so the threshold offset peaks near 27 C and stays inside
 its 20 mV row. The trim at 27 C absorbs the gain that this offset costs.
 The offset sigma counts threshold mismatch
 only, of the squaring pairs, the core mirrors, the pools' input pairs and
-the buffer's input pair, and reads about 15% under the 30-sample
-transistor figure (2.26 to 2.33 mV).
+the buffer's input pair, and reads about 20% under the 30-sample
+transistor figure (3.19 to 3.23 mV).
 
 4.2 Failures of the first runs
 ------------------------------

@@ -100,39 +100,44 @@ generates from its synthesised SystemVerilog. The logic rows come from the regis
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| quotient_error | ≤ 8 % FS | 0.439 to 1.37 | 0.236 to 1.18 | 0.776 to 1.62 | extracted core | met |
-| bandwidth | ≥ 2 MHz | 3.52 to 7.54 | 2.93 to 5.77 | 4.17 to 9.41 | extracted core | met |
-| loop_phase_margin | ≥ 45° | 63.1 to 79.8 | 71.5 to 83.3 | 52.6 to 75.6 | extracted core | met |
-| offset_sigma | ≤ 4 mV | 2.30 | 2.33 | 2.26 | extracted core | met |
-| startup | ≤ 5 µs | 3.13 to 3.44 | 3.69 to 4.02 | 2.63 to 3.02 | extracted core | met |
-| testmode_gain | ≤ 1 % | 0.00310 | 0.00260 | 0.00380 | extracted core | met |
-| supply_current | ≤ 0.65 mA | 0.443 | — | — | extracted core | met |
-| quotient_error_model | ≤ 3 % FS | 1.35 | 1.16 | 1.63 | model | met (stretch) |
-| supply_sensitivity | ≤ 2 % FS | 0.0338 | 0.0234 | 0.0512 | extracted core | met (stretch) |
-| function_typ | ≤ 8 % FS | 0.633 | — | — | extracted core | met |
-| function | ≤ 8 % FS | 0.633 | 0.688 | 1.65 | extracted core | met |
+| quotient_error | ≤ 8 % FS | 0.472 to 1.26 | 0.390 to 1.11 | 0.661 to 1.31 | extracted core | met |
+| bandwidth | ≥ 2 MHz | 2.65 to 4.87 | 2.12 to 3.83 | 3.36 to 6.38 | extracted core | met |
+| loop_phase_margin | ≥ 45° | 59.2 to 68.0 | 63.7 to 71.2 | 52.8 to 64.0 | extracted core | met |
+| offset_sigma | ≤ 4 mV | 3.21 | 3.23 | 3.19 | extracted core | met |
+| startup | ≤ 5 µs | 1.86 to 2.52 | 2.10 to 3.04 | 1.49 to 2.06 | extracted core | met |
+| testmode_gain | ≤ 1 % | 0.000100 | 0 | 0.000100 | extracted core | met |
+| supply_current | ≤ 0.65 mA | 0.520 | — | — | extracted core | met |
+| quotient_error_model | ≤ 3 % FS | 1.09 | 0.946 | 2.12 | model | met (stretch) |
+| supply_sensitivity | ≤ 2 % FS | 0.0395 | 0.0230 | 0.0556 | extracted core | met (stretch) |
+| function_typ | ≤ 8 % FS | 0.438 | — | — | extracted core | met |
+| function | ≤ 8 % FS | 0.438 | 0.412 | 1.72 | extracted core | met |
 | buffer_phase_margin | ≥ 45° | 72.1 to 73.0 | 74.4 to 78.4 | 66.5 to 68.3 | schematic | met |
-| pool_phase_margin | ≥ 45° | 51.1 to 51.2 | 50.8 to 50.9 | 51.2 to 51.3 | schematic | met |
-| vtref_phase_margin | ≥ 45° | 59.6 to 77.2 | 67.2 to 81.7 | 50.9 to 68.6 | extracted core | met |
-| vtref_error | ≤ 20 mV | 11.3 to 12.4 | 12.5 to 13.1 | 8.93 to 11.5 | extracted core | met |
-| model_agreement | ≤ 1.5 % FS | 0.136 | 0.177 | 0.401 | model against extracted core | met |
+| pool_phase_margin | ≥ 45° | 60.2 to 61.7 | 59.9 to 61.1 | 60.2 to 62.1 | schematic | met |
+| vtref_phase_margin | ≥ 45° | 76.1 to 78.8 | 78.6 to 80.7 | 72.9 to 76.0 | extracted core | met |
+| vtref_error | ≤ 20 mV | 11.5 to 12.9 | 12.5 to 13.4 | 9.25 to 12.1 | extracted core | met |
+| model_agreement | ≤ 1.5 % FS | 0.555 | 0.399 | 0.933 | model against extracted core | met |
 | logic_bench | ≤ 0 | 0 | — | — | RTL | met |
 | logic_reset | ≤ 0 | 0 | — | — | RTL | met |
 | flow_violations | ≤ 0 | 0 | — | — | routed | met |
 | flow_setup_slack | ≥ 0 | 29.1 | — | — | routed | met |
 | flow_hold_slack | ≥ 0 | 0.104 | — | — | routed | met |
+| loop_gain_margin | ≥ 10 dB | 11.7 to 16.8 | 12.6 to 18.3 | 10.3 to 15.1 | extracted core | met |
+| step_settling | ≤ 1 µs | 0.200 to 0.395 | 0.185 to 0.430 | 0.175 to 0.460 | extracted core | met |
 
 <!-- end of results table -->
 
 The figures come from one `.ci/run` on a clean clone with an empty HOME, at
-commit f7f1263, which took 1371 s: `signoff run signoff/vigquotient.toml`
-ended in SIGNOFF PASS (19 of 19 rows, three planted faults caught) and
-`signoff run signoff/vq_core.toml` in SIGNOFF PASS (DRC clean, LVS matched,
-core offset σ of 1.55, 1.59 and 1.52 mV at tt, slow_cold and fast_hot
-against the core's 2 mV share). The gain trim picked code 5 at every corner.
-The model agrees with the transistors within 0.14 to 0.40% FS at nine
-divisor points, and reads 1.16 to 1.63% FS of quotient error over its
-supply and temperature grid (stretch row, 3% FS).
+commit 648d926: `signoff run signoff/vigquotient.toml` ended in SIGNOFF PASS
+(21 of 21 spec items, with the project's own loop gain margin and V_C step
+settling, and three planted faults caught), and `signoff run
+signoff/vq_core.toml` passed DRC, LVS, extraction and the specification's
+4 mV core offset row but missed the core's own 2 mV share (2.05 to 2.16 mV
+from 30 samples; 300 samples at tt read 1.70 mV). The loop margins are read
+by double injection where N leaves the core at both temperature ends and
+both V_B ends, and the bandwidth at V_C of -0.3, 0 and 0.3 V, each at the
+code that the trim search picks (5 at tt and slow_cold, 6 at fast_hot).
+The divider's sign-off took 1492 s for its rows and 461 s for its planted
+faults.
 
 Rows not met and items still open are listed with their reasons in
 `signoff/pending`, which CI prints.
