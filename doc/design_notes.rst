@@ -427,9 +427,8 @@ tt in scratch runs the new core reads 1.72 mV and the old one 1.65 mV, so most
 of the rise is the draw of a 30-sample run. From the kit's threshold
 mismatch of 7 mV um each short segment adds about 0.08 mV.
 
-After the larger C_N of 2.23 the core was drawn again, the extraction
-numbered its devices in another order, and the same 30 fixed-seed samples
-read 2.05 to 2.16 mV, over the 2 mV share, in the clean-clone CI run at
+After the larger C_N of 2.23 the core was drawn again, and the same 30
+fixed-seed samples read 2.05 to 2.16 mV, over the 2 mV share, in the clean-clone CI run at
 648d926. 300 samples at tt read 1.70 mV (``signoff sim signoff/vq_core.toml
 core --corner tt --samples 300``). The design itself sits at about 1.7 mV
 against the plan's 1.6 mV share, and the 30-sample draw reads about 25%
