@@ -238,10 +238,10 @@ Item                Reason
 pool_gain           The pool bench reads the folded pool's own error OUT − IN − (P − M)
                     at up to −1.65 mV at 125 C (fast_hot) against its 1 mV budget after
                     three recorded designs. Inside the divider every row is met.
-cascode_saturation  The core's diode-side cascodes run in triode at fast_hot, 125 C and
-                    V_B = 0.3 V (V_DS − V_dsat −165 mV PMOS, −85 mV NMOS). Three bias
-                    designs moved the miss to another corner or cost the divider loop
-                    7° where K is highest. Every row is met with it.
+cascode_saturation  The core's NMOS turn-around runs below saturation at −40 C and its
+                    diode-side cascodes at 125 C, by up to 157 mV (transfer bench).
+                    Three bias designs moved the miss to another corner or cost the
+                    divider loop 7° where K is highest. Every row is met with it.
 core offset share   The core's 30-sample offset σ reads 2.05 to 2.16 mV against its own
                     2 mV share (a row of the project's own). 300 samples at tt read
                     1.70 mV. Larger core mirrors would lower it but load the loop,

@@ -557,7 +557,10 @@ in ``signoff/pending`` (cascode_saturation). Try 3 widened the turn-around's
 window at fast_hot from 36 to 134 mV, but a bias at a fixed current moves
 the wrong way over temperature. A bias current that follows K, taken from a
 replica squarer without loading VS with a current that moves with V_C, is the
-next step. Every row is met with the cascodes as they are.
+next step. Every row is met with the cascodes as they are. In the
+clean-clone CI run at 648d926 the print read the turn-around at -106 to
+-155 mV at -40 C and the diode-side cascodes at -99 to -157 mV at 125 C,
+over the three corners.
 
 2.25 Pool X into its real load
 ------------------------------
