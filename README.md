@@ -136,8 +136,10 @@ from 30 samples; 300 samples at tt read 1.70 mV). The loop margins are read
 by double injection where N leaves the core at both temperature ends and
 both V_B ends, and the bandwidth at V_C of -0.3, 0 and 0.3 V, each at the
 code that the trim search picks (5 at tt and slow_cold, 6 at fast_hot).
-The divider's sign-off took 1492 s for its rows and 461 s for its planted
-faults.
+A second clean-clone run at 355a868, after the last change to code and
+benches, gave the same figures and verdicts; its divider sign-off took
+1394 s for the rows and 433 s for the planted faults, and the whole
+`.ci/run` 1911 s.
 
 Rows not met and items still open are listed with their reasons in
 `signoff/pending`, which CI prints.
