@@ -15,7 +15,7 @@ xmux     force sel1 sel2 sel3 sel4 sel5 sel6 sel7 VBP VBN ATP ATN bp bn
 +        vtg x ga gb n VREF PBIAS ATO VCM VDDD VDD VSS vq_testmux
 
 * threshold reference
-xvtref   VREF VCM VCP VCN vtg vs ib_vtref VDD VSS vq_vtref
+xvtref   VREF VCM VCP VCN vtg vs vcmc ib_vtref VDD VSS vq_vtref
 
 * gate drives
 xlift    vtg bn vtg_lifted bn_lifted ib_lift VDD VSS vq_lift

@@ -1,7 +1,7 @@
 * ============================================================================
 * vq_vtref.sp  threshold reference and source-node shunt
 * ============================================================================
-.subckt vq_vtref VREF VCM VCP VCN VTG VS IBN VDD VSS
+.subckt vq_vtref VREF VCM VCP VCN VTG VS VCMC IBN VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -20,8 +20,8 @@ xtail_two    tail_two pref VDD  VDD  sg13_hv_pmos w=6.4u  l=4u
 * ----------------------------------------------------------------------------
 * 500 kOhm each side draws 0.6 uA at full V_C, a 0.1% gain loss through a
 * 1 kOhm source, which the trim absorbs.
-xsense_p     VCP    vcmc   VSS  rhigh w=0.5u l=180u
-xsense_n     VCN    vcmc   VSS  rhigh w=0.5u l=180u
+xsense_p     VCP    VCMC   VSS  rhigh w=0.5u l=180u
+xsense_n     VCN    VCMC   VSS  rhigh w=0.5u l=180u
 
 * ----------------------------------------------------------------------------
 * Unit squarer feed
@@ -31,7 +31,7 @@ xsense_n     VCN    vcmc   VSS  rhigh w=0.5u l=180u
 * 1:1 into 23 units it holds VTG about 11 mV above the bare threshold,
 * because a unit's current at that offset tracks K within about 7% over
 * process and temperature.
-xreplica     rep    vcmc   VS   VSS  sg13_hv_nmos w=3u    l=10u
+xreplica     rep    VCMC   VS   VSS  sg13_hv_nmos w=3u    l=10u
 xrep_p       rep    rep    VDD  VDD  sg13_hv_pmos w=4u    l=10u
 xfeed        VTG    rep    VDD  VDD  sg13_hv_pmos w=4u    l=10u
 
@@ -110,7 +110,7 @@ xone_b       amp_b  VTG    src_one_b VDD sg13_hv_pmos w=40u l=2u
 xdeg_one_a   tail_one src_one_a VDD  rhigh w=0.5u l=37u
 xdeg_one_b   tail_one src_one_b VDD  rhigh w=0.5u l=37u
 xtwo_a       amp_b  VCM    src_two_a VDD sg13_hv_pmos w=40u l=2u
-xtwo_b       amp_a  vcmc   src_two_b VDD sg13_hv_pmos w=40u l=2u
+xtwo_b       amp_a  VCMC   src_two_b VDD sg13_hv_pmos w=40u l=2u
 xdeg_two_a   tail_two src_two_a VDD  rhigh w=0.5u l=37u
 xdeg_two_b   tail_two src_two_b VDD  rhigh w=0.5u l=37u
 
@@ -156,7 +156,7 @@ xw_vtg       VTG    VSS cparasitic c=40f
 xw_vs        VS     VSS cparasitic c=30f
 xw_amp_a     amp_a  VSS cparasitic c=5f
 xw_amp_b     amp_b  VSS cparasitic c=10f
-xw_vcmc      vcmc   VSS cparasitic c=10f
+xw_vcmc      VCMC   VSS cparasitic c=10f
 xw_rep       rep    VSS cparasitic c=10f
 xw_sink_gate sink_gate VSS cparasitic c=10f
 xw_boost_n   boost_n VSS cparasitic c=5f
