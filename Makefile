@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 # Benches run python3 through signoff, so the project's environment leads PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist typ corners crossings testmode model logic flow datasheet gds layout test pytest signoff clean
+.PHONY: all venv netlist typ corners crossings mismatch testmode model logic flow datasheet gds layout test pytest signoff clean
 
 all: netlist
 
@@ -75,6 +75,24 @@ crossings: netlist gds
 	  signoff sim crossings/vq_core.crossings.toml core --corner $$corner --samples 0 \
 	    || echo "crossing core $$corner: the run failed"; \
 	done 2>&1 | tee build/crossings/table.txt
+
+# mismatch: the long mismatch run, kept out of CI. 200 fixed-seed samples of
+# the divider's offset and of the core alone at each corner, then each sigma
+# with its one-sided 95% upper bound in build/mismatch/record.txt. A run that
+# misses a row still leaves its figures, and every run is recorded.
+MISMATCH_SAMPLES ?= 200
+MISMATCH_CORNERS := tt slow_cold fast_hot
+
+mismatch: netlist gds
+	mkdir -p build/mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/offset_$$corner \
+	    > build/mismatch/offset_$$corner.log 2>&1 || echo "mismatch: offset at $$corner missed a row or failed"; \
+	  signoff sim signoff/vq_core.toml core --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/core_$$corner \
+	    > build/mismatch/core_$$corner.log 2>&1 || echo "mismatch: core at $$corner missed a row or failed"; \
+	done
+	$(PYTHON) -m vigquotient.mismatch $(foreach corner,$(MISMATCH_CORNERS),build/mismatch/offset_$(corner)/spec/values.csv build/mismatch/core_$(corner)/spec/values.csv) \
+	  | tee build/mismatch/record.txt
 
 testmode: netlist gds
 	signoff sim $(CONFIG) testmode --corner $(CORNER)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from vigquotient import function, loop, spice, staircase, transfer
+from vigquotient import function, loop, measure, spice, staircase, transfer
 from vigquotient.measure import MeasureError
 
 
@@ -80,40 +80,81 @@ def test_staircase_keeps_its_edges_late_in_a_long_run():
 def test_settled_value_of_an_exponential_tail():
     final, tau, spacing = 0.1, 1e-6, 0.8e-6
     samples = [final - 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
-    assert staircase.settled_value(*samples) == pytest.approx(final, abs=1e-7)
+    assert measure.settled_value(*samples) == pytest.approx(final, abs=1e-7)
     rising = [final + 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
-    assert staircase.settled_value(*rising) == pytest.approx(final, abs=1e-7)
-    assert staircase.settled_value(0.1, 0.1, 0.10001) == pytest.approx(0.10001)
+    assert measure.settled_value(*rising) == pytest.approx(final, abs=1e-7)
+    assert measure.settled_value(0.1, 0.1, 0.10001) == pytest.approx(0.10001)
 
 
 def test_settled_value_of_a_damped_ring():
     # Samples of final + a r^k with r = -0.25 converge to final.
     final, a, r = 0.1, 0.0008, -0.25
     samples = [final + a * r**k for k in range(3)]
-    assert staircase.settled_value(*samples) == pytest.approx(final, abs=1e-9)
+    assert measure.settled_value(*samples) == pytest.approx(final, abs=1e-9)
 
 
 def test_settled_value_refuses_drift_and_growth():
     with pytest.raises(MeasureError):
-        staircase.settled_value(0.100, 0.101, 0.102)
+        measure.settled_value(0.100, 0.101, 0.102)
     with pytest.raises(MeasureError):
-        staircase.settled_value(0.100, 0.101, 0.1)
+        measure.settled_value(0.100, 0.101, 0.1)
     with pytest.raises(MeasureError):
-        staircase.settled_value(0.08, 0.09, 0.099)
+        measure.settled_value(0.08, 0.09, 0.099)
 
 
-def test_step_values_take_each_settled_step():
-    time = np.linspace(0, 5e-6, 5001)
-    value = np.where(time < 3.01e-6, 0.01, 0.02)
-    found = staircase.step_values(time, value, 2, start=1e-6, step=2e-6)
-    assert found == pytest.approx([0.01, 0.02])
-    moving = value + (time > 4.0e-6) * (time - 4.0e-6) * 2000
+def test_index_levels_give_each_point_at_its_index():
+    assert staircase.index_levels([0.3]) == "0.3"
+    assert staircase.index_levels([0.3, 0.35, 0.8]) == "pwl(v(static_index), 0, 0.3, 1, 0.35, 2, 0.8)"
     with pytest.raises(MeasureError):
-        staircase.step_values(time, moving, 2, start=1e-6, step=2e-6)
-    # A held step is neither read nor judged.
-    assert staircase.step_values(time, moving, 2, start=1e-6, step=2e-6, read=[True, False]) == pytest.approx([0.01])
+        staircase.index_levels([])
+
+
+def test_static_body_sweeps_every_point_with_its_code_bits():
+    points = [(0.5, 0.0, 5, 0.0), (0.5, 0.3, 10, 0.02)]
+    body = staircase.static_body(points, "trim.txt")
+    assert "dc vstatic_index 0 1 0.25" in body
+    assert "bcontrol_bit0  control_bit0  0 v = pwl(v(static_index), 0, 1, 1, 0)" in body
+    assert "bcontrol_bit1  control_bit1  0 v = pwl(v(static_index), 0, 0, 1, 1)" in body
+    assert "bcontrol_vc    control_vc    0 v = pwl(v(static_index), 0, 0, 1, 0.3)" in body
+    assert "bcontrol_shift control_shift 0 v = pwl(v(static_index), 0, 0, 1, 0.02)" in body
+    assert "wrdata trim.txt output" in body
     with pytest.raises(MeasureError):
-        staircase.step_values(time, value, 3, start=1e-6, step=2e-6)
+        staircase.static_body([], "trim.txt")
+
+
+def test_point_values_take_the_whole_indices():
+    index = np.arange(0, 2.01, 0.25) + 1e-9
+    value = 0.01 * index**2
+    assert staircase.point_values(index, value, 3) == pytest.approx([0.0, 0.01, 0.04], abs=1e-9)
+    with pytest.raises(MeasureError):
+        staircase.point_values(index, value, 4)
+    with pytest.raises(MeasureError):
+        staircase.point_values(np.append(index, 1.0), np.append(value, 0.0), 3)
+
+
+def test_nodeset_output_reads_vout_against_vcm():
+    nodeset = ".nodeset v(vcm)=1.5\n.nodeset v(xdut.n)=1.52\n.nodeset v(vout)=1.5312\n"
+    assert staircase.nodeset_output(nodeset) == pytest.approx(0.0312)
+    with pytest.raises(MeasureError):
+        staircase.nodeset_output(".nodeset v(vout)=1.5312\n")
+
+
+def test_static_sweep_refuses_a_first_point_away_from_the_power_up(tmp_path, monkeypatch):
+    nodeset = ".nodeset v(vcm)=1.5\n.nodeset v(vout)=1.59\n"
+    monkeypatch.setattr(staircase, "power_up_nodeset", lambda *arguments: nodeset)
+
+    def fake_run(deck, folder, name):
+        assert "dc vstatic_index 0 1 0.25" in deck
+        (folder / f"{name}.txt").write_text("".join(f"{k / 4:.6e} {first + 0.01 * k / 4:.6e}\n" for k in range(5)))
+        return "log"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    points = [(0.5, 0.0, 5, 0.0), (0.5, 0.3, 5, 0.0)]
+    first = 0.0901
+    assert staircase.run_staircase("", "", tmp_path, "trim", points) == pytest.approx([0.0901, 0.1001])
+    first = 0.0
+    with pytest.raises(MeasureError, match="power-up"):
+        staircase.run_staircase("", "", tmp_path, "trim", points)
 
 
 def test_nodeset_from_ic():
@@ -151,18 +192,6 @@ def test_run_with_steps_retries_only_a_stalled_step(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: (_ for _ in ()).throw(MeasureError("syntax")))
     with pytest.raises(MeasureError, match="syntax"):
         staircase.run_with_steps(lambda largest: largest, tmp_path, "deck")
-
-
-def test_with_holds_repeats_a_new_dividend_or_shift():
-    points = [(0.3, 0.0, 4, 0.0), (0.35, 0.0, 4, 0.0), (0.3, 0.3, 4, 0.0), (0.3, 0.3, 4, 0.02)]
-    held, read = staircase.with_holds(points)
-    hold = staircase.HOLD_STEPS
-    assert len(held) == len(points) + 2 * hold
-    assert read.count(True) == len(points)
-    assert [point for point, kept in zip(held, read) if kept] == points
-    assert held[2:2 + hold] == [points[2]] * hold and read[2:2 + hold] == [False] * hold
-    jump = [(0.3, 0.3, 4, 0.0), (0.8, 0.3, 4, 0.0)]
-    assert staircase.with_holds(jump)[1] == [True] + [False] * hold + [True]
 
 
 def test_slopes_from_basis_add_the_bit_steps():

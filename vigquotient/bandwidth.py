@@ -4,7 +4,7 @@
 import sys
 
 from vigquotient import measure, spice
-from vigquotient.staircase import STEADY, levels, power_up_nodeset, trim_search
+from vigquotient.staircase import STEADY, levels, moved_nodeset, power_up_nodeset, trim_search
 
 BANDWIDTH_BODY = """
 .control
@@ -21,10 +21,9 @@ DIVIDENDS = {"neg": -0.3, "zero": 0.0, "pos": 0.3}
 READ_FREQUENCIES = {"300k": 300e3, "1m": 1e6}
 
 
-def response_at(header, netlist, folder, name, divisor, dividend, code):
-    """Frequency and response from V_C to VOUT at one point, from its own power-up."""
+def response_at(header, netlist, folder, name, divisor, dividend, code, nodeset):
+    """Frequency and response from V_C to VOUT at one point, from its operating point's nodeset."""
     parameters = levels(vb=divisor, vc=dividend, code=code)
-    nodeset = power_up_nodeset(header, netlist, folder, f"bandwidth_{name}_power_up", parameters)
     body = BANDWIDTH_BODY.format(file=f"bandwidth_{name}.txt")
     deck = spice.divider_deck(f"bandwidth at V_B = {divisor}, V_C = {dividend}", header, netlist, parameters,
                               nodeset + body, static=STEADY)
@@ -39,9 +38,20 @@ def bandwidth():
     code, _ = trim_search(header, netlist, folder)
     print(f"trim_code = {code}")
 
+    # One power-up at V_C = 0; every other point is walked to from there.
+    start = (DIVISOR, 0.0, code, 0.0)
+    powered = power_up_nodeset(header, netlist, folder, "bandwidth_power_up", levels(vb=DIVISOR, code=code))
+
+    def nodeset_at(name, divisor, dividend):
+        if (divisor, dividend) == start[:2]:
+            return powered
+        return moved_nodeset(header, netlist, folder, f"bandwidth_{name}_move", powered, start,
+                             (divisor, dividend, code, 0.0))
+
     bandwidths, peakings = [], []
     for name, dividend in DIVIDENDS.items():
-        frequency, response = response_at(header, netlist, folder, name, DIVISOR, dividend, code)
+        frequency, response = response_at(header, netlist, folder, name, DIVISOR, dividend, code,
+                                          nodeset_at(name, DIVISOR, dividend))
 
         bandwidths.append(measure.bandwidth(frequency, response))
         peakings.append(measure.peaking_db(frequency, response))
@@ -52,7 +62,8 @@ def bandwidth():
 
     # The loop is least damped where its gain is highest, so the peaking is
     # also read at V_B = 0.8 V.
-    frequency, response = response_at(header, netlist, folder, "high_vb", HIGH_DIVISOR, 0.0, code)
+    frequency, response = response_at(header, netlist, folder, "high_vb", HIGH_DIVISOR, 0.0, code,
+                                      nodeset_at("high_vb", HIGH_DIVISOR, 0.0))
     peakings.append(measure.peaking_db(frequency, response))
     print(f"f3db_high_vb_mhz = {measure.bandwidth(frequency, response) / 1e6:.4f}")
     print(f"peaking_high_vb_db = {peakings[-1]:.4f}")

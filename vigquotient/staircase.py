@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from vigquotient import measure, spice
-from vigquotient.measure import MeasureError, settled_value
+from vigquotient.measure import MeasureError
 
 # The code is picked where V_o(V_C = 0.3 V) - V_o(0) at V_B = 0.5 V, 27 C and
 # 3.3 V lies nearest this slope. It is 0.994 of the ideal 0.09 V, the point
@@ -26,20 +26,14 @@ def levels(vb=0.5, vc=0.0, code=PICKED_CODE, shift=0.0):
 
 
 # ----------------------------------------------------------------------------
-# Staircases
+# Transients
 # ----------------------------------------------------------------------------
-# Every static point is taken from one transient that powers the divider up
-# and then steps its controls, as a tester would. The direct operating-point
-# search has failed at some corners and mismatch samples.
 # The slowest start-up reads 3.04 us (slow_cold, 125 C, V_B = 0.3 V).
 POWER_UP = 8e-6
 # ngspice has stopped with 'timestep too small' at a few power-ups and control
 # edges, at one largest step but not at another; each run is tried at these.
 LARGEST_STEPS = ("20n", "50n", "10n")
 STEP = 4e-6
-# The trim search steps only the code at a fixed V_B, and a full-scale V_C
-# step settles within 0.5 us, so its steps are shorter.
-TRIM_STEP = 2e-6
 EDGE = 10e-9
 
 
@@ -55,60 +49,6 @@ def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
 
 
-def step_values(time, value, count, start=POWER_UP, step=STEP, read=None):
-    """Settled value at the end of each step read, from samples at 0.6, 0.8 and 1.0 of the step."""
-    read = [True] * count if read is None else list(read)
-    if len(read) != count:
-        raise MeasureError("read mask and step count differ")
-    if time[0] > start or time[-1] < start + count * step * (1 - 1e-6):
-        raise MeasureError("the transient does not cover every step")
-    found = []
-    for index in (index for index in range(count) if read[index]):
-        ends = [start + (index + share) * step for share in (0.6, 0.8, 1.0 - 1e-3)]
-        try:
-            found.append(settled_value(*np.interp(ends, time, value)))
-        except MeasureError as error:
-            raise MeasureError(f"step {index}: {error}") from None
-    return np.array(found)
-
-
-STAIRCASE_BODY = """
-vcontrol_vb    control_vb    0 {vb}
-vcontrol_vc    control_vc    0 {vc}
-vcontrol_shift control_shift 0 {shift}
-vcontrol_bit3  control_bit3  0 {bit3}
-vcontrol_bit2  control_bit2  0 {bit2}
-vcontrol_bit1  control_bit1  0 {bit1}
-vcontrol_bit0  control_bit0  0 {bit0}
-.control
-save v(vout) v(vcm)
-tran 100n {stop} 0 {largest} uic
-let output = v(vout) - v(vcm)
-linearize output
-wrdata {file} output
-.endc
-"""
-# A large step moves the current into VS, and the threshold loop takes a few
-# us to recover, so a change of V_C or of the shift, or a V_B step larger
-# than the sweep's own, is held for extra steps before it is read.
-HOLD_STEPS = 2
-LARGEST_READ_STEP = 0.1
-
-
-def with_holds(points):
-    """Points as (vb, vc, code, shift), each large change held first; returns them and the read mask."""
-    held, read = [], []
-    for index, point in enumerate(points):
-        previous = points[index - 1]
-        if index and ((point[1], point[3]) != (previous[1], previous[3])
-                      or abs(point[0] - previous[0]) > LARGEST_READ_STEP):
-            held += [point] * HOLD_STEPS
-            read += [False] * HOLD_STEPS
-        held.append(point)
-        read.append(True)
-    return held, read
-
-
 def run_with_steps(deck_at, folder, name):
     """Run a transient deck at the first largest step that finishes."""
     failures = []
@@ -122,24 +62,115 @@ def run_with_steps(deck_at, folder, name):
     raise MeasureError(f"{name}: timestep too small at every largest step ({', '.join(failures)})")
 
 
-def run_staircase(header, netlist, folder, name, points, step=STEP):
-    """Settled V_o at each (vb, vc, code, shift) point, in order."""
+# ----------------------------------------------------------------------------
+# Static sweeps
+# ----------------------------------------------------------------------------
+# A power-up transient at the first point gives the operating point, and one
+# dc sweep of an index source then walks the controls from point to point,
+# each point solved from the one before, with SUBSTEPS steps between points
+# so that a large change is taken in small ones. The direct operating-point
+# search from zero has failed at some corners and samples, and a transient
+# staircase cost a whole-divider run some minutes.
+SUBSTEPS = 4
+CONTROLS = ["vcontrol_vb", "vcontrol_vc", "vcontrol_shift"] + [f"vcontrol_bit{bit}" for bit in range(4)]
+# The first point must read the level that the power-up reached.
+LARGEST_START_DIFFERENCE = 1e-3
+
+STATIC_BODY = """
+vstatic_index  static_index  0 0
+bcontrol_vb    control_vb    0 v = {vb}
+bcontrol_vc    control_vc    0 v = {vc}
+bcontrol_shift control_shift 0 v = {shift}
+bcontrol_bit3  control_bit3  0 v = {bit3}
+bcontrol_bit2  control_bit2  0 v = {bit2}
+bcontrol_bit1  control_bit1  0 v = {bit1}
+bcontrol_bit0  control_bit0  0 v = {bit0}
+.control
+save v(vout) v(vcm)
+dc vstatic_index 0 {last} {share}
+let output = v(vout) - v(vcm)
+wrdata {file} output
+{record}.endc
+"""
+
+
+def index_levels(levels):
+    """An expression of v(static_index) that is levels[k] at index k and straight between."""
+    if not levels:
+        raise MeasureError("a static sweep needs levels")
+    if len(levels) == 1:
+        return f"{levels[0]:.6g}"
+    return "pwl(v(static_index), " + ", ".join(f"{index}, {level:.6g}" for index, level in enumerate(levels)) + ")"
+
+
+def static_body(points, file, nodes=None):
+    """Index-driven control sources and a dc sweep through points of (vb, vc, code, shift).
+
+    With nodes, the node voltages at the last point are written there too.
+    """
+    if not points:
+        raise MeasureError("a static sweep needs points")
+    columns = list(zip(*points))
+    levels_of = {"vb": index_levels(columns[0]), "vc": index_levels(columns[1]), "shift": index_levels(columns[3])}
+    levels_of.update({f"bit{bit}": index_levels([(int(code) >> bit) & 1 for code in columns[2]]) for bit in range(4)})
+    record = f"wrnodev {nodes}\n" if nodes else ""
+    return STATIC_BODY.format(**levels_of, last=len(points) - 1, share=f"{1 / SUBSTEPS:.6g}", file=file, record=record)
+
+
+def point_values(index, value, count):
+    """The value at each whole index 0 to count - 1 of a dc sweep's table."""
+    found = []
+    for point in range(count):
+        rows = np.nonzero(np.abs(index - point) < 1e-6)[0]
+        if rows.size != 1:
+            raise MeasureError(f"the sweep has {rows.size} rows at point {point}")
+        found.append(value[rows[0]])
+    return np.array(found)
+
+
+def nodeset_output(nodeset):
+    """V(vout) - V(vcm) in a .nodeset of the whole bench."""
+    found = dict(re.findall(r"(?m)^\.nodeset v\((vout|vcm)\)=(\S+)$", nodeset))
+    if sorted(found) != ["vcm", "vout"]:
+        raise MeasureError("the power-up wrote no level of vout or vcm")
+    return float(found["vout"]) - float(found["vcm"])
+
+
+def static_sweep(header, netlist, folder, name, nodeset, points, top=None, nodes=False):
+    """Static V_o at each point, walked from the solved first point that nodeset holds.
+
+    With nodes, a .nodeset of the last point is returned as well.
+    """
+    static = steady_supplies(spice.bench_levels(CONTROLS))
+    body = static_body(points, f"{name}.txt", f"{name}.ic" if nodes else None)
+    deck = spice.divider_deck(name, header, netlist, levels(), nodeset + body, top=top, static=static)
+    spice.run(deck, folder, name)
+    table = measure.read_table(folder / f"{name}.txt", 2)
+    outputs = point_values(table[:, 0], table[:, 1], len(points))
+    start = nodeset_output(nodeset)
+    if abs(outputs[0] - start) > LARGEST_START_DIFFERENCE:
+        raise MeasureError(f"{name}: the first point reads {outputs[0] * 1000:.2f} mV, "
+                           f"the power-up {start * 1000:.2f} mV")
+    if nodes:
+        return outputs, nodeset_from_ic((folder / f"{name}.ic").read_text())
+    return outputs
+
+
+def run_staircase(header, netlist, folder, name, points):
+    """Static V_o at each (vb, vc, code, shift) point, in order, from a power-up at the first."""
     if not points:
         raise MeasureError("a staircase needs points")
-    held, read = with_holds(points)
-    columns = list(zip(*held))
-    levels_of = {"vb": staircase(list(columns[0]), step=step), "vc": staircase(list(columns[1]), step=step),
-                 "shift": staircase(list(columns[3]), step=step)}
-    # Each trim bit gets its own ramp, since a code's bits change at once.
-    levels_of.update({f"bit{bit}": staircase([(code >> bit) & 1 for code in columns[2]], step=step)
-                      for bit in range(4)})
-    body = STAIRCASE_BODY.format(**levels_of, stop=f"{POWER_UP + len(held) * step:.9g}", file=f"{name}.txt",
-                                 largest="{largest}")
-    static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc", "vcontrol_shift"] + [f"vcontrol_bit{bit}" for bit in range(4)])
-    run_with_steps(lambda largest: spice.divider_deck(name, header, netlist, levels(),
-                                                      body.replace("{largest}", largest), static=static), folder, name)
-    table = measure.read_table(folder / f"{name}.txt", 2)
-    return step_values(table[:, 0], table[:, 1], len(held), step=step, read=read)
+    first = points[0]
+    nodeset = power_up_nodeset(header, netlist, folder, f"{name}_power_up",
+                               levels(vb=first[0], vc=first[1], code=int(first[2]), shift=first[3]))
+    return static_sweep(header, netlist, folder, name, nodeset, points)
+
+
+def moved_nodeset(header, netlist, folder, name, nodeset, start, end, top=None):
+    """A .nodeset at the point end, walked by a dc sweep from the solved point start."""
+    _, moved = static_sweep(header, netlist, folder, name, nodeset, [start, end], top=top, nodes=True)
+    # The index source exists in the sweep's deck alone.
+    return "".join(line + "\n" for line in moved.splitlines() if not line.startswith(".nodeset v(static_index)="))
 
 
 # ----------------------------------------------------------------------------
@@ -154,8 +185,7 @@ TRIM_BASIS = (0, 1, 2, 4, 8)
 def trim_search(header, netlist, folder):
     """The code whose slope at V_B = 0.5 V, 27 C and 3.3 V is nearest the target."""
     points = [(0.5, dividend, code, 0.0) for dividend in (0.0, 0.3) for code in TRIM_BASIS]
-    outputs = run_staircase(spice.at_conditions(header, temp=27, vdd=3.3), netlist, folder, "trim", points,
-                            step=TRIM_STEP)
+    outputs = run_staircase(spice.at_conditions(header, temp=27, vdd=3.3), netlist, folder, "trim", points)
     measured = slopes_by_code((code, dividend, output) for (_, dividend, code, _), output in zip(points, outputs))
     slopes = slopes_from_basis(measured)
     return measure.pick_trim(slopes, TRIM_TARGET_SLOPE), slopes
