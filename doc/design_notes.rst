@@ -586,6 +586,28 @@ settling. The saturation print's operating point also failed at slow_cold
 in the same run. The times are now written with nine digits, with a test at
 156 us, and the saturation print reads each point from one transient.
 
+2.27 Static points from a dc sweep
+----------------------------------
+
+The transfer, trim search and model agreement took every static point from
+one transient that powered the divider up and then held each control for
+2 to 4 us. The trim search alone was a 32 us transient, and a transfer run
+cost about 150 CPU seconds. Each static point is now reached by one dc sweep
+of an index source, which walks the controls from point to point in four
+steps, each solved from the one before, starting at the operating point of
+a power-up transient at the first point. The first point must read within
+1 mV of the level that the power-up reached, so a sweep that leaves the
+powered-up state fails. At tt the transfer bench read the same trim slope
+(89.409 mV) and the same errors (0.472 to 1.265% FS) to the last printed
+digit, at slow_cold 0.39 to 1.112% FS and at fast_hot 0.661 to 1.313% FS,
+as the clean-clone CI run with the transient staircase, in 153 CPU seconds
+for three points where that took 459 (``signoff sim ... transfer``, core
+extracted). The bandwidth bench powers up once at V_C = 0 and walks to its
+other three points the same way, and read 2.6546 to 4.8748 MHz at tt as
+before, in 44 CPU seconds a run where it took about 130. The core bench
+sweeps its balance in 0.5 mV steps in place of 50 uV, which read the same
+offset to 10 uV in four samples and costs a third.
+
 3. Crossings
 ============
 
