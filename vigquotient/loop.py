@@ -44,14 +44,12 @@ wrdata {file} lg
 """
 
 
-def loop_gain(header, netlist, folder, top, before, after, file, parameters):
-    """Phase margin and crossing of a loop broken by one series voltage source."""
-    name = file.removesuffix(".txt")
-    nodeset = power_up_nodeset(header, netlist, folder, f"{name}_power_up", parameters, top)
+def loop_gain(header, netlist, folder, top, before, after, file, parameters, nodeset):
+    """Phase margin and crossing of a loop broken by one series voltage source, from a solved nodeset."""
     deck = spice.divider_deck("loop gain", header, netlist, parameters,
                               nodeset + LOOP_BODY.format(before=before, after=after, file=file), top=top,
                               static=STEADY)
-    spice.run(deck, folder, name)
+    spice.run(deck, folder, file.removesuffix(".txt"))
     table = measure.read_table(folder / file, 3)
     return measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
 

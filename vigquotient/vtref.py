@@ -5,7 +5,7 @@ import sys
 
 from vigquotient import measure, spice, squarer
 from vigquotient.loop import add_before_ends, break_net, loop_gain
-from vigquotient.staircase import STEADY, levels, power_up_nodeset, trim_search
+from vigquotient.staircase import STEADY, levels, moved_nodeset, power_up_nodeset, trim_search
 
 def vtref():
     """Threshold loop gain in the whole divider, broken at the shunt gate, and the threshold error."""
@@ -13,12 +13,20 @@ def vtref():
     code, _ = trim_search(header, netlist, folder)
     broken = break_net(netlist, {"xshunt"}, "amp_b", "shunt_gate")
     broken = add_before_ends(broken, "vq_vtref", "vloop_inject shunt_gate amp_b dc 0 ac 1")
+
+    # One power-up at V_B = 0.5 V; the loop's two points are walked to from
+    # there. The series source has no dc value, so the broken netlist also
+    # serves the threshold error.
+    start = (0.5, 0.0, code, 0.0)
+    powered = power_up_nodeset(header, broken, folder, "vtref_power_up", levels(code=code))
     margins = []
     for divisor in (0.3, 0.8):
+        moved = moved_nodeset(header, broken, folder, f"vtref_move_{divisor}", powered, start,
+                              (divisor, 0.0, code, 0.0))
         margin, _ = loop_gain(header, broken, folder, None, "xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate",
-                              f"vtref_loop_{divisor}.txt", levels(vb=divisor, code=code))
+                              f"vtref_loop_{divisor}.txt", levels(vb=divisor, code=code), moved)
         margins.append(margin)
-    error = threshold_error(header, netlist, folder, code)
+    error = threshold_error(header, broken, folder, code, powered)
     print(f"trim_code = {code}")
     print(f"pm_deg = {min(margins):.3f}")
     print(f"pm_low_vb_deg = {margins[0]:.3f}")
@@ -49,10 +57,9 @@ wrdata replica.txt current
 """
 
 
-def threshold_error(header, netlist, folder, code):
+def threshold_error(header, netlist, folder, code, nodeset):
     """VTG less the gate voltage at a replica squarer's extrapolated threshold, with its source at VS."""
     parameters = levels(code=code)
-    nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", parameters)
     deck = spice.divider_deck("threshold error", header, netlist, parameters, nodeset + REPLICA_BODY, static=STEADY)
     log = spice.run(deck, folder, "threshold")
     (gate, source), = spice.points(log, "reference_point", 2)

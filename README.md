@@ -167,6 +167,7 @@ cocotb, KLayout, pytest) are listed in `requirements.txt`.
 |---|---|
 | `make typ` | the whole divider on transistors at typical: trim search, then V_B from 0.3 to 0.8 V at V_C of −0.3, 0 and 0.3 V |
 | `make corners CORNER=slow TEMP=-40 VDD=3.0` | the sweep at one corner (a corner name, or slow, typical, fast), at one point or with no TEMP at −40, 27 and 125 C, then the 30-sample offset run |
+| `make mismatch` | the long mismatch run outside CI: 200 fixed-seed samples of the divider's and the core's offset at each corner, each σ with its one-sided 95% upper bound in `build/mismatch/record.txt` |
 | `make testmode` | serial load, forced V_B, the tester's three-point gain, then every tap into 50 pF, with each tap's node and settling |
 | `make model` | block benches, the model's fit and its comparison with the transistors at each corner (one with `CORNER=`) |
 | `make logic` | the register's cocotb bench against its Python model, then the Icarus reset test |
