@@ -136,6 +136,14 @@ xfollow_src  sink_gate pref  VDD  VDD  sg13_hv_pmos w=32u  l=4u
 * voltage where VS is highest (ff, 125 C).
 xsink        VS     sink_gate VSS VSS  sg13_hv_nmos w=6u   l=2u
 
+* damper
+* The follower's loop crossed at 50 to 90 MHz, above the pole of VS's own
+* 1.5 pF, with under 30 deg. The resistor and capacitor add 0.8 mS at VS
+* above about 20 MHz, which lifts that pole and lowers the crossing. Below
+* 5 MHz VS's impedance is set by the loop gain, so it does not change.
+xdamp_r      VS     damp   VSS  rppd w=2u l=9u
+xdamp_c      damp   VSS    cap_cmim w=73u  l=73u
+
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
@@ -159,5 +167,6 @@ xw_amp_b     amp_b  VSS cparasitic c=10f
 xw_vcmc      VCMC   VSS cparasitic c=10f
 xw_rep       rep    VSS cparasitic c=10f
 xw_sink_gate sink_gate VSS cparasitic c=10f
+xw_damp      damp   VSS cparasitic c=10f
 xw_boost_n   boost_n VSS cparasitic c=5f
 .ends vq_vtref

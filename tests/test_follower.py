@@ -1,0 +1,106 @@
+# ============================================================================
+# test_follower.py  tests of the VS follower bench
+# ============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from vigquotient import follower
+from vigquotient.measure import MeasureError
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+
+def ideal_rows(source=0.47):
+    return [(source + 0.001 * index, 0.15 * dividend / divisor)
+            for index, (divisor, dividend) in enumerate(follower.POINTS)]
+
+
+def test_operating_levels_return_vs_in_point_order():
+    assert follower.operating_levels(ideal_rows()) == pytest.approx([0.470, 0.471, 0.472, 0.473])
+
+
+def test_operating_levels_refuse_a_point_left_at_the_power_up():
+    rows = ideal_rows()
+    # V_C of the power-up, zero, where -0.3 V was asked for
+    rows[0] = (rows[0][0], 0.0)
+    with pytest.raises(MeasureError, match="V_C = -0.3"):
+        follower.operating_levels(rows)
+    rows = ideal_rows()
+    # swapped sign of V_C at the last point
+    rows[3] = (rows[3][0], -rows[3][1])
+    with pytest.raises(MeasureError):
+        follower.operating_levels(rows)
+
+
+def test_operating_levels_refuse_a_missing_point():
+    with pytest.raises(MeasureError, match="3 operating points"):
+        follower.operating_levels(ideal_rows()[:3])
+
+
+# ----------------------------------------------------------------------------
+# Worst point
+# ----------------------------------------------------------------------------
+
+def test_worst_point_takes_the_least_in_either_order():
+    assert follower.worst_point([52.0, 47.5, 60.0, 49.0]) == (1, 47.5)
+    assert follower.worst_point([49.0, 60.0, 47.5, 52.0]) == (2, 47.5)
+    assert follower.worst_point([30.0, 12.0], lowest=False) == (0, 30.0)
+    assert follower.worst_point([12.0, 30.0], lowest=False) == (1, 30.0)
+    with pytest.raises(MeasureError):
+        follower.worst_point([])
+
+
+# ----------------------------------------------------------------------------
+# VS impedance
+# ----------------------------------------------------------------------------
+# A resistor in series with an inductor, as a loop that holds VS looks from
+# below its crossing.
+RESISTANCE = 40.0
+INDUCTANCE = 15e-6
+
+
+def write_impedance(folder, name, frequency):
+    impedance = RESISTANCE + 2j * math.pi * frequency * INDUCTANCE
+    rows = "".join(f"{f:.9e} {z.real:.9e} {z.imag:.9e}\n" for f, z in zip(frequency, impedance))
+    (folder / f"{name}_impedance.txt").write_text(rows)
+
+
+def test_impedances_at_one_and_two_megahertz(tmp_path):
+    write_impedance(tmp_path, "point", np.logspace(5, 8, 61))
+    low, high = follower.impedances(tmp_path, "point")
+    assert low == pytest.approx(math.hypot(RESISTANCE, 2 * math.pi * 1e6 * INDUCTANCE), rel=2e-3)
+    assert high == pytest.approx(math.hypot(RESISTANCE, 2 * math.pi * 2e6 * INDUCTANCE), rel=2e-3)
+    assert high > 1.8 * low
+
+
+def test_impedances_refuse_a_short_or_garbled_sweep(tmp_path):
+    write_impedance(tmp_path, "short", np.logspace(5, 6.2, 20))
+    with pytest.raises(MeasureError):
+        follower.impedances(tmp_path, "short")
+    write_impedance(tmp_path, "garbled", np.logspace(5, 8, 61))
+    path = tmp_path / "garbled_impedance.txt"
+    path.write_text(path.read_text().replace("e+06", "x+06", 1))
+    with pytest.raises(MeasureError):
+        follower.impedances(tmp_path, "garbled")
+    with pytest.raises(MeasureError):
+        follower.impedances(tmp_path, "absent")
+
+
+# ----------------------------------------------------------------------------
+# Deck body
+# ----------------------------------------------------------------------------
+
+def test_point_body_steps_the_controls_and_opens_the_loop_first():
+    body = follower.point_body(2, 0.8, -0.3)
+    lines = [line for line in body.splitlines() if line.strip()]
+    assert lines[0] == "alter vcontrol_vb dc = 0.8"
+    assert lines[1] == "alter vcontrol_vc dc = -0.3"
+    assert lines.index(f"alter {follower.VOLTAGE} acmag = 1") < lines.index("op")
+    assert "wrdata follower_2_voltage.txt voltage_gain" in lines
+    assert "wrdata follower_2_current.txt current_gain" in lines
+    assert "wrdata follower_2_impedance.txt impedance" in lines
+    # The probe is off again, so the next point's injections see only their own source.
+    assert lines[-1] == f"alter {follower.PROBE} acmag = 0"
