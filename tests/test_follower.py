@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from vigquotient import follower
+from vigquotient import follower, spice
 from vigquotient.measure import MeasureError
 
 # ----------------------------------------------------------------------------
@@ -104,3 +104,19 @@ def test_point_body_steps_the_controls_and_opens_the_loop_first():
     assert "wrdata follower_2_impedance.txt impedance" in lines
     # The probe is off again, so the next point's injections see only their own source.
     assert lines[-1] == f"alter {follower.PROBE} acmag = 0"
+
+
+# ----------------------------------------------------------------------------
+# Break
+# ----------------------------------------------------------------------------
+
+def test_break_moves_only_the_sinks_gate():
+    text = (spice.ROOT / "circuits/vq_vtref.sp").read_text()
+    broken = follower.broken_netlist(text)
+    before = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    after = {line.split()[0]: line.split() for line in broken.splitlines() if line.startswith("x")}
+    assert after["xsink"][1:4] == ["VS", "sink_inner", "VSS"]
+    assert {name for name in before if before[name] != after[name]} == {"xsink"}
+    assert "vfollower_inject sink_inner sink_gate dc 0 ac 1" in broken
+    assert "ifollower_inject 0 sink_gate dc 0 ac 0" in broken
+    assert broken.index("ifollower_probe 0 VS") < broken.index(".ends vq_vtref")

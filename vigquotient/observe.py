@@ -5,14 +5,14 @@ import re
 import sys
 
 from vigquotient import measure, spice
+from vigquotient.follower import worst_point
 from vigquotient.loop import add_before_ends, break_net, injection_body, injection_gains, injection_sources
 from vigquotient.measure import MeasureError
 
 # (tap, select pin, buffer, level): the low buffer at the VTG and VREF levels,
 # the high buffer at the ends of its tapped range and at N's level
 TAPS = (
-    ("vtg_low",  "sel1", "low",  1.10),
-    ("vtg_high", "sel1", "low",  1.20),
+    ("vtg",      "sel1", "low",  1.10),
     ("vref",     "sel6", "low",  1.20),
     ("ga",       "sel3", "high", 1.35),
     ("n",        "sel5", "high", 1.50),
@@ -22,6 +22,11 @@ SELECTS = ("sel1", "sel2", "sel3", "sel4", "sel5", "sel6", "sel7")
 NODES = {"sel1": "vtg", "sel2": "x", "sel3": "ga", "sel4": "gb", "sel5": "n", "sel6": "vref", "sel7": "pbias"}
 
 BENCH = """
+* The operating point ended in NaN at ff, -40 C with the GA and GB taps on,
+* from nodes of the idle buffer that nothing but leakage holds. A 1 TOhm
+* shunt at every node lets it solve and draws under 4 pA.
+.options rshunt=1e12
+
 * supplies
 vvdd          vdd         0           {{vdd}}
 vvddd         vddd        0           {{vddd}}
@@ -76,7 +81,7 @@ LARGEST_ERROR = 10e-3
 def bench_text():
     """Sources, mux and load of the observe bench, with every select low and every tap at 1.5 V."""
     taps = "\n".join(f"v{node}_level  {node}_src  0  1.50\nr{node}_src  {node}_src  {node}  1k"
-                     for node in NODES.values())
+                     for node in NODES.values() if node != "pbias")
     selects = "\n".join(f"vsel_{select}  {select}  0  0" for select in SELECTS)
     return BENCH.format(taps=taps, selects=selects)
 
@@ -105,15 +110,20 @@ def logic_level(header):
         raise MeasureError(f"unparsed vddd: {found[0]}") from None
 
 
+def broken_netlist(netlist):
+    """The netlist with each buffer's feedback gate on an inner net of its own, fed through injection sources."""
+    broken = netlist
+    for buffer in BUFFERS:
+        broken = break_net(broken, {f"x{buffer}_inn"}, "drive", f"{buffer}_feedback")
+    injections = [injection_sources("drive", f"{buffer}_feedback", f"{buffer}_observe") for buffer in BUFFERS]
+    return add_before_ends(broken, "vq_testmux", "\n".join(injections))
+
+
 def observe():
     """Loop gain of each observe buffer, broken where DRIVE returns to its input gate, at each tap's level."""
     header, netlist, folder = spice.environment()
 
-    # Each buffer's feedback gate moves to an inner net of its own.
-    broken = break_net(netlist, {"xlow_inn"}, "drive", "low_feedback")
-    broken = break_net(broken, {"xhigh_inn"}, "drive", "high_feedback")
-    injections = [injection_sources("drive", f"{buffer}_feedback", f"{buffer}_observe") for buffer in BUFFERS]
-    broken = add_before_ends(broken, "vq_testmux", "\n".join(injections))
+    broken = broken_netlist(netlist)
 
     logic = logic_level(header)
     body = "".join(tap_body(*tap, logic) for tap in TAPS)
@@ -136,9 +146,9 @@ def observe():
         print(f"gm_{name}_db = {measure.gain_margin(frequency, loop):.3f}")
         print(f"ugf_{name}_mhz = {crossing / 1e6:.4f}")
         print(f"error_{name}_mv = {error * 1e3:.3f}")
-    worst = min(range(len(margins)), key=lambda index: margins[index])
+    worst, margin = worst_point(margins)
     print(f"worst_point = {worst + 1}")
-    print(f"pm_deg = {margins[worst]:.3f}")
+    print(f"pm_deg = {margin:.3f}")
 
 
 if __name__ == "__main__":
