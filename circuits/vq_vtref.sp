@@ -129,7 +129,7 @@ xcomp        amp_b  VSS    cap_cmim w=21u  l=21u
 * A flipped voltage follower holds VS one gate-source drop under amp_b. The
 * follower carries a fixed 10 uA, so the sink takes every change of the
 * squarers' current through a local loop that crosses far above the
-* threshold loop, and VS stays near 100 Ohm to beyond 2 MHz.
+* threshold loop, and VS stays under 330 Ohm up to 2 MHz.
 xshunt       sink_gate amp_b VS   VSS  sg13_hv_nmos w=20u  l=1u
 xfollow_src  sink_gate pref  VDD  VDD  sg13_hv_pmos w=32u  l=4u
 * Narrow, so that its gate sits above VS by the follower's saturation
@@ -137,10 +137,10 @@ xfollow_src  sink_gate pref  VDD  VDD  sg13_hv_pmos w=32u  l=4u
 xsink        VS     sink_gate VSS VSS  sg13_hv_nmos w=6u   l=2u
 
 * damper
-* The follower's loop crossed at 50 to 90 MHz, above the pole of VS's own
-* 1.5 pF, with under 30 deg. The resistor and capacitor add 0.8 mS at VS
-* above about 20 MHz, which lifts that pole and lowers the crossing. Below
-* 5 MHz VS's impedance is set by the loop gain, so it does not change.
+* Without it the follower's loop crossed at 48 to 80 MHz, above the pole of
+* VS's own 1.4 pF, with 26 to 29 deg. The pair adds 0.83 mS at VS above
+* 17 MHz, which lifts that pole and lowers the crossing. Below 5 MHz VS's
+* impedance is set by the loop gain, so it does not move.
 xdamp_r      VS     damp   VSS  rppd w=2u l=9u
 xdamp_c      damp   VSS    cap_cmim w=73u  l=73u
 
