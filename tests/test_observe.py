@@ -61,3 +61,13 @@ def test_break_moves_only_the_feedback_gates():
     assert {name for name in before if before[name] != after[name]} == {"xlow_inn", "xhigh_inn"}
     for buffer in observe.BUFFERS:
         assert f"v{buffer}_observe_inject {buffer}_feedback drive dc 0 ac 1" in broken
+
+
+def test_tap_errors_refuse_a_tap_off_its_node():
+    rows = [(0.005,), (-0.002,), (0.001,), (-0.003,), (0.004,)]
+    assert observe.tap_errors(rows) == pytest.approx([0.005, -0.002, 0.001, -0.003, 0.004])
+    # ATO left at VCM, 0.3 V from VREF's 1.2 V
+    with pytest.raises(MeasureError, match="vref"):
+        observe.tap_errors([rows[0], (0.3,)] + rows[2:])
+    with pytest.raises(MeasureError, match="4 taps"):
+        observe.tap_errors(rows[:4])

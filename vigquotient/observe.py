@@ -110,6 +110,16 @@ def logic_level(header):
         raise MeasureError(f"unparsed vddd: {found[0]}") from None
 
 
+def tap_errors(rows):
+    """ATO less the tapped node at each tap, from the echoed rows; a tap off its node fails."""
+    if len(rows) != len(TAPS):
+        raise MeasureError(f"{len(rows)} taps echoed, not {len(TAPS)}")
+    for (name, _, _, _), (error,) in zip(TAPS, rows):
+        if abs(error) > LARGEST_ERROR:
+            raise MeasureError(f"ATO is {error * 1e3:.1f} mV from the {name} tap")
+    return [error for error, in rows]
+
+
 def broken_netlist(netlist):
     """The netlist with each buffer's feedback gate on an inner net of its own, fed through injection sources."""
     broken = netlist
@@ -130,25 +140,23 @@ def observe():
     deck = "\n".join(["* observe buffer loop gain", header, broken, bench_text(),
                       ".control\n" + body + ".endc", ".end", ""])
     log = spice.run(deck, folder, "observe")
-    errors = [row[0] for row in spice.points(log, "observe_level", 1)]
-    if len(errors) != len(TAPS):
-        raise MeasureError(f"{len(errors)} taps echoed, not {len(TAPS)}")
+    errors = tap_errors(spice.points(log, "observe_level", 1))
 
-    margins = []
+    margins, gains = [], []
     for (name, _, _, _), error in zip(TAPS, errors):
-        if abs(error) > LARGEST_ERROR:
-            raise MeasureError(f"ATO is {error * 1e3:.1f} mV from the {name} tap")
         frequency, voltage_gain, current_gain = injection_gains(folder, f"observe_{name}")
         loop = measure.double_injection(voltage_gain, current_gain)
         margin, crossing = measure.phase_margin(frequency, loop)
         margins.append(margin)
+        gains.append(measure.gain_margin(frequency, loop))
         print(f"pm_{name}_deg = {margin:.3f}")
-        print(f"gm_{name}_db = {measure.gain_margin(frequency, loop):.3f}")
+        print(f"gm_{name}_db = {gains[-1]:.3f}")
         print(f"ugf_{name}_mhz = {crossing / 1e6:.4f}")
         print(f"error_{name}_mv = {error * 1e3:.3f}")
     worst, margin = worst_point(margins)
     print(f"worst_point = {worst + 1}")
     print(f"pm_deg = {margin:.3f}")
+    print(f"gm_db = {min(gains):.3f}")
 
 
 if __name__ == "__main__":
