@@ -137,8 +137,8 @@ xfollow_src  sink_gate pref  VDD  VDD  sg13_hv_pmos w=32u  l=4u
 xsink        VS     sink_gate VSS VSS  sg13_hv_nmos w=6u   l=2u
 
 * damper
-* Without it the follower's loop crossed at 48 to 80 MHz, above the pole of
-* VS's own 1.4 pF, with 26 to 29 deg. The pair adds 0.83 mS at VS above
+* Without it the follower's loop crossed at 45 to 93 MHz, above the pole of
+* VS's own 1.4 pF, with 25 to 30 deg. The pair adds 0.83 mS at VS above
 * 17 MHz, which lifts that pole and lowers the crossing. Below 5 MHz VS's
 * impedance is set by the loop gain, so it does not move.
 xdamp_r      VS     damp   VSS  rppd w=2u l=9u
