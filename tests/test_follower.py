@@ -125,6 +125,7 @@ def test_break_moves_only_the_sinks_gate():
 # ----------------------------------------------------------------------------
 # Observe buffers
 # ----------------------------------------------------------------------------
+
 def test_logic_level_reads_the_header():
     header = "* fast_hot\n.temp 125\n.param vdd=3.6\n.param vddd=1.32\n"
     assert observe.logic_level(header) == pytest.approx(1.32)
