@@ -129,12 +129,20 @@ xcomp        amp_b  VSS    cap_cmim w=21u  l=21u
 * A flipped voltage follower holds VS one gate-source drop under amp_b. The
 * follower carries a fixed 10 uA, so the sink takes every change of the
 * squarers' current through a local loop that crosses far above the
-* threshold loop, and VS stays near 100 Ohm to beyond 2 MHz.
+* threshold loop, and VS stays under 330 Ohm up to 2 MHz.
 xshunt       sink_gate amp_b VS   VSS  sg13_hv_nmos w=20u  l=1u
 xfollow_src  sink_gate pref  VDD  VDD  sg13_hv_pmos w=32u  l=4u
 * Narrow, so that its gate sits above VS by the follower's saturation
 * voltage where VS is highest (ff, 125 C).
 xsink        VS     sink_gate VSS VSS  sg13_hv_nmos w=6u   l=2u
+
+* damper
+* Without it the follower's loop crossed at 45 to 93 MHz, above the pole of
+* VS's own 1.4 pF, with 25 to 30 deg. The pair adds 0.83 mS at VS above
+* 17 MHz, which lifts that pole and lowers the crossing. Below 5 MHz VS's
+* impedance is set by the loop gain, so it does not move.
+xdamp_r      VS     damp   VSS  rppd w=2u l=9u
+xdamp_c      damp   VSS    cap_cmim w=73u  l=73u
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -159,5 +167,6 @@ xw_amp_b     amp_b  VSS cparasitic c=10f
 xw_vcmc      VCMC   VSS cparasitic c=10f
 xw_rep       rep    VSS cparasitic c=10f
 xw_sink_gate sink_gate VSS cparasitic c=10f
+xw_damp      damp   VSS cparasitic c=10f
 xw_boost_n   boost_n VSS cparasitic c=5f
 .ends vq_vtref
