@@ -6,7 +6,7 @@ import sys
 from vigquotient import measure, spice
 from vigquotient.loop import add_before_ends, break_net, injection_body, injection_gains, injection_sources
 from vigquotient.measure import MeasureError
-from vigquotient.staircase import PICKED_CODE, STEADY, levels, power_up_nodeset
+from vigquotient.staircase import STEADY, levels, power_up_nodeset, trim_search
 
 # (V_B, V_C) corners of the input range, each read from one power-up at the
 # middle of the range
@@ -107,11 +107,8 @@ def follower():
 
     broken = broken_netlist(netlist)
 
-    # The code is the one that the search picks at tt and slow_cold, with no
-    # search here. From code 5 to 6 the margins move by under 0.01 deg and the
-    # impedance by under 0.5 Ohm (fast_hot, 125 C, where 6 is picked), and a
-    # search would take half of the bench's time.
-    parameters = levels(code=PICKED_CODE)
+    code, _ = trim_search(header, netlist, folder)
+    parameters = levels(code=code)
     nodeset = power_up_nodeset(header, broken, folder, "follower_power_up", parameters)
     body = "".join(point_body(index, *point) for index, point in enumerate(POINTS))
     deck = spice.divider_deck("follower loop gain", header, broken, parameters,
@@ -138,7 +135,7 @@ def follower():
         print(f"zvs_1mhz_{label}_ohm = {first:.2f}")
         print(f"zvs_2mhz_{label}_ohm = {second:.2f}")
 
-    print(f"trim_code = {PICKED_CODE}")
+    print(f"trim_code = {code}")
     index, margin = worst_point(phase_margins)
     print(f"pm_deg = {margin:.3f}")
     print(f"pm_vb = {POINTS[index][0]:g}")
