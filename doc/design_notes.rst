@@ -608,6 +608,53 @@ before, in 44 CPU seconds a run where it took about 130. The core bench
 sweeps its balance in 0.5 mV steps in place of 50 uV, which read the same
 offset to 10 uV in four samples and costs a third.
 
+2.28 The VS follower's own loop
+-------------------------------
+
+The flipped voltage follower that holds VS is a loop of its own (VS, the
+follower, its drain node sink_gate and the sink's gate). The follower bench
+breaks it at the sink's gate inside the whole divider, where a
+high-impedance drain drives a gate, and reads it by double injection at the
+four corners of the input range. On the design as it stood it read 25.1 to
+27.2 degrees with 17.8 to 18.7 dB of gain margin, crossing at 45 to 93 MHz,
+and a 2 uA current step out of VS rang for three cycles (follower bench at
+every corner and both temperature ends; step from a scratch deck at
+slow_cold, -40 C). Four fixes were measured on that bench.
+
+=====  ==============================================================  ==============================
+Try    Design                                                          Result
+=====  ==============================================================  ==============================
+1      capacitor from sink_gate to VS, 0.1 to 2 pF                     51.6 deg at 0.5 pF, but |Z_VS|
+                                                                       at 2 MHz rose from 110 to
+                                                                       287 Ohm; 30.4 deg at 0.1 pF
+2      capacitor from sink_gate to VSS, 0.1 to 0.5 pF                  49.7 deg at 285 Ohm, 34.8 deg
+                                                                       at fast_hot, 125 C
+3      follower at 20 and 30 uA                                        33 to 41 deg, VS no stiffer
+4      series rppd and MIM from VS to VSS, 0.5 to 2 kOhm, 2 to 10 pF   50 to 57 deg at 5 pF, 62 to
+                                                                       66 deg at 10 pF and 1 kOhm
+=====  ==============================================================  ==============================
+
+Capacitance at sink_gate slows the loop's own gain, so VS's impedance in
+the signal band rises with it. The damper of try 4 (1.2 kOhm and 8 pF) adds
+0.83 mS at VS above about 17 MHz, which lifts the pole of VS's own 1.4 pF and
+lowers the crossing to 25 to 61 MHz, still at least 24 times the threshold
+loop's. Below 5 MHz the loop gain sets VS's impedance, which moved by under
+1.4% at 1 and 2 MHz. The follower then reads 57.8 to 61.3 degrees with at
+least 26.7 dB, and with 30 fF more at sink_gate, 200 fF at VS and 100 fF
+at the damper, the room kept for drawing vq_vtref, 56.9 to 58.9 degrees. The
+2 uA step now dips 1.2 mV and settles in about 12 ns without overshoot.
+The threshold loop, step settling, bandwidth and the divider loop read as
+before within 0.2 degree, 0.01 us and 0.01 MHz. Two bench faults were met:
+``ac lin 2`` wrote one row, so the impedance is read from a decade sweep,
+and the observe bench's idle buffer left nodes undriven at fast_hot, -40 C,
+which ``rshunt = 1e12`` mends without moving the 125 C figures.
+
+The observe buffers, read by double injection where DRIVE returns to each
+input gate with 50 pF on ATO, keep 94.6 to 101.4 degrees at every tap level,
+corner and temperature end, and needed no change. Their feedback is taken
+before the output gate, whose resistance with the 50 pF adds a zero near
+their 0.7 to 1.6 MHz crossing.
+
 3. Crossings
 ============
 
