@@ -1,6 +1,6 @@
-vq_pool loop gain, error and current with vq_lift difference error
+vq_pool loop gain, error, headroom and current with vq_lift difference error
 * ============================================================================
-* pool.sp  loop gain and error of vq_pool, error of vq_lift
+* pool.sp  loop gain, error and headroom of vq_pool, error of vq_lift
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -9,14 +9,31 @@ vq_pool loop gain, error and current with vq_lift difference error
 * Pool A has its own supply so that idd_ua reads that pool alone.
 vdd      vdd     0       dc {vdd}
 vdda     vdda    0       dc {vdd}
-ibn      vdd     ibn     dc 10u
+ibn      vdd     ibn     dc 15u
 rbn      vdd     ibn     10meg
-ibnb     vdd     ibnb    dc 10u
+ibnb     vdd     ibnb    dc 15u
 rbnb     vdd     ibnb    10meg
 ibnx     vdd     ibnx    dc 10u
 rbnx     vdd     ibnx    10meg
 ibnl     vdd     ibnl    dc 10u
 rbnl     vdd     ibnl    10meg
+ibnr     vdd     ibnr    dc 10u
+rbnr     vdd     ibnr    10meg
+
+* ----------------------------------------------------------------------------
+* Tail bias of pools A and B
+* ----------------------------------------------------------------------------
+* The threshold reference sets VS and VCMC at the corner, so the unit of
+* vq_kbias carries the corner's own K (0.3 V)^2.
+vvref    vrefsrc 0       dc 1.2
+rvref    vrefsrc vref    1k
+vvcp     vcpsrc  0       dc 1.5
+rvcp     vcpsrc  vcp     1k
+vvcn     vcnsrc  0       dc 1.5
+rvcn     vcnsrc  vcn     1k
+xvtref   vref    vcm     vcp     vcn     vtg_ref vs      vcmc    ibnr    vdd     0       vq_vtref
+xkbias   vcmc    vs      tail    vdd     0       vq_kbias
+cwtail   tail    0       60f
 
 * ----------------------------------------------------------------------------
 * Pools A and B
@@ -32,12 +49,12 @@ cn       n       0       2p
 * pool A, loop broken between OUT and the FB gate
 * Both injections sit at the break and have no dc value, so the loop is
 * closed for every operating point.
-xpool    out     fb      x       vcm     n       out     ibn     vdda    0       vq_pool
+xpool    out     fb      x       vcm     n       out     ibn     ibg     tail    vdda    0       vq_pool
 vinj     fb      out     dc 0 ac 1
 iinj     0       out     dc 0 ac 0
 
 * pool B, closed
-xpoolb   outb    outb    x       n       vcm     outb    ibnb    vdd     0       vq_pool
+xpoolb   outb    outb    x       n       vcm     outb    ibnb    ibgb    tail    vdd     0       vq_pool
 
 * squarer loads, two degenerated units each
 vsqd     sqd     0       dc 1.8
@@ -73,14 +90,27 @@ cbp      bp      0       2p
 * Pool X's loop is broken between its OUT and FB gate as pool A's is, and
 * its OUT drives the IN gates of pools A and B.
 xlift    tg      bn      liftp   liftm   ibnl    vdd     0       vq_lift
-xpoolx   x       fbx     bp      liftp   liftm   0       ibnx    vdd     0       vq_pool
+xpoolx   x       fbx     bp      liftp   liftm   0       ibnx    ibgx    ibgx    vdd     0       vq_pool
 vinjx    fbx     x       dc 0 ac 0
 iinjx    0       x       dc 0 ac 0
 cwx      x       0       30f
 
 .control
+set nmos = ( xn_feed xn_tfeed xn_tail1 xn_tail2 xn_tailc1 xn_tailc2 xn_in xn_fb xn_p xn_m xn_ncasa xn_ncaso xn_mirra xn_mirro )
+set pmos = ( xp_rsource xp_rcascode xp_tsource xp_tcascode xp_sourcea xp_sourceo xp_cascodea xp_cascodeo )
 save v(out) v(fb) v(outb) v(x) v(fbx) v(vcm) v(n) v(tg) v(bn) v(bp) v(liftp) v(liftm)
 + i(vdda) i(vinj) i(vinjx)
+foreach pool xpool xpoolb xpoolx
+  save v({$pool}.t1) v({$pool}.t2)
+end
+foreach pool xpool xpoolb xpoolx
+  foreach device $nmos
+    save @n.{$pool}.{$device}.nsg13_hv_nmos[vds] @n.{$pool}.{$device}.nsg13_hv_nmos[vdss]
+  end
+  foreach device $pmos
+    save @n.{$pool}.{$device}.nsg13_hv_pmos[vds] @n.{$pool}.{$device}.nsg13_hv_pmos[vdss]
+  end
+end
 
 * current and lift
 op
@@ -115,6 +145,29 @@ if abs(vecmin(error_x)) > abs(error_x_mv)
 end
 echo error_x_mv = $&error_x_mv
 
+* headroom over the same sweep
+* Each device's least V_DS - V_dsat and the lower tail node, in mV. The
+* tail bias follows the corner's K, so both ends of K are read at the
+* corner's two temperatures.
+foreach pool xpool xpoolb xpoolx
+  foreach device $nmos
+    let margin = 1e30
+    let margin = vecmin(@n.{$pool}.{$device}.nsg13_hv_nmos[vds] - @n.{$pool}.{$device}.nsg13_hv_nmos[vdss]) * 1e3
+    echo headroom $pool $device $&margin
+  end
+  foreach device $pmos
+    let margin = 1e30
+    let margin = vecmin(@n.{$pool}.{$device}.nsg13_hv_pmos[vds] - @n.{$pool}.{$device}.nsg13_hv_pmos[vdss]) * 1e3
+    echo headroom $pool $device $&margin
+  end
+  let low = vecmin(v({$pool}.t1)) * 1e3
+  let other = vecmin(v({$pool}.t2)) * 1e3
+  if other < low
+    let low = other
+  end
+  echo headroom $pool tail_node $&low
+end
+
 * loop gain by double injection, voltage then current
 ac dec 40 1k 10g
 let tv = -v(out) / v(fb)
@@ -138,6 +191,7 @@ let into_fbx = -i(vinjx)
 let tix = (1 - into_fbx) / into_fbx
 let TX = (ac3.tvx * tix - 1) / (ac3.tvx + tix + 2)
 wrdata pool_x_loop.txt TX
+
 .endc
 
 .end

@@ -17,11 +17,14 @@ xmux     force sel1 sel2 sel3 sel4 sel5 sel6 sel7 VBP VBN ATP ATN bp bn
 * threshold reference
 xvtref   VREF VCM VCP VCN vtg vs vcmc ib_vtref VDD VSS vq_vtref
 
+* tail bias of pools A and B
+xkbias   vcmc vs tail_k VDD VSS vq_kbias
+
 * gate drives
 xlift    vtg bn vtg_lifted bn_lifted ib_lift VDD VSS vq_lift
-xpool_x  x  x  bp vtg_lifted bn_lifted VSS ib_pool_x VDD VSS vq_pool
-xpool_a  ga ga x  VCM n          ga   ib_pool_a VDD VSS vq_pool
-xpool_b  gb gb x  n   VCM        gb   ib_pool_b VDD VSS vq_pool
+xpool_x  x  x  bp vtg_lifted bn_lifted VSS ib_pool_x pool_x_ibg pool_x_ibg VDD VSS vq_pool
+xpool_a  ga ga x  VCM n          ga   ib_pool_a pool_a_ibg tail_k     VDD VSS vq_pool
+xpool_b  gb gb x  n   VCM        gb   ib_pool_b pool_b_ibg tail_k     VDD VSS vq_pool
 
 * squaring core
 xcore    VCP VCN ga gb n vs TRIM3 TRIM2 TRIM1 TRIM0 ib_core VDD VSS vq_core
@@ -38,4 +41,5 @@ xw_vtg   vtg   VSS cparasitic c=40f
 xw_vs    vs    VSS cparasitic c=30f
 xw_bp    bp    VSS cparasitic c=20f
 xw_bn    bn    VSS cparasitic c=20f
+xw_tail  tail_k VSS cparasitic c=40f
 .ends vigquotient

@@ -12,8 +12,8 @@ xin_mirror  PBIAS  IBIAS  VSS    VSS  sg13_hv_nmos w=4u  l=4u
 xp_diode    PBIAS  PBIAS  VDD    VDD  sg13_hv_pmos w=8u  l=4u
 
 * copies, 10 uA each
-* Pools A and B take 15 uA, which raises their crossover about 1.2 times
-* and with it the divider loop's gain margin. At 17.5 uA the pool's output
+* Pools A and B take 15 uA for their level shifts alone, the level that
+* their tails on vq_kbias need at tt and 27 C. At 17.5 uA the pool's output
 * cascode ran short of headroom at 3.0 V and 125 C, and its error grew.
 xp_px       IB_PX    PBIAS VDD  VDD  sg13_hv_pmos w=8u  l=4u
 xp_pa       IB_PA    PBIAS VDD  VDD  sg13_hv_pmos w=12u l=4u

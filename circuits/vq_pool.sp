@@ -1,27 +1,38 @@
 * ============================================================================
 * vq_pool.sp  folded-cascode pool-circuit adder
 * ============================================================================
-.subckt vq_pool OUT FB IN P M COMP IBN VDD VSS
+.subckt vq_pool OUT FB IN P M COMP IBN IBG TAIL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
+* The level shifts run on the fixed current at IBN, and the tails and fold
+* sources on the gate at TAIL. A shift drawn from a current that follows K
+* would grow by about 0.2 V at ff and -40 C while the overdrives stay put.
+* TAIL is strapped to IBG where the tails take the fixed current too.
+
 * reference diode and NMOS cascode level
-* IBN sits 0.25 V above the diode, which holds the tail and mirror sinks
-* about 0.05 V past saturation and leaves the tails working down to 0.35 V.
+* IBN sits 0.25 V above the diode at 10 uA, which holds the tail and mirror
+* sinks about 0.05 V past saturation and leaves the tails working down to
+* 0.35 V.
 xn_bias      IBG   IBG   VSS   VSS   sg13_hv_nmos w=40u  l=4u   ng=4
 xr_ncascode  IBN   IBG   VSS   rppd  w=0.5u l=48u
 
-* PMOS feed, 3 uA
+* PMOS cascode level
+* Self-biased replica of one fold branch on a 3 uA copy of IBN. The resistor
+* sets the fold sources about 0.5 V from VDD, which leaves the output cascode
+* 0.2 V past saturation at OUT = 2.06 V, 3.0 V and 125 C.
 xn_feed      PC    IBG   VSS   VSS   sg13_hv_nmos w=12u  l=4u
+xp_rsource   PX    PR    VDD   VDD   sg13_hv_pmos w=3u   l=2u
+xp_rcascode  PR    PC    PX    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
+xr_pcascode  PR    PC    VSS   rppd  w=0.5u l=220u
 
-* PMOS source and cascode levels
-* Self-biased replica of one fold branch. The resistor sets the fold
-* sources about 0.5 V from VDD, which leaves the output cascode 0.2 V past
-* saturation at OUT = 2.06 V, 3.0 V and 125 C.
-xp_rsource   PX    PS    VDD   VDD   sg13_hv_pmos w=3u   l=2u
-xp_rcascode  PS    PC    PX    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
-xr_pcascode  PS    PC    VSS   rppd  w=0.5u l=220u
+* fold source level
+* The same replica without the resistor, on a copy of the tail current, so
+* the fold sources carry the tails' current plus the cascodes' share.
+xn_tfeed     PS    TAIL  VSS   VSS   sg13_hv_nmos w=12u  l=4u
+xp_tsource   PT    PS    VDD   VDD   sg13_hv_pmos w=3u   l=2u
+xp_tcascode  PS    PC    PT    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
 
 * ----------------------------------------------------------------------------
 * Input pairs
@@ -29,8 +40,8 @@ xr_pcascode  PS    PC    VSS   rppd  w=0.5u l=220u
 * cascoded tails, 24 uA each
 * The two tails sit up to 0.7 V apart, and a plain L = 8 um sink moved the
 * gain between the pairs by 1.1% a volt.
-xn_tail1     C1    IBG   VSS   VSS   sg13_hv_nmos w=96u  l=4u   ng=8
-xn_tail2     C2    IBG   VSS   VSS   sg13_hv_nmos w=96u  l=4u   ng=8
+xn_tail1     C1    TAIL  VSS   VSS   sg13_hv_nmos w=96u  l=4u   ng=8
+xn_tail2     C2    TAIL  VSS   VSS   sg13_hv_nmos w=96u  l=4u   ng=8
 xn_tailc1    T1    IBN   C1    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 
@@ -86,5 +97,7 @@ xw_t2        T2    VSS   cparasitic c=5f
 xw_ibn       IBN   VSS   cparasitic c=5f
 xw_ps        PS    VSS   cparasitic c=5f
 xw_pc        PC    VSS   cparasitic c=5f
+xw_pr        PR    VSS   cparasitic c=5f
+xw_tail      TAIL  VSS   cparasitic c=5f
 
 .ends vq_pool

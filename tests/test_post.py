@@ -192,3 +192,55 @@ def test_supply_change_takes_the_worse_case(monkeypatch, tmp_path, capsys):
     run_with_log(monkeypatch, tmp_path, "low_case1 = 0.09\nhigh_case1 = 0.09\nlow_case2 = 0.0\n")
     with pytest.raises(MeasureError):
         post.supply()
+
+
+# ----------------------------------------------------------------------------
+# Pool headroom
+# ----------------------------------------------------------------------------
+
+def headroom_log(values, tail=380.0):
+    """Headroom lines of the three pools, every device at 200 mV unless given."""
+    lines = []
+    for pool in ("xpool", "xpoolb", "xpoolx"):
+        for device in post.POOL_DEVICES:
+            lines.append(f"headroom {pool} {device} {values.get((pool, device), 200.0)}")
+        lines.append(f"headroom {pool} tail_node {tail}")
+    return "\n".join(lines) + "\n"
+
+
+def test_pool_headroom_names_the_least_device_of_each_pool():
+    # unequal values in both orders within one pool, and a negative one
+    text = headroom_log({("xpool", "xn_tailc1"): -73.0, ("xpool", "xn_tailc2"): -50.0,
+                         ("xpoolb", "xn_tailc1"): -50.0, ("xpoolb", "xn_tailc2"): -73.0,
+                         ("xpoolx", "xn_mirro"): 24.0})
+    found = post.pool_headroom(text)
+    assert found["a"] == (-73.0, "xn_tailc1", 380.0)
+    assert found["b"] == (-73.0, "xn_tailc2", 380.0)
+    assert found["x"] == (24.0, "xn_mirro", 380.0)
+
+
+def test_pool_prints_margins_and_headroom(monkeypatch, tmp_path, capsys):
+    frequency = np.logspace(3, 10, 1401)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    np.savetxt(tmp_path / "loop.txt", np.column_stack([frequency, gain.real, gain.imag]))
+    run_with_log(monkeypatch, tmp_path, headroom_log({("xpoolx", "xp_sourcea"): 150.0}, tail=350.0))
+    post.pool("loop.txt")
+    printed = capsys.readouterr().out
+    assert "headroom_x_mv = 150.0" in printed
+    assert "headroom_a_mv = 200.0" in printed
+    assert "tail_node_b_mv = 350.0" in printed
+    assert "pm_deg = " in printed
+
+
+def test_pool_headroom_refuses_missing_unread_and_garbled_lines():
+    full = headroom_log({})
+    with pytest.raises(MeasureError):
+        post.pool_headroom(full.replace("headroom xpoolb xn_mirra 200.0\n", ""))
+    with pytest.raises(MeasureError):
+        post.pool_headroom(full.replace("headroom xpool xn_in 200.0", "headroom xpool xn_in 1e+30"))
+    with pytest.raises(MeasureError):
+        post.pool_headroom(full.replace("headroom xpool xn_in 200.0", "headroom xpool xn_in $&margin"))
+    with pytest.raises(MeasureError):
+        post.pool_headroom(full.replace("headroom xpoolx", "headroom xpoolz", 1))
+    with pytest.raises(MeasureError):
+        post.pool_headroom("")

@@ -102,17 +102,19 @@ vtg        tg         0  {{vtg_level}}
 bbp        bp         0  v = {{vcm_level}} + v(divisor) / 2
 bbn        bn         0  v = {{vcm_level}} - v(divisor) / 2
 xlift      tg bn tg_lifted bn_lifted ib_lift vdd 0 vq_lift
-xpool_x    x x bp tg_lifted bn_lifted 0 ib_px vdd 0 vq_pool
+xpool_x    x x bp tg_lifted bn_lifted 0 ib_px ibg_x ibg_x vdd 0 vq_pool
 cwire_x    x 0 30f
 
-* pools A and B on squarer loads
-ipa_bias   vdd ib_pa   dc 10u
-ipb_bias   vdd ib_pb   dc 10u
+* pools A and B on squarer loads, tails on the unit's K
+ipa_bias   vdd ib_pa   dc 15u
+ipb_bias   vdd ib_pb   dc 15u
+vcmc       cmc        0  {{vtg_level + 0.3}}
+xkbias     cmc source tail_k vdd 0 vq_kbias
 vx         xin        0  {{vtg_level + 0.5}}
 vcm        vcm        0  {{vcm_level}}
 vn         n          0  {{vcm_level}}
-xpool_a    ga ga xin vcm n ga ib_pa vdd 0 vq_pool
-xpool_b    gb gb xin n vcm gb ib_pb vdd 0 vq_pool
+xpool_a    ga ga xin vcm n ga ib_pa ibg_a tail_k vdd 0 vq_pool
+xpool_b    gb gb xin n vcm gb ib_pb ibg_b tail_k vdd 0 vq_pool
 xload_a1   drain_l ga load_a1 0 sg13_hv_nmos w=3u l=10u
 xload_a2   drain_l ga load_a2 0 sg13_hv_nmos w=3u l=10u
 xrload_a1  load_a1 source 0 rppd w=2u l=32u

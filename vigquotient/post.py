@@ -179,8 +179,57 @@ def squarer_bow(name):
             print(f"{device}_bow{label}_pct_fs = {error:.3f}")
 
 
-COMMANDS = {"squarer": squarer_bow, "loop": loop, "startup": startup, "testmode": testmode, "supply": supply,
-            "offset": offset}
+# Devices of vq_pool whose V_DS - V_dsat the pool bench echoes, in mV, as
+# 'headroom POOL DEVICE VALUE', with the lower tail node as device tail_node.
+POOL_NAMES = {"xpool": "a", "xpoolb": "b", "xpoolx": "x"}
+POOL_DEVICES = ["xn_feed", "xn_tfeed", "xn_tail1", "xn_tail2", "xn_tailc1", "xn_tailc2", "xn_in", "xn_fb", "xn_p",
+                "xn_m", "xn_ncasa", "xn_ncaso", "xn_mirra", "xn_mirro", "xp_rsource", "xp_rcascode", "xp_tsource",
+                "xp_tcascode", "xp_sourcea", "xp_sourceo", "xp_cascodea", "xp_cascodeo"]
+HEADROOM_READ = 1e4
+
+
+def pool_headroom(text):
+    """{pool: (least margin in mV, its device, tail node in mV)} from the echoed headroom lines."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "headroom":
+            continue
+        if len(words) != 4 or words[1] not in POOL_NAMES:
+            raise MeasureError(f"unparsed headroom line: {line.strip()}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise MeasureError(f"unparsed headroom line: {line.strip()}") from None
+        if not abs(value) < HEADROOM_READ:
+            raise MeasureError(f"{words[1]} {words[2]} was not read")
+        found.setdefault(POOL_NAMES[words[1]], {})[words[2]] = value
+    expected = set(POOL_DEVICES) | {"tail_node"}
+    result = {}
+    for pool in POOL_NAMES.values():
+        devices = found.get(pool, {})
+        if set(devices) != expected:
+            missing = sorted(expected - set(devices))
+            raise MeasureError(f"pool {pool} headroom lacks {', '.join(missing) or 'nothing'} or names others")
+        device = min(POOL_DEVICES, key=lambda name: devices[name])
+        result[pool] = (devices[device], device, devices["tail_node"])
+    return result
+
+
+def pool(*names):
+    """The pools' loop margins, then each pool's least V_DS - V_dsat and lower tail node."""
+    loop(*names)
+    path = run_folder() / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no run log")
+    for name, (margin, device, tail) in pool_headroom(path.read_text()).items():
+        print(f"least headroom of pool {name}: {device}")
+        print(f"headroom_{name}_mv = {margin:.1f}")
+        print(f"tail_node_{name}_mv = {tail:.1f}")
+
+
+COMMANDS = {"squarer": squarer_bow, "loop": loop, "pool": pool, "startup": startup, "testmode": testmode,
+            "supply": supply, "offset": offset}
 
 
 def main(arguments):
