@@ -19,13 +19,14 @@ xn_bias      IBG   IBG   VSS   VSS   sg13_hv_nmos w=40u  l=4u   ng=4
 xr_ncascode  IBN   IBG   VSS   rppd  w=0.5u l=48u
 
 * PMOS cascode level
-* Self-biased replica of one fold branch on a 3 uA copy of IBN. The resistor
-* sets the fold sources about 0.5 V from VDD, which leaves the output cascode
-* 0.2 V past saturation at OUT = 2.06 V, 3.0 V and 125 C.
-xn_feed      PC    IBG   VSS   VSS   sg13_hv_nmos w=12u  l=4u
-xp_rsource   PX    PR    VDD   VDD   sg13_hv_pmos w=3u   l=2u
-xp_rcascode  PR    PC    PX    VDD   sg13_hv_pmos w=20u  l=0.5u ng=2
-xr_pcascode  PR    PC    VSS   rppd  w=0.5u l=220u
+* Self-biased replica of one fold branch at a third of its density, on a
+* 1 uA copy of IBN. The resistor sets the fold sources about 0.5 V from
+* VDD, which leaves the output cascode 0.2 V past saturation at
+* OUT = 2.06 V, 3.0 V and 125 C.
+xn_feed      PC    IBG   VSS   VSS   sg13_hv_nmos w=4u   l=4u
+xp_rsource   PX    PR    VDD   VDD   sg13_hv_pmos w=1u   l=2u
+xp_rcascode  PR    PC    PX    VDD   sg13_hv_pmos w=6.6u l=0.5u
+xr_pcascode  PR    PC    VSS   rppd  w=0.5u l=660u
 
 * fold source level
 * The same replica without the resistor, on a copy of the tail current, so
@@ -52,12 +53,12 @@ xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 * L = 2.5u: the gates of FB load OUT, and those of P and M load the divider's
 * N, so 10u/2.5u moves pools A and B well past the divider loop's crossover.
 * Pelgrom scaling puts each pair's offset near 2 mV at 25 um^2 a device.
-xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
-xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
+xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
+xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
 
 * pair two, P against M
-xn_p         FA    P     T2    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
-xn_m         FO    M     T2    VSS   sg13_hv_nmos w=10u  l=2.5u ng=2
+xn_p         FA    P     T2    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
+xn_m         FO    M     T2    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
 
 * ----------------------------------------------------------------------------
 * Folded cascode
