@@ -50,9 +50,10 @@ xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 * W/L = 4 (about 0.25 V of overdrive) balances the body effect between
 * pairs at different common modes against the pair's own curvature at
 * 0.15 V. Wider devices raise the crossover and the error together.
-* L = 2.5u: the gates of FB load OUT, and those of P and M load the divider's
-* N, so 10u/2.5u moves pools A and B well past the divider loop's crossover.
-* Pelgrom scaling puts each pair's offset near 2 mV at 25 um^2 a device.
+* The gates of FB load OUT, and those of P and M load the divider's N. At
+* 49 um^2 a device Pelgrom scaling puts each pair's offset near 1.4 mV, and
+* with their tails on vq_kbias pools A and B still sit well past the divider
+* loop's crossover at ff and -40 C, where a fixed tail current needed 10u/2.5u.
 xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
 xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
 
