@@ -102,8 +102,6 @@ save v(out) v(fb) v(outb) v(x) v(fbx) v(vcm) v(n) v(tg) v(bn) v(bp) v(liftp) v(l
 + i(vdda) i(vinj) i(vinjx)
 foreach pool xpool xpoolb xpoolx
   save v({$pool}.t1) v({$pool}.t2)
-end
-foreach pool xpool xpoolb xpoolx
   foreach device $nmos
     save @n.{$pool}.{$device}.nsg13_hv_nmos[vds] @n.{$pool}.{$device}.nsg13_hv_nmos[vdss]
   end
@@ -147,8 +145,8 @@ echo error_x_mv = $&error_x_mv
 
 * headroom over the same sweep
 * Each device's least V_DS - V_dsat and the lower tail node, in mV. The
-* tail bias follows the corner's K, so both ends of K are read at the
-* corner's two temperatures.
+* tails of pools A and B follow the corner's K, so the two temperatures
+* give both ends of K.
 foreach pool xpool xpoolb xpoolx
   foreach device $nmos
     let margin = 1e30
@@ -160,6 +158,8 @@ foreach pool xpool xpoolb xpoolx
     let margin = vecmin(@n.{$pool}.{$device}.nsg13_hv_pmos[vds] - @n.{$pool}.{$device}.nsg13_hv_pmos[vdss]) * 1e3
     echo headroom $pool $device $&margin
   end
+  let low = -1e30
+  let other = -1e30
   let low = vecmin(v({$pool}.t1)) * 1e3
   let other = vecmin(v({$pool}.t2)) * 1e3
   if other < low
