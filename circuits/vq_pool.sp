@@ -51,15 +51,17 @@ xn_tailc2    T2    IBN   C2    VSS   sg13_hv_nmos w=96u  l=1u   ng=8
 * pairs at different common modes against the pair's own curvature at
 * 0.15 V. Wider devices raise the crossover and the error together.
 * The gates of FB load OUT, and those of P and M load the divider's N. At
-* 49 um^2 a device Pelgrom scaling puts each pair's offset near 1.4 mV, and
+* 36 um^2 a device Pelgrom scaling puts each pair's offset near 1.65 mV, and
 * with their tails on vq_kbias pools A and B still sit well past the divider
 * loop's crossover at ff and -40 C, where a fixed tail current needed 10u/2.5u.
-xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
-xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
+* 14u/3.5u took another 0.09 mV off the offset row but 0.06 MHz off the
+* bandwidth at ss and 125 C.
+xn_in        FA    IN    T1    VSS   sg13_hv_nmos w=12u  l=3u   ng=2
+xn_fb        FO    FB    T1    VSS   sg13_hv_nmos w=12u  l=3u   ng=2
 
 * pair two, P against M
-xn_p         FA    P     T2    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
-xn_m         FO    M     T2    VSS   sg13_hv_nmos w=14u  l=3.5u ng=2
+xn_p         FA    P     T2    VSS   sg13_hv_nmos w=12u  l=3u   ng=2
+xn_m         FO    M     T2    VSS   sg13_hv_nmos w=12u  l=3u   ng=2
 
 * ----------------------------------------------------------------------------
 * Folded cascode
