@@ -655,6 +655,62 @@ corner and temperature end, and needed no change. Their feedback is taken
 before the output gate, whose resistance with the 50 pF adds a zero near
 their 0.7 to 1.6 MHz crossing.
 
+2.29 A tail bias that follows K
+-------------------------------
+
+The tails of pools A and B were fixed 15 uA copies of IBIAS, so their poles
+followed only the square root of K while the divider loop's crossover
+follows K. vq_kbias takes I_K from one of the core's own degenerated units
+with its gate on VCMC and its source on VS, so it runs at the dividend
+pair's quiescent V_R plus the threshold offset, carries K (0.3 V)^2 (about
+1.3 uA at tt, 27 C) and has no state at zero, since the V_C pins hold its
+gate. A 1 : 3.5 PMOS mirror feeds one tail diode that stands in for the
+pools' own reference, so the tails carry 36 uA at tt. The pools' level
+shifts stay on the fixed 15 uA at IBN, and the fold sources follow the tail
+current through a replica of their own. The table compares the designs at
+the fast end (loop bench, ff, -40 C, V_B = 0.8 V), the slow end (bandwidth
+bench, ss, 125 C, V_C = -0.3 V) and the offset row at tt (30 samples), each
+from ``signoff sim`` with the core extracted.
+
+========================  ====================  =========  ========
+Design                    Loop, fast end        Bandwidth  Offset
+========================  ====================  =========  ========
+fixed 15 uA, 10u/2.5u     52.8 deg, 10.3 dB     2.12 MHz   3.21 mV
+I_K, 10u/2.5u             54.56 deg, 11.06 dB   2.164 MHz  not run
+fixed 15 uA, 14u/3.5u     52.42 deg, 9.97 dB    2.009 MHz  not run
+I_K, 14u/3.5u             54.30 deg, 10.74 dB   2.056 MHz  2.72 mV
+I_K, 12u/3u (kept)        54.42 deg, 10.89 dB   2.114 MHz  2.81 mV
+========================  ====================  =========  ========
+
+I_K gave 1.9 degrees and 0.77 dB at the fast end and 0.04 to 0.05 MHz at
+the slow end, and cost 15.8 uA of supply (0.5358 mA at tt, supply bench).
+The room went to the offset as planned: pairs of 12u/3u take 0.4 mV off it
+and keep the fast end above where it stood, where the fixed bias with
+14u/3.5u pairs already missed the 10 dB row. The 14u/3.5u pairs took only
+0.09 mV more and cost 0.06 MHz at the slow end. The slow end stays near
+2.1 MHz, short of the 2.5 MHz aim, because the turn-around's pole and C_N
+set it, and no pool bias moves either. A scratch copy with C_N at 1.56 pF
+read 50.9 degrees and 10.03 dB at the fast end and 2.29 to 2.65 MHz at the
+slow end, so about 1.55 pF is the floor for 50 degrees and 10 dB.
+
+The pool bench drives the pools from the real vq_vtref and vq_kbias, so
+its tails follow the corner's K, and prints each device's V_DS - V_dsat
+at both temperature ends. With I_K the pools' pole falls with K to 31.7 to
+34.5 MHz at 125 C, where the divider loop's crossover falls too, and stays
+at 61 to 66 MHz at -40 C, where the loop is fastest. The tail cascodes of
+pools A and B run in triode by up to 126 mV at slow_cold, -40 C (109 mV
+with the fixed bias), the output cascode by 70 mV at slow_cold, 125 C and
+pool X's NMOS mirror by up to 75 mV at fast_hot, 125 C, as before; the
+pool's error stays the pending pool_gain item, and at the crossing
+ff, -40 C, 3.0 V the pool reads 61.5 degrees and -0.54 mV. A wider tail
+cascode (192u/1u) did not move the tail stack's sum, since its saturation
+voltage is at its floor in moderate inversion, and level shifts at 10 uA
+in pools A and B balanced the tail stack but put the NMOS mirror in triode
+by 69 mV. Two bench faults were met: an ngspice variable inside a vector
+name needs braces (``{$pool}``), and a vector expression inside ``if`` is
+not substituted, so each minimum is taken with ``let`` first and starts at
+-1e30, which the post refuses.
+
 3. Crossings
 ============
 
