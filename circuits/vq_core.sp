@@ -90,19 +90,70 @@ xswitch_n3   seg_n3 TRIM3 VS     VSS sg13_hv_nmos w=1u l=0.5u
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-* Wide-swing cascodes hold both sides of each mirror at the same drain
-* voltage, so the mirrors copy without the 3 to 4% error of their drain swing.
-* The bias diodes run at a fixed 10 uA while the mirror currents follow K
-* and V_B (4.4 to 14.2 uA at fast_hot, 125 C), so no one bias keeps every
-* mirror and cascode device saturated everywhere. The diode-side cascodes
-* run in triode at fast_hot, 125 C and V_B = 0.3 V. A wider PMOS bias diode
-* that cured them squeezed the PMOS mirrors at ff, -40 C and V_B = 0.8 V and
-* cost the divider loop 7 degrees there.
-xbias_n      IBN    IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
-xbias_sink   cas_p  IBN   VSS VSS  sg13_hv_nmos w=2u  l=2u
-xbias_p      cas_p  cas_p VDD VDD  sg13_hv_pmos w=4u  l=6u
-xbias_src    cas_n  cas_p VDD VDD  sg13_hv_pmos w=4u  l=6u
-xbias_cas_n  cas_n  cas_n VSS VSS  sg13_hv_nmos w=2u  l=10u
+* Each cascode gate sits a fixed drop from its own mirror's gate, 2 uA
+* through a chain of rppd units: below it in the PMOS mirrors, above it in
+* the turn-around. The window that keeps both the mirror device and its
+* cascode saturated hardly moves with the branch current (4 to 28 uA over
+* the corners), so the drop is held fixed. A fixed cascode gate voltage or a
+* drop that grows with the branch current leaves one end of the range in
+* triode (design notes, Saturation of the core mirrors).
+xbias_n      IBN    IBN    VSS VSS  sg13_hv_nmos w=2u  l=4u
+xsink_feed   pbias  IBN    VSS VSS  sg13_hv_nmos w=2u  l=20u
+xbias_p      pbias  pbias  VDD VDD  sg13_hv_pmos w=4u  l=10u
+
+* drop currents
+* A PMOS copy puts each 2 uA into the mirror's gate node and an NMOS copy
+* takes it out of the cascode node, so the mirror devices carry none of it.
+* Carried by the mirrors it raised their gm and the core's offset sigma by
+* about a fifth. The long copies keep each pair's share near 0.1 mV.
+xsource_pos  sum_p    pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
+xsink_pos    cas_pos  IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
+xsource_neg  sum_n    pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
+xsink_neg    cas_neg  IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
+xsource_turn cas_turn pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
+xsink_turn   turn     IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
+
+* drop chains
+* About 0.26 MOhm (PMOS mirrors) and 0.22 MOhm (turn-around). Above a few
+* MHz the cascode gates are held by their own capacitance, which costs each
+* mirror a few percent of gain there. A bypass capacitor across each chain
+* kept that gain but cost the divider loop 3 degrees of phase margin.
+xdrop_pos_1   sum_p        drop_pos_1   VSS rppd w=0.5u l=43u
+xdrop_pos_2   drop_pos_1   drop_pos_2   VSS rppd w=0.5u l=43u
+xdrop_pos_3   drop_pos_2   drop_pos_3   VSS rppd w=0.5u l=43u
+xdrop_pos_4   drop_pos_3   drop_pos_4   VSS rppd w=0.5u l=43u
+xdrop_pos_5   drop_pos_4   drop_pos_5   VSS rppd w=0.5u l=43u
+xdrop_pos_6   drop_pos_5   drop_pos_6   VSS rppd w=0.5u l=43u
+xdrop_pos_7   drop_pos_6   drop_pos_7   VSS rppd w=0.5u l=43u
+xdrop_pos_8   drop_pos_7   drop_pos_8   VSS rppd w=0.5u l=43u
+xdrop_pos_9   drop_pos_8   drop_pos_9   VSS rppd w=0.5u l=43u
+xdrop_pos_10  drop_pos_9   drop_pos_10  VSS rppd w=0.5u l=43u
+xdrop_pos_11  drop_pos_10  drop_pos_11  VSS rppd w=0.5u l=43u
+xdrop_pos_12  drop_pos_11  cas_pos      VSS rppd w=0.5u l=43u
+
+xdrop_neg_1   sum_n        drop_neg_1   VSS rppd w=0.5u l=43u
+xdrop_neg_2   drop_neg_1   drop_neg_2   VSS rppd w=0.5u l=43u
+xdrop_neg_3   drop_neg_2   drop_neg_3   VSS rppd w=0.5u l=43u
+xdrop_neg_4   drop_neg_3   drop_neg_4   VSS rppd w=0.5u l=43u
+xdrop_neg_5   drop_neg_4   drop_neg_5   VSS rppd w=0.5u l=43u
+xdrop_neg_6   drop_neg_5   drop_neg_6   VSS rppd w=0.5u l=43u
+xdrop_neg_7   drop_neg_6   drop_neg_7   VSS rppd w=0.5u l=43u
+xdrop_neg_8   drop_neg_7   drop_neg_8   VSS rppd w=0.5u l=43u
+xdrop_neg_9   drop_neg_8   drop_neg_9   VSS rppd w=0.5u l=43u
+xdrop_neg_10  drop_neg_9   drop_neg_10  VSS rppd w=0.5u l=43u
+xdrop_neg_11  drop_neg_10  drop_neg_11  VSS rppd w=0.5u l=43u
+xdrop_neg_12  drop_neg_11  cas_neg      VSS rppd w=0.5u l=43u
+
+xdrop_turn_1  cas_turn     drop_turn_1  VSS rppd w=0.5u l=43u
+xdrop_turn_2  drop_turn_1  drop_turn_2  VSS rppd w=0.5u l=43u
+xdrop_turn_3  drop_turn_2  drop_turn_3  VSS rppd w=0.5u l=43u
+xdrop_turn_4  drop_turn_3  drop_turn_4  VSS rppd w=0.5u l=43u
+xdrop_turn_5  drop_turn_4  drop_turn_5  VSS rppd w=0.5u l=43u
+xdrop_turn_6  drop_turn_5  drop_turn_6  VSS rppd w=0.5u l=43u
+xdrop_turn_7  drop_turn_6  drop_turn_7  VSS rppd w=0.5u l=43u
+xdrop_turn_8  drop_turn_7  drop_turn_8  VSS rppd w=0.5u l=43u
+xdrop_turn_9  drop_turn_8  drop_turn_9  VSS rppd w=0.5u l=43u
+xdrop_turn_10 drop_turn_9  turn         VSS rppd w=0.5u l=43u
 
 * ----------------------------------------------------------------------------
 * PMOS mirror of the (A, C+) sum into N
@@ -110,17 +161,17 @@ xbias_cas_n  cas_n  cas_n VSS VSS  sg13_hv_nmos w=2u  l=10u
 * L = 4u and about 0.35 V of overdrive at 10 uA hold each copy near 0.4%
 * (1 sigma) at V_B = 0.5 V.
 xpos_in      pos_in  sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
-xpos_in_cas  sum_p   cas_p pos_in VDD sg13_hv_pmos w=16u l=1u
+xpos_in_cas  sum_p   cas_pos pos_in VDD sg13_hv_pmos w=16u l=1u
 xpos_out     pos_out sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
-xpos_out_cas N       cas_p pos_out VDD sg13_hv_pmos w=16u l=1u
+xpos_out_cas N       cas_pos pos_out VDD sg13_hv_pmos w=16u l=1u
 
 * ----------------------------------------------------------------------------
 * PMOS mirror of the (B, C-) sum into the turn-around
 * ----------------------------------------------------------------------------
 xneg_in      neg_in  sum_n VDD  VDD  sg13_hv_pmos w=16u l=4u
-xneg_in_cas  sum_n   cas_p neg_in VDD sg13_hv_pmos w=16u l=1u
+xneg_in_cas  sum_n   cas_neg neg_in VDD sg13_hv_pmos w=16u l=1u
 xneg_out     neg_out sum_n VDD  VDD  sg13_hv_pmos w=16u l=4u
-xneg_out_cas turn    cas_p neg_out VDD sg13_hv_pmos w=16u l=1u
+xneg_out_cas turn    cas_neg neg_out VDD sg13_hv_pmos w=16u l=1u
 
 * ----------------------------------------------------------------------------
 * NMOS turn-around, subtracts at N
@@ -128,9 +179,9 @@ xneg_out_cas turn    cas_p neg_out VDD sg13_hv_pmos w=16u l=1u
 * W/L = 0.5 runs about 0.65 V of overdrive at 10 uA. Near weak inversion
 * (8u/2u) the pair's threshold mismatch alone gave 3.7 mV of output sigma.
 xturn_in     turn_s  turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
-xturn_in_cas turn    cas_n turn_s VSS sg13_hv_nmos w=8u l=1u
+xturn_in_cas turn    cas_turn turn_s VSS sg13_hv_nmos w=8u l=1u
 xturn_out    out_s   turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
-xturn_out_cas N      cas_n out_s VSS sg13_hv_nmos w=8u  l=1u
+xturn_out_cas N      cas_turn out_s VSS sg13_hv_nmos w=8u  l=1u
 
 * ----------------------------------------------------------------------------
 * Loop capacitance at N

@@ -25,11 +25,11 @@ SIZES = {
     "trim":       ("nmosHV",   0.48,   10.0,   1),
     "switch":     ("nmosHV",   1.0,    0.5,    1),
     "ladder":     ("rhigh",    0.5,    20.0,   1),
-    "bias_n":     ("nmosHV",   2.0,    2.0,    1),
-    "bias_sink":  ("nmosHV",   2.0,    2.0,    1),
-    "bias_p":     ("pmosHV",   4.0,    6.0,    1),
-    "bias_src":   ("pmosHV",   4.0,    6.0,    1),
-    "bias_cas_n": ("nmosHV",   2.0,    10.0,   1),
+    "bias_n":     ("nmosHV",   2.0,    4.0,    1),
+    "sink":       ("nmosHV",   2.0,    20.0,   1),
+    "bias_p":     ("pmosHV",   4.0,    10.0,   1),
+    "source":     ("pmosHV",   4.0,    10.0,   1),
+    "res_drop":   ("rppd",     0.5,    43.0,   1),
     "mirror":     ("pmosHV",   16.0,   4.0,    2),
     "cascode":    ("pmosHV",   16.0,   1.0,    2),
     "turn":       ("nmosHV",   4.0,    8.0,    1),
@@ -66,6 +66,7 @@ CHANNEL_EDGE = 0.6
 TIE_SLOT     = 2.4
 TIE_HEIGHT   = {"ptap": 0.78, "ntap": 1.0}
 DEVICE_GAP   = 2.0
+DROP_GAP     = 1.0
 WIRE         = 0.2
 VIA          = 0.19
 M2_SPACE     = 0.21
@@ -116,7 +117,7 @@ def ladder_row():
         low, high = LADDER_NODES[unit - 1], LADDER_NODES[unit]
         top, bottom = (high, low) if unit % 2 else (low, high)
         entries.append((f"xladder_{unit}", "ladder", top, UP, bottom, DOWN))
-    return {"name": "ladder", "entries": entries, "offset": LADDER_OFFSET}
+    return {"name": "ladder", "entries": entries, "offset": LADDER_OFFSET, "tail": BIAS_SINKS}
 
 
 def ladder_local(parity):
@@ -157,6 +158,7 @@ MIRROR_NETS = {
     "neg_out": ("sum_n", "turn"),
 }
 MIRROR_SLOT = 8.0
+CASCODE_GATES = {"pos": "cas_pos", "neg": "cas_neg"}
 
 
 def mirror_rows():
@@ -168,11 +170,13 @@ def mirror_rows():
         gate, drain = MIRROR_NETS[node]
         mirrors.append((f"x{node}.{count[node]}", "mirror", "VDD", UP, node, DOWN, gate, UP))
         cascodes.append((f"x{node}_cas.{count[node]}", "cascode",
-                         node, UP, drain, DOWN, "cas_p", DOWN))
+                         node, UP, drain, DOWN, CASCODE_GATES[node[:3]], DOWN))
     mirrors.append(("dummy_mirror_right", "mirror", "VDD", UP, "VDD", UP, "VDD", UP))
     cascodes.append(("dummy_cascode_right", "cascode", "VDD", UP, "VDD", UP, "VDD", DOWN))
-    bias = [("xbias_p", "bias_p", "VDD", UP, "cas_p", DOWN, "cas_p", DOWN),
-            ("xbias_src", "bias_src", "VDD", UP, "cas_n", DOWN, "cas_p", DOWN)]
+    bias = [("xbias_p", "bias_p", "VDD", UP, "pbias", DOWN, "pbias", DOWN),
+            ("xsource_pos", "source", "VDD", UP, "sum_p", DOWN, "pbias", DOWN),
+            ("xsource_neg", "source", "VDD", UP, "sum_n", DOWN, "pbias", DOWN),
+            ("xsource_turn", "source", "VDD", UP, "cas_turn", DOWN, "pbias", DOWN)]
 
     # The cascode's source strip sits straight below its mirror's drain strip.
     mirror_l, cascode_l = SIZES["mirror"][2], SIZES["cascode"][2]
@@ -183,17 +187,45 @@ def mirror_rows():
             {"name": "mirrors", "entries": mirrors, "slot": MIRROR_SLOT})
 
 
+# Each drop chain starts and ends above the row, its units meeting in turn
+# below and above it.
+DROP_CHAINS = [("drop_pos", "sum_p", "cas_pos", 12),
+               ("drop_neg", "sum_n", "cas_neg", 12),
+               ("drop_turn", "cas_turn", "turn", 10)]
+
+
+def drop_units():
+    entries = []
+    for name, first, last, count in DROP_CHAINS:
+        nodes = [first] + [f"{name}_{index}" for index in range(1, count)] + [last]
+        for index in range(count):
+            top, bottom = (nodes[index], nodes[index + 1]) if index % 2 == 0 else (nodes[index + 1], nodes[index])
+            entries.append((f"x{name}_{index + 1}", "res_drop", top, UP, bottom, DOWN))
+    return entries
+
+
+def drop_local(parity):
+    return tuple(f"{name}_{index}" for name, _, _, count in DROP_CHAINS
+                 for index in range(1, count) if index % 2 == parity)
+
+
 TURN_ROW = {"name": "turn", "offset": 2.0, "entries": [
     ("xturn_in",      "turn",      "VSS",    DOWN, "turn_s", UP, "turn", UP),
-    ("xturn_in_cas",  "turn_cas",  "turn_s", UP,   "turn",   UP, "cas_n", UP),
+    ("xturn_in_cas",  "turn_cas",  "turn_s", UP,   "turn",   UP, "cas_turn", UP),
     ("xturn_out",     "turn",      "VSS",    DOWN, "out_s",  UP, "turn", UP),
-    ("xturn_out_cas", "turn_cas",  "out_s",  UP,   "N",      UP, "cas_n", UP),
-    ("xbias_n",       "bias_n",    "VSS",    DOWN, "IBN",    UP, "IBN",  UP),
-    ("xbias_sink",    "bias_sink", "VSS",    DOWN, "cas_p",  UP, "IBN",  UP),
-    ("xbias_cas_n",   "bias_cas_n", "VSS",   DOWN, "cas_n",  UP, "cas_n", UP),
+    ("xturn_out_cas", "turn_cas",  "out_s",  UP,   "N",      UP, "cas_turn", UP),
     ("xzero",         "res_zero",  "N",      UP,   "cap_n",  UP),
     ("xcap_n",        "cap_n",     "cap_n",  UP,   "VSS",    DOWN),
-]}
+] + drop_units()}
+
+# The bias copies sit beside the ladder, every terminal below the row.
+BIAS_SINKS = [
+    ("xbias_n",     "bias_n", "VSS", DOWN, "IBN",     DOWN, "IBN", DOWN),
+    ("xsink_feed",  "sink",   "VSS", DOWN, "pbias",   DOWN, "IBN", DOWN),
+    ("xsink_pos",   "sink",   "VSS", DOWN, "cas_pos", DOWN, "IBN", DOWN),
+    ("xsink_neg",   "sink",   "VSS", DOWN, "cas_neg", DOWN, "IBN", DOWN),
+    ("xsink_turn",  "sink",   "VSS", DOWN, "turn",    DOWN, "IBN", DOWN),
+]
 
 # Channels list their tracks from the bottom. A tuple shares one track among
 # local nets that never overlap; "ptap" and "ntap" are tie strips.
@@ -201,7 +233,8 @@ SEGMENTS = tuple(f"seg_{side}{bit}" for bit in range(4) for side in "pn")
 
 
 STACK = [
-    ["ptap", "VCN", "tap_n2", "tap_n1", "tap_p1", "tap_p2", "VCP", ladder_local(0)],
+    ["ptap", "VSS", "IBN", "pbias", "cas_pos", "cas_neg", "turn",
+     "VCN", "tap_n2", "tap_n1", "tap_p1", "tap_p2", "VCP", ladder_local(0)],
     ladder_row(),
     [ladder_local(1), "tap_n0", "tap_p0", "tap_n2", "tap_n1", "tap_p1", "tap_p2",
      "VCN", "VCP", SEGMENTS, "VS", "ptap"],
@@ -210,9 +243,10 @@ STACK = [
     squarer_rows()[0],
     [tuple(f"deg_{unit}" for unit in SQUARER_ORDER)],
     squarer_rows()[1],
-    ["sum_p", "sum_n", "GA", "GB", "VCP", "VCN", "ptap", "VSS"],
+    ["sum_p", "sum_n", "GA", "GB", "VCP", "VCN", "ptap", "VSS", drop_local(1)],
     TURN_ROW,
-    ["turn_s", "out_s", "IBN", "turn", "N", "cap_n", "cas_p", "cas_n", "sum_p", "sum_n", "VDD"],
+    ["turn_s", "out_s", drop_local(0), "turn", "N", "cap_n", "cas_turn", "cas_pos", "cas_neg",
+     "sum_p", "sum_n", "pbias", "VDD"],
     mirror_rows()[0],
     ["VDD", "ntap", "pos_in", "pos_out", "neg_in", "neg_out"],
     mirror_rows()[1],
@@ -385,7 +419,7 @@ def place_row(drawing, row, y):
         drawing.placements.append({"name": entry[0], "row": row["name"], "type": entry[1],
                                    "box": db.DBox(left, bottom, left + width, bottom + height)})
         terminals.extend(found)
-        x = left + width + DEVICE_GAP
+        x = left + width + (DROP_GAP if entry[1] == "res_drop" else DEVICE_GAP)
 
     if mos_boxes:
         region = db.DBox()

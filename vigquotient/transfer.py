@@ -56,13 +56,35 @@ def transfer():
 # ----------------------------------------------------------------------------
 # Saturation of the core mirrors
 # ----------------------------------------------------------------------------
-# V_DS - V_dsat of every core mirror and cascode device at the four corners
-# of the input range. The extraction renames the devices but leaves the DC
-# levels as drawn (capacitance only), so this run takes the core's schematic
-# in place of its extracted netlist.
+# V_DS - V_dsat of every core mirror, cascode and cascode bias device at the
+# four corners of the input range. The extraction renames the devices but
+# leaves the DC levels as drawn (capacitance only), so this run takes the
+# core's schematic in place of its extracted netlist.
 MIRROR_DEVICES = ["xpos_in", "xpos_in_cas", "xpos_out", "xpos_out_cas", "xneg_in", "xneg_in_cas", "xneg_out",
                   "xneg_out_cas", "xturn_in", "xturn_in_cas", "xturn_out", "xturn_out_cas"]
+BIAS_DEVICES = ["xbias_n", "xsink_feed", "xbias_p", "xsource_pos", "xsink_pos", "xsource_neg", "xsink_neg",
+                "xsource_turn", "xsink_turn"]
+SATURATION_DEVICES = MIRROR_DEVICES + BIAS_DEVICES
 RANGE_CORNERS = [(0.3, -0.3), (0.3, 0.3), (0.8, -0.3), (0.8, 0.3)]
+
+
+def device_kinds(schematic, devices):
+    """{device: "pmos" or "nmos"} from the instance lines of a schematic."""
+    kinds = {}
+    for line in schematic.splitlines():
+        fields = line.split()
+        if fields and fields[0] in devices:
+            model = [field for field in fields[1:] if "=" not in field][-1]
+            found = re.fullmatch(r"sg13_hv_(pmos|nmos)", model)
+            if not found:
+                raise MeasureError(f"{fields[0]} is a {model}, not an HV MOS")
+            if fields[0] in kinds:
+                raise MeasureError(f"the schematic holds {fields[0]} twice")
+            kinds[fields[0]] = found[1]
+    missing = [device for device in devices if device not in kinds]
+    if missing:
+        raise MeasureError(f"the schematic has no {', '.join(missing)}")
+    return kinds
 
 
 def schematic_core(netlist):
@@ -80,12 +102,13 @@ def schematic_core(netlist):
 SATURATION_STEP = 4e-6
 
 
-def saturation_body(devices, points, largest):
+def saturation_body(devices, points, largest, kinds=None):
     """Control sources and lines that step through the points and echo V_DS and V_dsat of each device."""
+    if kinds is None:
+        kinds = device_kinds((spice.ROOT / "circuits/vq_core.sp").read_text(), devices)
     divisors = staircase([divisor for divisor, _ in points], step=SATURATION_STEP)
     dividends = staircase([dividend for _, dividend in points], step=SATURATION_STEP)
-    probes = [f"@n.xdut.xcore.{device}.nsg13_hv_{'pmos' if device.startswith(('xpos', 'xneg')) else 'nmos'}"
-              for device in devices]
+    probes = [f"@n.xdut.xcore.{device}.nsg13_hv_{kinds[device]}" for device in devices]
     stop = POWER_UP + len(points) * SATURATION_STEP
     lines = [f"vcontrol_vb control_vb 0 {divisors}", f"vcontrol_vc control_vc 0 {dividends}", ".control",
              "save " + " ".join(f"{probe}[vds] {probe}[vdss]" for probe in probes),
@@ -121,12 +144,12 @@ def saturation_margins(header, netlist, folder, code):
     netlist = schematic_core(netlist)
     static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc"])
     log = run_with_steps(lambda largest: spice.divider_deck("core mirror saturation", header, netlist, levels(code=code),
-                                                            saturation_body(MIRROR_DEVICES, RANGE_CORNERS, largest),
+                                                            saturation_body(SATURATION_DEVICES, RANGE_CORNERS, largest),
                                                             static=static), folder, "saturation")
     rows = spice.points(log, "saturation", 5)
-    if len(rows) != len(MIRROR_DEVICES) * len(RANGE_CORNERS):
-        raise MeasureError(f"{len(rows)} saturation rows, not {len(MIRROR_DEVICES) * len(RANGE_CORNERS)}")
-    return worst_margins(rows, MIRROR_DEVICES)
+    if len(rows) != len(SATURATION_DEVICES) * len(RANGE_CORNERS):
+        raise MeasureError(f"{len(rows)} saturation rows, not {len(SATURATION_DEVICES) * len(RANGE_CORNERS)}")
+    return worst_margins(rows, SATURATION_DEVICES)
 
 
 if __name__ == "__main__":
