@@ -114,7 +114,7 @@ xsource_turn cas_turn pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
 xsink_turn   turn     IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
 
 * drop chains
-* About 0.26 MOhm (PMOS mirrors) and 0.22 MOhm (turn-around). Above a few
+* About 0.21 MOhm (PMOS mirrors) and 0.17 MOhm (turn-around). Above a few
 * MHz the cascode gates are held by their own capacitance, which costs each
 * mirror a few percent of gain there. A bypass capacitor across each chain
 * kept that gain but cost the divider loop 3 degrees of phase margin.
@@ -127,9 +127,7 @@ xdrop_pos_6   drop_pos_5   drop_pos_6   VSS rppd w=0.5u l=43u
 xdrop_pos_7   drop_pos_6   drop_pos_7   VSS rppd w=0.5u l=43u
 xdrop_pos_8   drop_pos_7   drop_pos_8   VSS rppd w=0.5u l=43u
 xdrop_pos_9   drop_pos_8   drop_pos_9   VSS rppd w=0.5u l=43u
-xdrop_pos_10  drop_pos_9   drop_pos_10  VSS rppd w=0.5u l=43u
-xdrop_pos_11  drop_pos_10  drop_pos_11  VSS rppd w=0.5u l=43u
-xdrop_pos_12  drop_pos_11  cas_pos      VSS rppd w=0.5u l=43u
+xdrop_pos_10  drop_pos_9   cas_pos      VSS rppd w=0.5u l=43u
 
 xdrop_neg_1   sum_n        drop_neg_1   VSS rppd w=0.5u l=43u
 xdrop_neg_2   drop_neg_1   drop_neg_2   VSS rppd w=0.5u l=43u
@@ -140,20 +138,16 @@ xdrop_neg_6   drop_neg_5   drop_neg_6   VSS rppd w=0.5u l=43u
 xdrop_neg_7   drop_neg_6   drop_neg_7   VSS rppd w=0.5u l=43u
 xdrop_neg_8   drop_neg_7   drop_neg_8   VSS rppd w=0.5u l=43u
 xdrop_neg_9   drop_neg_8   drop_neg_9   VSS rppd w=0.5u l=43u
-xdrop_neg_10  drop_neg_9   drop_neg_10  VSS rppd w=0.5u l=43u
-xdrop_neg_11  drop_neg_10  drop_neg_11  VSS rppd w=0.5u l=43u
-xdrop_neg_12  drop_neg_11  cas_neg      VSS rppd w=0.5u l=43u
+xdrop_neg_10  drop_neg_9   cas_neg      VSS rppd w=0.5u l=43u
 
-xdrop_turn_1  cas_turn     drop_turn_1  VSS rppd w=0.5u l=43u
+xdrop_turn_1  turn         drop_turn_1  VSS rppd w=0.5u l=43u
 xdrop_turn_2  drop_turn_1  drop_turn_2  VSS rppd w=0.5u l=43u
 xdrop_turn_3  drop_turn_2  drop_turn_3  VSS rppd w=0.5u l=43u
 xdrop_turn_4  drop_turn_3  drop_turn_4  VSS rppd w=0.5u l=43u
 xdrop_turn_5  drop_turn_4  drop_turn_5  VSS rppd w=0.5u l=43u
 xdrop_turn_6  drop_turn_5  drop_turn_6  VSS rppd w=0.5u l=43u
 xdrop_turn_7  drop_turn_6  drop_turn_7  VSS rppd w=0.5u l=43u
-xdrop_turn_8  drop_turn_7  drop_turn_8  VSS rppd w=0.5u l=43u
-xdrop_turn_9  drop_turn_8  drop_turn_9  VSS rppd w=0.5u l=43u
-xdrop_turn_10 drop_turn_9  turn         VSS rppd w=0.5u l=43u
+xdrop_turn_8  drop_turn_7  cas_turn     VSS rppd w=0.5u l=43u
 
 * ----------------------------------------------------------------------------
 * PMOS mirror of the (A, C+) sum into N
@@ -161,17 +155,17 @@ xdrop_turn_10 drop_turn_9  turn         VSS rppd w=0.5u l=43u
 * L = 4u and about 0.35 V of overdrive at 10 uA hold each copy near 0.4%
 * (1 sigma) at V_B = 0.5 V.
 xpos_in      pos_in  sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
-xpos_in_cas  sum_p   cas_pos pos_in VDD sg13_hv_pmos w=16u l=1u
+xpos_in_cas  sum_p   cas_pos pos_in VDD sg13_hv_pmos w=16u l=0.5u
 xpos_out     pos_out sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
-xpos_out_cas N       cas_pos pos_out VDD sg13_hv_pmos w=16u l=1u
+xpos_out_cas N       cas_pos pos_out VDD sg13_hv_pmos w=16u l=0.5u
 
 * ----------------------------------------------------------------------------
 * PMOS mirror of the (B, C-) sum into the turn-around
 * ----------------------------------------------------------------------------
 xneg_in      neg_in  sum_n VDD  VDD  sg13_hv_pmos w=16u l=4u
-xneg_in_cas  sum_n   cas_neg neg_in VDD sg13_hv_pmos w=16u l=1u
+xneg_in_cas  sum_n   cas_neg neg_in VDD sg13_hv_pmos w=16u l=0.5u
 xneg_out     neg_out sum_n VDD  VDD  sg13_hv_pmos w=16u l=4u
-xneg_out_cas turn    cas_neg neg_out VDD sg13_hv_pmos w=16u l=1u
+xneg_out_cas turn    cas_neg neg_out VDD sg13_hv_pmos w=16u l=0.5u
 
 * ----------------------------------------------------------------------------
 * NMOS turn-around, subtracts at N
@@ -179,9 +173,9 @@ xneg_out_cas turn    cas_neg neg_out VDD sg13_hv_pmos w=16u l=1u
 * W/L = 0.5 runs about 0.65 V of overdrive at 10 uA. Near weak inversion
 * (8u/2u) the pair's threshold mismatch alone gave 3.7 mV of output sigma.
 xturn_in     turn_s  turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
-xturn_in_cas turn    cas_turn turn_s VSS sg13_hv_nmos w=8u l=1u
+xturn_in_cas turn    cas_turn turn_s VSS sg13_hv_nmos w=8u l=0.5u
 xturn_out    out_s   turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
-xturn_out_cas N      cas_turn out_s VSS sg13_hv_nmos w=8u  l=1u
+xturn_out_cas N      cas_turn out_s VSS sg13_hv_nmos w=8u  l=0.5u
 
 * ----------------------------------------------------------------------------
 * Loop capacitance at N

@@ -31,9 +31,9 @@ SIZES = {
     "source":     ("pmosHV",   4.0,    10.0,   1),
     "res_drop":   ("rppd",     0.5,    43.0,   1),
     "mirror":     ("pmosHV",   16.0,   4.0,    2),
-    "cascode":    ("pmosHV",   16.0,   1.0,    2),
+    "cascode":    ("pmosHV",   16.0,   0.5,    2),
     "turn":       ("nmosHV",   4.0,    8.0,    1),
-    "turn_cas":   ("nmosHV",   8.0,    1.0,    1),
+    "turn_cas":   ("nmosHV",   8.0,    0.5,    1),
     "cap_n":      ("cmim",     33.0,   33.0,   1),
     "res_zero":   ("rppd",     1.0,    13.0,   1),
 }
@@ -188,10 +188,10 @@ def mirror_rows():
 
 
 # Each drop chain starts and ends above the row, its units meeting in turn
-# below and above it.
-DROP_CHAINS = [("drop_pos", "sum_p", "cas_pos", 12),
-               ("drop_neg", "sum_n", "cas_neg", 12),
-               ("drop_turn", "cas_turn", "turn", 10)]
+# below and above it, and its sink follows it.
+DROP_CHAINS = [("drop_turn", "turn", "cas_turn", 8),
+               ("drop_pos", "sum_p", "cas_pos", 10),
+               ("drop_neg", "sum_n", "cas_neg", 10)]
 
 
 def drop_units():
@@ -201,6 +201,8 @@ def drop_units():
         for index in range(count):
             top, bottom = (nodes[index], nodes[index + 1]) if index % 2 == 0 else (nodes[index + 1], nodes[index])
             entries.append((f"x{name}_{index + 1}", "res_drop", top, UP, bottom, DOWN))
+        if name != "drop_turn":
+            entries.append((f"xsink_{name[5:]}", "sink", last, UP, "VSS", DOWN, "IBN", UP))
     return entries
 
 
@@ -214,17 +216,19 @@ TURN_ROW = {"name": "turn", "offset": 2.0, "entries": [
     ("xturn_in_cas",  "turn_cas",  "turn_s", UP,   "turn",   UP, "cas_turn", UP),
     ("xturn_out",     "turn",      "VSS",    DOWN, "out_s",  UP, "turn", UP),
     ("xturn_out_cas", "turn_cas",  "out_s",  UP,   "N",      UP, "cas_turn", UP),
+    ("xsink_turn",    "sink",      "turn",   UP,   "VSS",    DOWN, "IBN", UP),
+] + drop_units() + [
     ("xzero",         "res_zero",  "N",      UP,   "cap_n",  UP),
     ("xcap_n",        "cap_n",     "cap_n",  UP,   "VSS",    DOWN),
-] + drop_units()}
+]}
 
-# The bias copies sit beside the ladder, every terminal below the row.
+# The reference and the PMOS copies' feed sit beside the ladder, every
+# terminal below the row. The sinks stay beside the nodes they drain: a
+# trunk of a cascode gate node down here cost the slow corner 3% of its
+# bandwidth.
 BIAS_SINKS = [
     ("xbias_n",     "bias_n", "VSS", DOWN, "IBN",     DOWN, "IBN", DOWN),
     ("xsink_feed",  "sink",   "VSS", DOWN, "pbias",   DOWN, "IBN", DOWN),
-    ("xsink_pos",   "sink",   "VSS", DOWN, "cas_pos", DOWN, "IBN", DOWN),
-    ("xsink_neg",   "sink",   "VSS", DOWN, "cas_neg", DOWN, "IBN", DOWN),
-    ("xsink_turn",  "sink",   "VSS", DOWN, "turn",    DOWN, "IBN", DOWN),
 ]
 
 # Channels list their tracks from the bottom. A tuple shares one track among
@@ -233,7 +237,7 @@ SEGMENTS = tuple(f"seg_{side}{bit}" for bit in range(4) for side in "pn")
 
 
 STACK = [
-    ["ptap", "VSS", "IBN", "pbias", "cas_pos", "cas_neg", "turn",
+    ["ptap", "VSS", "IBN", "pbias",
      "VCN", "tap_n2", "tap_n1", "tap_p1", "tap_p2", "VCP", ladder_local(0)],
     ladder_row(),
     [ladder_local(1), "tap_n0", "tap_p0", "tap_n2", "tap_n1", "tap_p1", "tap_p2",
@@ -245,7 +249,7 @@ STACK = [
     squarer_rows()[1],
     ["sum_p", "sum_n", "GA", "GB", "VCP", "VCN", "ptap", "VSS", drop_local(1)],
     TURN_ROW,
-    ["turn_s", "out_s", drop_local(0), "turn", "N", "cap_n", "cas_turn", "cas_pos", "cas_neg",
+    ["turn_s", "out_s", "IBN", drop_local(0), "cas_turn", "turn", "N", "cap_n", "cas_pos", "cas_neg",
      "sum_p", "sum_n", "pbias", "VDD"],
     mirror_rows()[0],
     ["VDD", "ntap", "pos_in", "pos_out", "neg_in", "neg_out"],
