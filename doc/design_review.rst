@@ -528,3 +528,120 @@ test or run that now covers each.
        too, and is open after three tries (design notes 2.24).
      - pool bench (pool_phase_margin); transfer bench print;
        ``signoff/pending`` (cascode_saturation)
+
+9. Review of the loop repair
+============================
+
+The divider after the loop repair was read as netlists and run again with
+its core drawn and extracted, at the code that the trim search picks. The
+divider loop, read by double injection at a second break between N and the
+gates of pools A and B, agreed with the loop bench. The table gives the two
+findings and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V6
+     - The flipped voltage follower at VS is a loop of its own that no row
+       measured. Broken at the sink's gate and read by double injection it
+       had 26.7 to 29.9 degrees, and a 2 uA step out of VS rang for three
+       cycles near 100 MHz. A single voltage injection at that break read
+       53 to 59 degrees.
+     - serious
+     - A series rppd and MIM damper (1.2 kOhm, 8 pF) from VS to VSS lifts
+       the pole of VS's own capacitance and lowers the follower's crossing,
+       while the loop gain still sets VS's impedance below 5 MHz (design
+       notes 2.28). Capacitance at the sink's gate and a larger follower
+       current were measured and rejected.
+     - follower bench by double injection at the sink's gate, at the four
+       corners of the input range, every corner and both temperature ends
+       (follower_phase_margin, follower_gain_margin), with VS's impedance
+       at 1 and 2 MHz printed; step and bandwidth benches;
+       ``tests/test_follower.py``
+   * - V7
+     - The offset row read 3.19 to 3.23 mV from 30 fixed-seed samples,
+       whose one-sided 95% upper bound of 4.13 mV lies above the 4 mV
+       limit, and the core's 2 mV share read 2.05 to 2.16 mV from 30
+       samples where 300 read 1.70 mV.
+     - minor
+     - Larger pool pairs (12u/3u), paid for by the tail bias that follows K
+       (design notes 2.29). ``make mismatch`` runs 200 fixed-seed samples
+       of the divider and of the core at each corner outside CI and
+       records each sigma with its bound. The core's share row takes 200
+       samples, whose sigma spreads by about 5%.
+     - offset bench (offset_sigma); ``make mismatch`` and its record in the
+       datasheet; core bench (core_offset_sigma_share, 200 samples);
+       ``tests/test_mismatch.py``
+
+10. Review of the bias plan
+===========================
+
+A fresh reviewer read the specification and the plan with its section on a
+bias that follows the squarers and on the local loops, by hand estimates
+from the plan, the design notes and the netlists. The table gives its four
+findings and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - The pool's NMOS cascode and fold-source levels are rppd drops fed
+       from IBN. With the tails on a current that follows K the drops grow
+       by about 0.2 V at ff, -40 C while the overdrives stay fixed, so the
+       output cascode runs short at 3.0 V and the sinks reach triode at
+       ss, 125 C.
+     - serious
+     - The tails of pools A and B take I_K through a TAIL pin of their own;
+       both level shifts stay on the fixed 15 uA at IBN, and the fold
+       sources follow the tail current through a replica (design notes
+       2.29). The tail cascodes of pools A and B still run in triode by up
+       to 126 mV at slow_cold, -40 C, as they did by 109 mV with the fixed
+       bias; the pool's own error stays the pending pool_gain item.
+     - pool bench, driven by the real vq_vtref and vq_kbias, with every
+       device's V_DS - V_dsat at both temperature ends (pool_phase_margin);
+       the crossing ff, -40 C, 3.0 V once outside CI (61.5 degrees,
+       -0.54 mV, design notes 2.29)
+   * - B2
+     - I_K raises only the pools' poles, by about 1.18 at ff, -40 C. Spent
+       on the bandwidth alone it leaves about 48 degrees against the 50
+       degree aim, and the slow end's bandwidth is also set by the
+       turn-around pole, which no bias moves. The plan counted the core's
+       cascode bias among the currents that set poles.
+     - serious
+     - The room went to the offset first (pool pairs 12u/3u). The core's
+       cascodes take their bias from each mirror's own branch, a fixed drop
+       from the mirror's own gate, for saturation alone (design notes
+       2.30). C_N stays 1.7 pF, and the slow end stays near 2.1 MHz, short
+       of the 2.5 MHz aim.
+     - loop bench at the fast end, bandwidth bench at the slow end, offset
+       bench; transfer bench (core_saturation)
+   * - B3
+     - The supply row names no mode, and multiply mode takes V_B = 0.8 V.
+       Pools C and D at pool X's current would leave 7 uA of the 0.65 mA.
+     - serious
+     - The plan holds the supply row in every mode that takes V_B, with
+       pools C and D at a fraction of pool X's current. The divide supply
+       current with I_K and the core's drop currents in place is printed
+       by the supply bench. The modes are not built yet.
+     - supply bench (supply_current)
+   * - B4
+     - A replica gate at a fraction of V_R needs a tap on the VCMC sense
+       or an adder biased from I_K itself, which gives I_K a state at
+       zero.
+     - minor
+     - I_K's unit has its gate on VCMC itself, held by the V_C pins, so it
+       runs at V_R plus the threshold offset and has no state at zero.
+     - startup bench at every corner, both temperature ends, V_B of 0.3
+       and 0.8 V, VDDD ramped and held at 0 V (startup)

@@ -15,8 +15,9 @@ def vtref():
     broken = add_before_ends(broken, "vq_vtref", "vloop_inject shunt_gate amp_b dc 0 ac 1")
 
     # One power-up at V_B = 0.5 V; the loop's two points are walked to from
-    # there. The series source has no dc value, so the broken netlist also
-    # serves the threshold error.
+    # there. The threshold error keeps a power-up of the whole netlist: from
+    # the broken netlist's nodeset its operating point failed at slow_cold,
+    # 125 C.
     start = (0.5, 0.0, code, 0.0)
     powered = power_up_nodeset(header, broken, folder, "vtref_power_up", levels(code=code))
     margins = []
@@ -26,7 +27,7 @@ def vtref():
         margin, _ = loop_gain(header, broken, folder, None, "xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate",
                               f"vtref_loop_{divisor}.txt", levels(vb=divisor, code=code), moved)
         margins.append(margin)
-    error = threshold_error(header, broken, folder, code, powered)
+    error = threshold_error(header, netlist, folder, code)
     print(f"trim_code = {code}")
     print(f"pm_deg = {min(margins):.3f}")
     print(f"pm_low_vb_deg = {margins[0]:.3f}")
@@ -57,9 +58,10 @@ wrdata replica.txt current
 """
 
 
-def threshold_error(header, netlist, folder, code, nodeset):
+def threshold_error(header, netlist, folder, code):
     """VTG less the gate voltage at a replica squarer's extrapolated threshold, with its source at VS."""
     parameters = levels(code=code)
+    nodeset = power_up_nodeset(header, netlist, folder, "threshold_power_up", parameters)
     deck = spice.divider_deck("threshold error", header, netlist, parameters, nodeset + REPLICA_BODY, static=STEADY)
     log = spice.run(deck, folder, "threshold")
     (gate, source), = spice.points(log, "reference_point", 2)
