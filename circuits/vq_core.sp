@@ -99,18 +99,18 @@ xswitch_n3   seg_n3 TRIM3 VS     VSS sg13_hv_nmos w=1u l=0.5u
 * triode (design notes, Saturation of the core mirrors).
 xbias_n      IBN    IBN    VSS VSS  sg13_hv_nmos w=2u  l=4u
 xsink_feed   pbias  IBN    VSS VSS  sg13_hv_nmos w=2u  l=20u
-xbias_p      pbias  pbias  VDD VDD  sg13_hv_pmos w=4u  l=10u
+xbias_p      pbias  pbias  VDD VDD  sg13_hv_pmos w=4u  l=20u
 
 * drop currents
 * A PMOS copy puts each 2 uA into the mirror's gate node and an NMOS copy
 * takes it out of the cascode node, so the mirror devices carry none of it.
 * Carried by the mirrors it raised their gm and the core's offset sigma by
 * about a fifth. The long copies keep each pair's share near 0.1 mV.
-xsource_pos  sum_p    pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
+xsource_pos  sum_p    pbias VDD VDD  sg13_hv_pmos w=4u  l=20u
 xsink_pos    cas_pos  IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
-xsource_neg  sum_n    pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
+xsource_neg  sum_n    pbias VDD VDD  sg13_hv_pmos w=4u  l=20u
 xsink_neg    cas_neg  IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
-xsource_turn cas_turn pbias VDD VDD  sg13_hv_pmos w=4u  l=10u
+xsource_turn cas_turn pbias VDD VDD  sg13_hv_pmos w=4u  l=20u
 xsink_turn   turn     IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
 
 * drop chains
