@@ -105,7 +105,7 @@ xbias_p      pbias  pbias  VDD VDD  sg13_hv_pmos w=4u  l=20u
 * A PMOS copy puts each 2 uA into the mirror's gate node and an NMOS copy
 * takes it out of the cascode node, so the mirror devices carry none of it.
 * Carried by the mirrors it raised their gm and the core's offset sigma by
-* about a fifth. The long copies keep each pair's share near 0.1 mV.
+* about a fifth. The long copies hold the share of all of them near 0.35 mV.
 xsource_pos  sum_p    pbias VDD VDD  sg13_hv_pmos w=4u  l=20u
 xsink_pos    cas_pos  IBN   VSS VSS  sg13_hv_nmos w=2u  l=20u
 xsource_neg  sum_n    pbias VDD VDD  sg13_hv_pmos w=4u  l=20u
@@ -153,7 +153,8 @@ xdrop_turn_8  drop_turn_7  cas_turn     VSS rppd w=0.5u l=43u
 * PMOS mirror of the (A, C+) sum into N
 * ----------------------------------------------------------------------------
 * L = 4u and about 0.35 V of overdrive at 10 uA hold each copy near 0.4%
-* (1 sigma) at V_B = 0.5 V.
+* (1 sigma) at V_B = 0.5 V. The cascodes are 0.5 um long because the drop
+* chain hangs their gate charge on the mirror's gate node.
 xpos_in      pos_in  sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
 xpos_in_cas  sum_p   cas_pos pos_in VDD sg13_hv_pmos w=16u l=0.5u
 xpos_out     pos_out sum_p VDD  VDD  sg13_hv_pmos w=16u l=4u
@@ -172,6 +173,7 @@ xneg_out_cas turn    cas_neg neg_out VDD sg13_hv_pmos w=16u l=0.5u
 * ----------------------------------------------------------------------------
 * W/L = 0.5 runs about 0.65 V of overdrive at 10 uA. Near weak inversion
 * (8u/2u) the pair's threshold mismatch alone gave 3.7 mV of output sigma.
+* Short cascodes, as in the PMOS mirrors.
 xturn_in     turn_s  turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u
 xturn_in_cas turn    cas_turn turn_s VSS sg13_hv_nmos w=8u l=0.5u
 xturn_out    out_s   turn  VSS  VSS  sg13_hv_nmos w=4u  l=8u

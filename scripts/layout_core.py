@@ -117,7 +117,7 @@ def ladder_row():
         low, high = LADDER_NODES[unit - 1], LADDER_NODES[unit]
         top, bottom = (high, low) if unit % 2 else (low, high)
         entries.append((f"xladder_{unit}", "ladder", top, UP, bottom, DOWN))
-    return {"name": "ladder", "entries": entries, "offset": LADDER_OFFSET, "tail": BIAS_SINKS}
+    return {"name": "ladder", "entries": entries, "offset": LADDER_OFFSET, "tail": LADDER_TAIL}
 
 
 def ladder_local(parity):
@@ -188,7 +188,9 @@ def mirror_rows():
 
 
 # Each drop chain starts and ends above the row, its units meeting in turn
-# below and above it, and its sink follows it.
+# below and above it. A PMOS mirror's sink drains the chain's last node and
+# follows the chain; the turn-around's drains the first and sits beside the
+# turn-around.
 DROP_CHAINS = [("drop_turn", "turn", "cas_turn", 8),
                ("drop_pos", "sum_p", "cas_pos", 10),
                ("drop_neg", "sum_n", "cas_neg", 10)]
@@ -223,10 +225,10 @@ TURN_ROW = {"name": "turn", "offset": 2.0, "entries": [
 ]}
 
 # The reference and the PMOS copies' feed sit beside the ladder, every
-# terminal below the row. The sinks stay beside the nodes they drain: a
-# trunk of a cascode gate node down here cost the slow corner 3% of its
-# bandwidth.
-BIAS_SINKS = [
+# terminal below the row. The drop sinks stay beside the nodes they drain,
+# since a trunk of a cascode gate node down to here cost the slow corner 3%
+# of its bandwidth.
+LADDER_TAIL = [
     ("xbias_n",     "bias_n", "VSS", DOWN, "IBN",     DOWN, "IBN", DOWN),
     ("xsink_feed",  "sink",   "VSS", DOWN, "pbias",   DOWN, "IBN", DOWN),
 ]

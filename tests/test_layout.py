@@ -183,3 +183,39 @@ def test_no_channel_on_vc_is_longer_than_the_squarers():
     driven = [fields[0] for fields in lines if fields[5:6] == ["sg13_hv_nmos"] and fields[2] in nodes]
     assert len(driven) == 12
     assert max(length[name] for name in driven) <= length["xdividend_p1"]
+
+
+# ----------------------------------------------------------------------------
+# Cascode bias
+# ----------------------------------------------------------------------------
+def chain_units(lines, name):
+    """Unit count of a schematic's drop chain, walked from its first node to its last."""
+    units = [fields for fields in lines if fields[0].startswith(f"x{name}_")]
+    nodes = {fields[1] for fields in units} | {fields[2] for fields in units}
+    ends = [node for node in nodes if sum(node in fields[1:3] for fields in units) == 1]
+    if len(ends) != 2 or len(nodes) != len(units) + 1:
+        raise ValueError(f"{name} is no single chain")
+    return len(units), set(ends)
+
+
+def test_drop_chains_match_the_schematic(drawn):
+    drawing, _ = drawn
+    lines = schematic_lines(SCHEMATIC.read_text())
+    for name, first, last, count in layout_core.DROP_CHAINS:
+        assert chain_units(lines, name) == (count, {first, last})
+        drawn_units = [p for p in drawing.placements if p["name"].startswith(f"x{name}_")]
+        assert len(drawn_units) == count and {p["row"] for p in drawn_units} == {"turn"}
+
+
+def test_chain_units_refuse_a_broken_chain():
+    good = [["xdrop_a_1", "top", "mid", "VSS"], ["xdrop_a_2", "mid", "end", "VSS"]]
+    assert chain_units(good, "drop_a") == (2, {"top", "end"})
+    with pytest.raises(ValueError):
+        chain_units([good[0], ["xdrop_a_2", "other", "end", "VSS"]], "drop_a")
+
+
+def test_drop_sinks_sit_beside_the_nodes_they_drain(drawn):
+    drawing, _ = drawn
+    for sink in ("xsink_pos", "xsink_neg", "xsink_turn"):
+        assert placement(drawing, sink)["row"] == "turn"
+    assert placement(drawing, "xsink_feed")["row"] == "ladder"
