@@ -557,10 +557,10 @@ in ``signoff/pending`` (cascode_saturation). Try 3 widened the turn-around's
 window at fast_hot from 36 to 134 mV, but a bias at a fixed current moves
 the wrong way over temperature. A bias current that follows K, taken from a
 replica squarer without loading VS with a current that moves with V_C, is the
-next step. Every row is met with the cascodes as they are. In the
-clean-clone CI run at 648d926 the print read the turn-around at -106 to
--155 mV at -40 C and the diode-side cascodes at -99 to -157 mV at 125 C,
-over the three corners.
+next step. In the clean-clone CI run at 648d926 the print read the
+turn-around at -106 to -155 mV at -40 C and the diode-side cascodes at -99
+to -157 mV at 125 C, over the three corners. Section 2.30 gives the bias
+that replaced it.
 
 2.25 Pool X into its real load
 ------------------------------
@@ -710,6 +710,55 @@ by 69 mV. Two bench faults were met: an ngspice variable inside a vector
 name needs braces (``{$pool}``), and a vector expression inside ``if`` is
 not substituted, so each minimum is taken with ``let`` first and starts at
 -1e30, which the post refuses.
+
+2.30 Cascode bias from each mirror's own gate
+---------------------------------------------
+
+Read from the input side at every corner and temperature end, the drop
+between a mirror's gate and its cascode's gate that keeps both devices
+saturated forms a band that hardly moves with the branch current (4 to
+28 uA). The fixed bias gave a drop that fell as the current rose, so one
+end of the range went into triode, and a drop that grows with the current,
+as in the usual self-biased cascode, fails too: at fast_hot, 125 C it would
+need a resistor of at least 107 kOhm and at most 52 kOhm at once. Each
+cascode gate now sits a fixed drop from its own mirror's gate, 2 uA through
+a chain of rppd units (about 206 kOhm on the PMOS mirrors and 165 kOhm on
+the turn-around), 0.41 to 0.58 V and 0.33 to 0.49 V over the corners. A
+PMOS copy feeds each 2 uA into the mirror's gate node and an NMOS copy
+takes it out at the cascode node, so the mirror devices carry none of it.
+The cascodes are 0.5 um long, which halves the gate load that the chains
+put on the mirror gates. rppd, because rhigh moves by 2.4 times over the
+corners and temperature.
+
+The transfer bench's print now covers the 12 mirror and cascode devices
+and the 9 bias copies, and its worst is the row core_saturation. It reads
+148.2 to 244.2 mV over the three corners and three temperatures (worst
+xneg_in_cas at fast_hot, 125 C), where the fixed bias read down to
+-157 mV. Three tries failed first.
+
+=====  ==============================================================  ====================================
+Try    Design                                                          Result
+=====  ==============================================================  ====================================
+1      drop currents drawn through the mirrors                         core offset share 1.65 to 2.02 mV
+                                                                       (200 samples), from the mirrors' gm
+2      MIM bypass across each chain (18 um square)                     55.9 against 59.3 degrees at the
+                                                                       fast corner on the schematic
+3      first drawing, every drop sink beside the ladder                72 fF on the turn-around node and
+                                                                       75 fF on each cascode gate; 1.993 MHz
+                                                                       extracted at slow_cold, 125 C
+=====  ==============================================================  ====================================
+
+The drawing places the chains and their sinks in the turn-around row, and
+the core grew from 142.9 by 200.0 um to 195.8 by 205.6 um. With the drop
+copies at 4u/20u the core's share reads 1.76 to 1.82 mV from 200 samples
+(1.67 mV at tt with the fixed bias, the same seeds), of which the bias
+copies give about 0.35 mV. The divider loop's worst phase margin moved from
+52.8 degrees at ff, -40 C to 51.6 degrees at ff, 125 C, V_B = 0.8 V, while
+the gain margin rose at every point (11.9 dB at ff, -40 C), and the
+bandwidth at slow_cold, 125 C from 2.12 to 2.08 MHz (``signoff sim``,
+core extracted). The chains hold each cascode gate by its own capacitance
+above a few MHz, which costs each mirror a few percent of gain there. The
+supply current fell by 13 uA.
 
 3. Crossings
 ============

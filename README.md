@@ -14,13 +14,17 @@ with their own rppd of about 4.2 kΩ) share one source node VS. The
 degeneration straightens the squarers' mobility bow. A threshold reference
 holds VTG 9 to 16 mV above the bare squarers' threshold over VS: its unit
 squarer is fed by a copy of a bare replica's current, so the feed tracks K.
-A flipped voltage follower holds VS near 150 Ω to beyond 2 MHz, so the
+A flipped voltage follower holds VS at 100 to 330 Ω up to 2 MHz, so the
 squarers' common current, which moves with V_C, leaves VS where the
-reference sets it. The dividend pair takes its gates from VCP and VCN, with overdrives
+reference sets it, and a 1.2 kΩ and 8 pF damper at VS gives the follower's
+own loop its margin. The dividend pair takes its gates from VCP and VCN, with overdrives
 V_R ± V_C/2 (V_R = VCM − VREF = 0.3 V), and sinks 2K·V_R·V_C. Three
 folded-cascode pool adders drive the divisor pair at VTG + V_B ∓ V_o, and it
-sinks −4K·V_B·V_o. Cascoded PMOS and NMOS mirrors sum both pairs at node N,
-whose only stable level is VCM + V_o, so V_o = V_R·V_C/(2V_B). K cancels
+sinks −4K·V_B·V_o. The tails of pools A and B, which lie inside the divider
+loop, run on I_K, the current of one more squarer unit on VCMC, so their
+poles follow K as the loop's crossover does. Cascoded PMOS and NMOS mirrors,
+each cascode gate a fixed drop from its own mirror's gate, sum both pairs at
+node N, whose only stable level is VCM + V_o, so V_o = V_R·V_C/(2V_B). K cancels
 between matched squarers. The gain trim adds four short segment pairs whose
 gates take 1/8, 1/4, 1/2 and all of V_C from a resistor ladder. C_N of
 1.7 pF with a 3.4 kΩ zero resistor sets the loop, whose margins are read by
@@ -40,12 +44,13 @@ common-centroid array and simulated extracted.
 
 | Block | File | Function |
 |---|---|---|
-| vq_core | `circuits/vq_core.sp`, `scripts/layout_core.py` | squaring pairs, cascoded mirrors, 4-bit gain trim with its tap ladder, C_N, drawn |
-| vq_vtref | `circuits/vq_vtref.sp` | replica-fed unit squarer, difference amplifier, VS follower, start-up boost |
+| vq_core | `circuits/vq_core.sp`, `scripts/layout_core.py` | squaring pairs, cascoded mirrors with their cascode bias by fixed drops, 4-bit gain trim with its tap ladder, C_N, drawn (195.8 by 205.6 µm) |
+| vq_vtref | `circuits/vq_vtref.sp` | replica-fed unit squarer, difference amplifier, VS follower with its damper, start-up boost |
 | vq_pool | `circuits/vq_pool.sp` | folded-cascode pool-circuit adder, three instances, output capacitor strapped on in pool X |
+| vq_kbias | `circuits/vq_kbias.sp` | unit squarer on VCMC and VS, mirrored into the tail reference of pools A and B |
 | vq_lift | `circuits/vq_lift.sp` | matched PMOS followers for pool X |
 | vq_buffer | `circuits/vq_buffer.sp` | two-stage Miller unity buffer into 2 pF |
-| vq_bias | `circuits/vq_bias.sp` | copies of IBIAS, 15 µA for pools A and B and 10 µA for the rest |
+| vq_bias | `circuits/vq_bias.sp` | copies of IBIAS, 15 µA level shifts for pools A and B and 10 µA for the rest |
 | vq_testmux | `circuits/vq_testmux.sp` | level shifters, T-switches, observe buffers into 50 pF |
 | vq_testreg | `logic/vq_testreg.sv` | serial register, synthesised to sg13g2_stdcell |
 | vigquotient | `circuits/vigquotient.sp` | top level, instances only |
