@@ -37,11 +37,11 @@ vtrim0      trim0 0    {vdd}
 
 xdut vcp vcn ga gb n vs trim3 trim2 trim1 trim0 ibn vdd 0 vq_core
 
-* Steps of 0.5 mV read the crossing as the 50 uV steps did, to 10 uV, since
+* Steps of 1 mV read the crossing as the 50 uV steps did, to 10 uV, since
 * i(vhold) is straight across one step.
 .control
 save i(vhold)
-dc vsweep -0.05 0.05 0.0005
+dc vsweep -0.05 0.05 0.001
 meas dc vo when i(vhold)=0
 let vo_mv = vo * 1000
 echo vo_mv = $&vo_mv

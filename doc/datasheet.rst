@@ -24,8 +24,13 @@ V_B ∓ V_o, sinks −4K·V_B·V_o. Their PMOS mirrors meet at node N, whose onl
 stable level is VCM + V_o. K cancels between matched squarers, so the scale
 rests on V_R = VCM − VREF. Each squarer carries its own rppd degeneration,
 which straightens the squarers' mobility bow. A flipped voltage follower
-holds VS near 150 Ω to beyond 2 MHz, so the squarers' common current, which
-moves with V_C, does not move their overdrives. The gain trim adds four
+holds VS at 100 to 330 Ω up to 2 MHz, so the squarers' common current, which
+moves with V_C, does not move their overdrives, and a 1.2 kΩ and 8 pF damper
+at VS gives the follower's own loop its margin. The tails of pools A and B
+run on I_K, the current of one more squarer unit on VCMC, so their poles
+follow K as the divider loop's crossover does. Each cascode of the core's
+mirrors is biased a fixed drop from its own mirror's gate, which keeps
+every mirror and cascode device saturated over the whole input range. The gain trim adds four
 short segment pairs whose gates take 1/8, 1/4, 1/2 and all of V_C from a
 resistor ladder across VCP and VCN. C_N of 1.7 pF with a 3.4 kΩ zero
 resistor sets the divider loop, and a two-stage Miller buffer copies N to
@@ -46,12 +51,13 @@ The blocks are listed below.
 ==========  ===================================================================
 Block       Function
 ==========  ===================================================================
-vq_core     squaring pairs, cascoded mirrors, 4-bit gain trim on a tap ladder, C_N (drawn)
-vq_vtref    replica-fed unit squarer, difference amplifier, VS follower, start-up
+vq_core     squaring pairs, cascoded mirrors biased from their own gates, 4-bit gain trim, C_N (drawn)
+vq_vtref    replica-fed unit squarer, difference amplifier, damped VS follower, start-up
 vq_pool     folded-cascode pool-circuit adder, three instances, output capacitor in pool X
+vq_kbias    unit squarer on VCMC and VS, the tail reference of pools A and B
 vq_lift     matched PMOS followers that lift VTG and VBN for pool X
 vq_buffer   two-stage Miller unity buffer into 2 pF
-vq_bias     copies of IBIAS, 15 µA for pools A and B, 10 µA for the rest
+vq_bias     copies of IBIAS, 15 µA level shifts for pools A and B, 10 µA for the rest
 vq_testmux  level shifters, T-switches, observe buffers
 vq_testreg  serial test register on sg13g2_stdcell
 ==========  ===================================================================
@@ -188,12 +194,12 @@ the GDS.
 
 The drawn core passes the kit's DRC and matches its schematic in LVS
 (``signoff run signoff/vq_core.toml`` in the run of section 4). Its own
-offset bench on the extracted core reads σ = 2.05 to 2.16 mV over the three
-corners from 30 fixed-seed samples, which passes the specification's 4 mV
-but misses the core's own 2 mV share of the budget, so that configuration
-ends open. 300 samples at tt read 1.70 mV (``signoff sim signoff/vq_core.toml
-core --corner tt --samples 300``), so the 30-sample draw reads about 25%
-high. The core measures 28589 µm².
+offset bench on the extracted core reads σ = 1.56 to 1.60 mV over the three
+corners from 30 fixed-seed samples against the specification's 4 mV, and
+1.76 to 1.82 mV from 200 samples against the core's own 2 mV share of the
+budget (``signoff run signoff/vq_core.toml`` before that run, commit
+1d5a4ab). The drop chains of the cascode bias sit in the turn-around row,
+and the core measures 195.8 by 205.6 µm (40262 µm²).
 
 8. Test mode
 ============
@@ -228,22 +234,15 @@ ramps with VDD or stays at 0 V, and the mux holds normal mode in both.
 9. Not met
 ==========
 
-Every row of the specification is built and met, and
-``signoff/vigquotient.toml`` ends in SIGNOFF PASS. The items that stay open
-are listed in ``signoff/pending`` and below.
+Every row of the specification is built and met, and both sign-off
+configurations end in SIGNOFF PASS. The one item that stays open is listed
+in ``signoff/pending`` and below.
 
 ==================  ====================================================================
 Item                Reason
 ==================  ====================================================================
 pool_gain           The pool bench reads the folded pool's own error OUT − IN − (P − M)
-                    at up to −1.65 mV at 125 C (fast_hot) against its 1 mV budget after
-                    three recorded designs. Inside the divider every row is met.
-cascode_saturation  The core's NMOS turn-around runs below saturation at −40 C and its
-                    diode-side cascodes at 125 C, by up to 157 mV (transfer bench).
-                    Three bias designs moved the miss to another corner or cost the
-                    divider loop 7° where K is highest. Every row is met with it.
-core offset share   The core's 30-sample offset σ reads 2.05 to 2.16 mV against its own
-                    2 mV share (a row of the project's own). 300 samples at tt read
-                    1.70 mV. Larger core mirrors would lower it but load the loop,
-                    whose gain margin is 10.3 dB at its worst.
+                    at up to −1.19 mV at 125 C (fast_hot, tails on I_K) against its
+                    1 mV budget after three recorded designs. Inside the divider every
+                    row is met.
 ==================  ====================================================================

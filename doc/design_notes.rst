@@ -604,9 +604,14 @@ as the clean-clone CI run with the transient staircase, in 153 CPU seconds
 for three points where that took 459 (``signoff sim ... transfer``, core
 extracted). The bandwidth bench powers up once at V_C = 0 and walks to its
 other three points the same way, and read 2.6546 to 4.8748 MHz at tt as
-before, in 44 CPU seconds a run where it took about 130. The core bench
-sweeps its balance in 0.5 mV steps in place of 50 uV, which read the same
-offset to 10 uV in four samples and costs a third.
+before, in 44 CPU seconds a run where it took about 130. The threshold
+bench walks to its two loop points from one power-up, the model bench takes
+its agreement sweep and its noise point from the power-up of its own grid
+point, and the transfer bench's saturation print reads its four points
+from one dc sweep in place of a 24 us transient, which read the same
+148.2 to 217.4 mV at fast_hot. The core bench sweeps its balance in 1 mV
+steps in place of 50 uV, which read the same offset to 10 uV in four
+samples and the same sigma from 200, in a quarter of the time.
 
 2.28 The VS follower's own loop
 -------------------------------
@@ -915,14 +920,34 @@ startup             The final level is the limit of the tail at 8, 10 and
                     or still drifts fails.
 pool                Pool X drives the IN gates of pools A and B, its real
                     load, and each pool's own loop is read by double
-                    injection.
-transfer            The saturation print takes the four corners of the
-                    input range, where the mirror currents are lowest and
-                    highest.
+                    injection. The tails of pools A and B come from the real
+                    vq_kbias, so they follow the corner's K, and every
+                    device's V_DS - V_dsat is printed at both temperature
+                    ends, the two ends of K.
+transfer            Every static point is the dc solution walked to from a
+                    powered-up divider, and the first point must read the
+                    power-up's own level, so no point is read unsettled or
+                    from another state. The saturation print takes the four
+                    corners of the input range, where the mirror currents
+                    are lowest and highest, and covers every mirror,
+                    cascode and cascode-bias device of the core.
+follower            The follower's loop is broken at the sink's gate, where
+                    a high-impedance drain drives a gate and a single
+                    voltage injection reads tens of degrees high, and read
+                    by double injection at the four corners of the input
+                    range, where VS and the current it sinks are highest
+                    and lowest. A point whose output is not the quotient's
+                    is refused, so a point that was not reached fails.
+observe             Each buffer's feedback is broken where DRIVE returns to
+                    its input gate, with the tester's 50 pF on ATO, at the
+                    lowest and highest levels it taps.
+core                The core's share row takes 200 samples, so its sigma
+                    spreads by about 5%, and the balance is swept in 1 mV
+                    steps across a crossing that is straight over one step.
 ==================  ==========================================================
 
-The loop, bandwidth, step, transfer, function, threshold and model benches
-run the trim search at their corner and use the code it picks. The deck
+The loop, bandwidth, step, transfer, function, threshold, follower and
+model benches run the trim search at their corner and use the code it picks. The deck
 benches (startup, offset, supply and testmode) cannot, and run at code 5,
 which the search picks at tt and slow_cold. At fast_hot the search picks 6.
 One code moves the gain by 1%, and none of these rows depends on the

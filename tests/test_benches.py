@@ -63,20 +63,6 @@ def test_points_parse_and_refuse():
         spice.points("trim_point 0 x 0.1\n", "trim_point", 3)
 
 
-def test_staircase_holds_each_level_for_one_step():
-    text = staircase.staircase([0.3, 0.3, 0.5], start=1e-6, step=1e-6, edge=1e-8)
-    assert text == "pwl(0 0.3 3e-06 0.3 3.01e-06 0.5)"
-    with pytest.raises(MeasureError):
-        staircase.staircase([])
-
-
-def test_staircase_keeps_its_edges_late_in_a_long_run():
-    # Past 100 us a four-digit time folded each 10 ns edge into its corner.
-    text = staircase.staircase([0.3] * 36 + [0.35], start=12e-6, step=4e-6, edge=1e-8)
-    times = [float(word) for word in text.removeprefix("pwl(").removesuffix(")").split()[::2]]
-    assert times[-2:] == [pytest.approx(156e-6, abs=1e-12), pytest.approx(156.01e-6, abs=1e-12)]
-
-
 def test_settled_value_of_an_exponential_tail():
     final, tau, spacing = 0.1, 1e-6, 0.8e-6
     samples = [final - 0.004 * np.exp(-(2e-6 + k * spacing) / tau) for k in range(3)]
@@ -227,13 +213,16 @@ def test_worst_margins_take_the_least_of_each_device():
         transfer.worst_margins(rows[:3] + [(0.8, 0.3, 1, 1e30, 0.4)], devices)
 
 
-def test_saturation_body_reads_each_device_at_the_end_of_its_step():
-    body = transfer.saturation_body(["xpos_in", "xturn_out"], [(0.3, -0.3), (0.8, 0.3)], "20n")
+def test_saturation_body_reads_each_device_at_its_point():
+    body = transfer.saturation_body(["xpos_in", "xturn_out"], [(0.3, -0.3), (0.8, 0.3)], 6)
     assert body.count("echo saturation") == 4
     assert "@n.xdut.xcore.xpos_in.nsg13_hv_pmos[vdss]" in body
     assert "@n.xdut.xcore.xturn_out.nsg13_hv_nmos[vds]" in body
-    # Second point read 50 ns before the end of its step
-    assert f"at={transfer.POWER_UP + 2 * transfer.SATURATION_STEP - 50e-9:.9g}" in body
+    assert "dc vstatic_index 0 1 0.25" in body
+    assert "bcontrol_vb    control_vb    0 v = pwl(v(static_index), 0, 0.3, 1, 0.8)" in body
+    assert "bcontrol_bit1  control_bit1  0 v = pwl(v(static_index), 0, 1, 1, 1)" in body
+    # The second point is read at index 1
+    assert "meas dc vds find @n.xdut.xcore.xturn_out.nsg13_hv_nmos[vds] at=1" in body
 
 
 def test_schematic_core_replaces_only_the_core():

@@ -39,12 +39,12 @@ def test_every_printed_device_is_in_the_core_schematic():
 
 def test_saturation_body_probes_each_device_as_its_kind():
     kinds = {"xsource_pos": "pmos", "xsink_pos": "nmos"}
-    body = transfer.saturation_body(["xsource_pos", "xsink_pos"], [(0.3, 0.3)], "20n", kinds)
+    body = transfer.saturation_body(["xsource_pos", "xsink_pos"], [(0.3, 0.3)], 5, kinds)
     assert "@n.xdut.xcore.xsource_pos.nsg13_hv_pmos[vds]" in body
     assert "@n.xdut.xcore.xsink_pos.nsg13_hv_nmos[vdss]" in body
     assert "xsource_pos.nsg13_hv_nmos" not in body and "xsink_pos.nsg13_hv_pmos" not in body
     with pytest.raises(KeyError):
-        transfer.saturation_body(["xsource_neg"], [(0.3, 0.3)], "20n", kinds)
+        transfer.saturation_body(["xsource_neg"], [(0.3, 0.3)], 5, kinds)
 
 
 def test_worst_margin_is_the_least_device_in_either_order():

@@ -12,7 +12,7 @@ import numpy as np
 from vigquotient import measure, spice, squarer
 from vigquotient.measure import FULL_SCALE, MeasureError
 from vigquotient.model import Adder, Divider, SquarerLaw, error_pct_fs, ideal, offset_sigma
-from vigquotient.staircase import STEADY, levels, power_up_nodeset, run_staircase, trim_search
+from vigquotient.staircase import STEADY, levels, moved_nodeset, power_up_nodeset, static_sweep, trim_search
 
 AGREEMENT_DIVISORS = [round(0.3 + 0.0625 * step, 4) for step in range(9)]
 AGREEMENT_DIVIDENDS = (-0.3, 0.3)
@@ -44,14 +44,17 @@ echo reference_point $&gate $&source $&dividend_gate $&drain
 """
 
 
+IN_PLACE_POINT = (0.5, 0.0)
+
+
 def in_place(header, netlist, folder, tag, code):
-    """VTG, VS, VCP at V_C = 0 and the squarers' drain level, in the powered divider."""
-    parameters = levels(vb=0.5, vc=0.0, code=code)
+    """VTG, VS, VCP at V_C = 0 and the squarers' drain level, in the powered divider, and its nodeset."""
+    parameters = levels(vb=IN_PLACE_POINT[0], vc=IN_PLACE_POINT[1], code=code)
     nodeset = power_up_nodeset(header, netlist, folder, f"reference_power_up_{tag}", parameters)
     log = spice.run(spice.divider_deck("threshold reference in place", header, netlist, parameters,
                                        nodeset + IN_PLACE_BODY, static=STEADY), folder, f"reference_{tag}")
     (gate, source, dividend_gate, drain), = spice.points(log, "reference_point", 4)
-    return {"vtg": gate, "vs": source, "vcp": dividend_gate, "drain": drain}
+    return {"vtg": gate, "vs": source, "vcp": dividend_gate, "drain": drain}, nodeset
 
 
 # ----------------------------------------------------------------------------
@@ -329,9 +332,9 @@ wrdata noise.txt onoise_spectrum
 """
 
 
-def output_noise(header, netlist, folder, code, pole):
+def output_noise(header, netlist, folder, code, pole, nodeset):
+    """Output noise density and rms at V_B = 0.3 V, from that point's nodeset."""
     parameters = levels(vb=0.3, vc=0.0, code=code)
-    nodeset = power_up_nodeset(header, netlist, folder, "noise_power_up", parameters)
     spice.run(spice.divider_deck("output noise", header, netlist, parameters, nodeset + NOISE_BODY,
                                  static=STEADY), folder, "noise")
     table = measure.read_table(folder / "noise.txt", 2)
@@ -393,14 +396,18 @@ def model_bench():
     for temperature, supply in points:
         tag = f"t{temperature:+.0f}_v{supply:.1f}".replace("+", "p").replace("-", "m").replace(".", "p")
         conditions = spice.at_conditions(header, temp=temperature, vdd=supply)
-        point = in_place(conditions, netlist, folder, tag, code)
+        point, nodeset = in_place(conditions, netlist, folder, tag, code)
+        if (temperature, supply) == own:
+            own_nodeset = nodeset
         blocks_at[(temperature, supply)] = block_benches(conditions, netlist, folder, tag, point, code)
         models[(temperature, supply)] = fit_divider(point, blocks_at[(temperature, supply)])
 
     # transistors at the corner's own point
     staircase_points = [(divisor, dividend, code, 0.0)
                         for dividend in AGREEMENT_DIVIDENDS for divisor in AGREEMENT_DIVISORS]
-    transistors = run_staircase(header, netlist, folder, "agreement", staircase_points)
+    # Walked from the own point's power-up, whose level is the sweep's first
+    start = (*IN_PLACE_POINT, code, 0.0)
+    transistors = static_sweep(header, netlist, folder, "agreement", own_nodeset, [start] + staircase_points)[1:]
     own_model = models[own]
     predicted = np.array([own_model.output(divisor, dividend) for divisor, dividend, _, _ in staircase_points])
     agreement = error_pct_fs(predicted, transistors)
@@ -413,7 +420,8 @@ def model_bench():
 
     pole = own_model.pole_hz(0.3)
     bandwidth = own_model.bandwidth_hz(0.3)
-    density, rms = output_noise(header, netlist, folder, code, bandwidth)
+    noise_nodeset = moved_nodeset(header, netlist, folder, "noise_move", own_nodeset, start, (0.3, 0.0, code, 0.0))
+    density, rms = output_noise(header, netlist, folder, code, bandwidth, noise_nodeset)
     sigma = offset_sigma(offset_terms(own_model, blocks_at[own]))
     error, (temperature, supply), divisor, dividend = worst
     print(f"trim_code = {code}")

@@ -28,25 +28,11 @@ def levels(vb=0.5, vc=0.0, code=PICKED_CODE, shift=0.0):
 # ----------------------------------------------------------------------------
 # Transients
 # ----------------------------------------------------------------------------
-# The slowest start-up reads 3.04 us (slow_cold, 125 C, V_B = 0.3 V).
+# The slowest start-up reads 2.82 us (slow_cold, 125 C, V_B = 0.3 V).
 POWER_UP = 8e-6
 # ngspice has stopped with 'timestep too small' at a few power-ups and control
 # edges, at one largest step but not at another; each run is tried at these.
 LARGEST_STEPS = ("20n", "50n", "10n")
-STEP = 4e-6
-EDGE = 10e-9
-
-
-def staircase(levels, start=POWER_UP, step=STEP, edge=EDGE):
-    """A pwl() holding levels[0] until start, then each level for one step."""
-    if not levels:
-        raise MeasureError("a staircase needs levels")
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels):
-        corner = start + index * step
-        if index and level != levels[index - 1]:
-            points += [(corner, levels[index - 1]), (corner + edge, level)]
-    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
 
 
 def run_with_steps(deck_at, folder, name):
@@ -76,7 +62,7 @@ CONTROLS = ["vcontrol_vb", "vcontrol_vc", "vcontrol_shift"] + [f"vcontrol_bit{bi
 # The first point must read the level that the power-up reached.
 LARGEST_START_DIFFERENCE = 1e-3
 
-STATIC_BODY = """
+INDEX_SOURCES = """
 vstatic_index  static_index  0 0
 bcontrol_vb    control_vb    0 v = {vb}
 bcontrol_vc    control_vc    0 v = {vc}
@@ -85,9 +71,11 @@ bcontrol_bit3  control_bit3  0 v = {bit3}
 bcontrol_bit2  control_bit2  0 v = {bit2}
 bcontrol_bit1  control_bit1  0 v = {bit1}
 bcontrol_bit0  control_bit0  0 v = {bit0}
-.control
+"""
+
+STATIC_CONTROL = """.control
 save v(vout) v(vcm)
-dc vstatic_index 0 {last} {share}
+{sweep}
 let output = v(vout) - v(vcm)
 wrdata {file} output
 {record}.endc
@@ -103,18 +91,28 @@ def index_levels(levels):
     return "pwl(v(static_index), " + ", ".join(f"{index}, {level:.6g}" for index, level in enumerate(levels)) + ")"
 
 
-def static_body(points, file, nodes=None):
-    """Index-driven control sources and a dc sweep through points of (vb, vc, code, shift).
-
-    With nodes, the node voltages at the last point are written there too.
-    """
+def index_sources(points):
+    """The index source and the control sources that it walks through points of (vb, vc, code, shift)."""
     if not points:
         raise MeasureError("a static sweep needs points")
     columns = list(zip(*points))
     levels_of = {"vb": index_levels(columns[0]), "vc": index_levels(columns[1]), "shift": index_levels(columns[3])}
     levels_of.update({f"bit{bit}": index_levels([(int(code) >> bit) & 1 for code in columns[2]]) for bit in range(4)})
+    return INDEX_SOURCES.format(**levels_of)
+
+
+def index_sweep(count):
+    """The dc sweep of the index source over count points."""
+    return f"dc vstatic_index 0 {count - 1} {1 / SUBSTEPS:.6g}"
+
+
+def static_body(points, file, nodes=None):
+    """Index-driven control sources and a dc sweep through points of (vb, vc, code, shift).
+
+    With nodes, the node voltages at the last point are written there too.
+    """
     record = f"wrnodev {nodes}\n" if nodes else ""
-    return STATIC_BODY.format(**levels_of, last=len(points) - 1, share=f"{1 / SUBSTEPS:.6g}", file=file, record=record)
+    return index_sources(points) + STATIC_CONTROL.format(sweep=index_sweep(len(points)), file=file, record=record)
 
 
 def point_values(index, value, count):

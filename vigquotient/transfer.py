@@ -8,7 +8,8 @@ import numpy as np
 
 from vigquotient import measure, spice
 from vigquotient.measure import MeasureError
-from vigquotient.staircase import POWER_UP, levels, run_staircase, run_with_steps, staircase, trim_search
+from vigquotient.staircase import (CONTROLS, index_sources, index_sweep, levels, power_up_nodeset, run_staircase,
+                                   steady_supplies, trim_search)
 
 DIVISOR_POINTS = [round(0.30 + 0.05 * step, 2) for step in range(11)]
 DIVIDEND_POINTS = [-0.3, 0.0, 0.3]
@@ -97,30 +98,20 @@ def schematic_core(netlist):
     return block.sub(lambda _: schematic.rstrip() + "\n", netlist)
 
 
-# The points are read from one transient, each at the end of its own step,
-# since the direct operating point has failed at slow_cold.
-SATURATION_STEP = 4e-6
-
-
-def saturation_body(devices, points, largest, kinds=None):
-    """Control sources and lines that step through the points and echo V_DS and V_dsat of each device."""
+def saturation_body(devices, points, code, kinds=None):
+    """Control sources and lines that sweep through the points and echo V_DS and V_dsat of each device."""
     if kinds is None:
         kinds = device_kinds((spice.ROOT / "circuits/vq_core.sp").read_text(), devices)
-    divisors = staircase([divisor for divisor, _ in points], step=SATURATION_STEP)
-    dividends = staircase([dividend for _, dividend in points], step=SATURATION_STEP)
     probes = [f"@n.xdut.xcore.{device}.nsg13_hv_{kinds[device]}" for device in devices]
-    stop = POWER_UP + len(points) * SATURATION_STEP
-    lines = [f"vcontrol_vb control_vb 0 {divisors}", f"vcontrol_vc control_vc 0 {dividends}", ".control",
-             "save " + " ".join(f"{probe}[vds] {probe}[vdss]" for probe in probes),
-             f"tran 100n {stop:.9g} 0 {largest} uic"]
+    lines = [index_sources([(divisor, dividend, code, 0.0) for divisor, dividend in points]), ".control",
+             "save " + " ".join(f"{probe}[vds] {probe}[vdss]" for probe in probes), index_sweep(len(points))]
     for number, (divisor, dividend) in enumerate(points):
-        read = POWER_UP + (number + 1) * SATURATION_STEP - 50e-9
         for index, probe in enumerate(probes):
             # A failed meas keeps its old value, so each starts from one
             # that worst_margins refuses.
             lines += ["let vds = 1e30", "let vdss = 1e30",
-                      f"meas tran vds find {probe}[vds] at={read:.9g}",
-                      f"meas tran vdss find {probe}[vdss] at={read:.9g}",
+                      f"meas dc vds find {probe}[vds] at={number}",
+                      f"meas dc vdss find {probe}[vdss] at={number}",
                       f"echo saturation {divisor} {dividend} {index} $&vds $&vdss"]
     return "\n".join(lines + [".endc", ""])
 
@@ -141,11 +132,15 @@ def worst_margins(rows, devices):
 
 
 def saturation_margins(header, netlist, folder, code):
+    """Least V_DS - V_dsat of each device over the corners of the input range, from a power-up at the first."""
     netlist = schematic_core(netlist)
-    static = spice.bench_levels(["vcontrol_vb", "vcontrol_vc"])
-    log = run_with_steps(lambda largest: spice.divider_deck("core mirror saturation", header, netlist, levels(code=code),
-                                                            saturation_body(SATURATION_DEVICES, RANGE_CORNERS, largest),
-                                                            static=static), folder, "saturation")
+    first_divisor, first_dividend = RANGE_CORNERS[0]
+    nodeset = power_up_nodeset(header, netlist, folder, "saturation_power_up",
+                               levels(vb=first_divisor, vc=first_dividend, code=code))
+    static = steady_supplies(spice.bench_levels(CONTROLS))
+    log = spice.run(spice.divider_deck("core mirror saturation", header, netlist, levels(code=code),
+                                       nodeset + saturation_body(SATURATION_DEVICES, RANGE_CORNERS, code),
+                                       static=static), folder, "saturation")
     rows = spice.points(log, "saturation", 5)
     if len(rows) != len(SATURATION_DEVICES) * len(RANGE_CORNERS):
         raise MeasureError(f"{len(rows)} saturation rows, not {len(SATURATION_DEVICES) * len(RANGE_CORNERS)}")
