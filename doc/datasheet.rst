@@ -231,8 +231,45 @@ TAP  Node      Level (V)   Settling (µs)
 The register as kit cells is also clocked in the start-up bench, where VDDD
 ramps with VDD or stays at 0 V, and the mux holds normal mode in both.
 
-9. Not met
-==========
+9. Local loops and mismatch
+===========================
+
+Every feedback loop of the divider has its margin read by a bench of its
+own, at every corner and at −40 and 125 C, with its loop broken where one
+node leaves its driver and read by double injection except where noted.
+The table gives the worst figure of each over the three corners, from the
+clean-clone CI run of section 4.
+
+==================  ===============================================  ===============  ===============
+Loop                Broken at                                        Phase margin     Gain margin
+==================  ===============================================  ===============  ===============
+divider             N where it leaves the core, V_B 0.3 and 0.8 V    50.4°            12.5 dB
+VS follower         the sink's gate, V_B 0.3 and 0.8 V,              57.7°            26.9 dB
+                    V_C −0.3 and 0.3 V
+threshold           the shunt gate, V_B 0.3 and 0.8 V                66.1°            36.4 dB
+pools               the FB gate of pool A, and pool X into pools     59.8°            not read
+                    A and B
+output buffer       its feedback input, 2 pF                         66.5°            not read
+observe buffers     DRIVE at each input gate, 50 pF, each tap level  94.6°            26.0 dB
+==================  ===============================================  ===============  ===============
+
+VS's impedance reads 100 to 330 Ω at 1 and 2 MHz over the corners and the
+input range (follower bench). Every core mirror, cascode and cascode-bias
+device stays at least 148 mV past saturation at the corners of the input
+range (transfer bench, core_saturation). The divide supply current with
+I_K and the core's drop currents in place is 0.523 mA at tt, 27 C, 3.3 V
+and V_B = 0.8 V.
+
+The offset row reads σ = 2.56 to 2.64 mV from 30 fixed-seed samples at
+each corner, whose one-sided 95% upper bound (1.28 times the reading) is
+3.38 mV, so the CI run alone shows the 4 mV limit held. ``make mismatch``
+runs 200 fixed-seed samples at each corner outside CI and records each σ
+with its bound (1.09 times the reading at 200 samples).
+
+MISMATCH_TABLE
+
+10. Not met
+===========
 
 Every row of the specification is built and met, and both sign-off
 configurations end in SIGNOFF PASS. The one item that stays open is listed

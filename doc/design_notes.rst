@@ -765,6 +765,18 @@ core extracted). The chains hold each cascode gate by its own capacitance
 above a few MHz, which costs each mirror a few percent of gain there. The
 supply current fell by 13 uA.
 
+2.31 Threshold loop by double injection
+---------------------------------------
+
+The threshold bench broke its loop at the shunt's gate with a series
+voltage source alone. The amplifier's output, which drives that gate, is a
+high-impedance node held by its 0.7 pF compensation capacitor, so the single
+injection read a few degrees high: 68.2 to 76.7 degrees in the clean-clone
+CI run at 3e5a452. Read by double injection at the same break it gives
+66.1 to 74.9 degrees with 36.4 to 43.0 dB of gain margin over the three
+corners and both temperature ends (``signoff sim ... vtref`` at each
+corner). The bench now reads it that way and prints the gain margin too.
+
 3. Crossings
 ============
 
@@ -931,6 +943,9 @@ transfer            Every static point is the dc solution walked to from a
                     corners of the input range, where the mirror currents
                     are lowest and highest, and covers every mirror,
                     cascode and cascode-bias device of the core.
+vtref               The threshold loop is broken at the shunt's gate, which
+                    the amplifier's high-impedance output drives, and read
+                    by double injection at V_B of 0.3 and 0.8 V.
 follower            The follower's loop is broken at the sink's gate, where
                     a high-impedance drain drives a gate and a single
                     voltage injection reads tens of degrees high, and read

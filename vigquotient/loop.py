@@ -34,26 +34,6 @@ def add_before_ends(text, subckt, line):
     return text.replace(marker, f"{line}\n{marker}")
 
 
-LOOP_BODY = """
-.control
-op
-ac dec 40 1k 1g
-let lg = -v({before})/v({after})
-wrdata {file} lg
-.endc
-"""
-
-
-def loop_gain(header, netlist, folder, top, before, after, file, parameters, nodeset):
-    """Phase margin and crossing of a loop broken by one series voltage source, from a solved nodeset."""
-    deck = spice.divider_deck("loop gain", header, netlist, parameters,
-                              nodeset + LOOP_BODY.format(before=before, after=after, file=file), top=top,
-                              static=STEADY)
-    spice.run(deck, folder, file.removesuffix(".txt"))
-    table = measure.read_table(folder / file, 3)
-    return measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
-
-
 # ----------------------------------------------------------------------------
 # Double injection
 # ----------------------------------------------------------------------------

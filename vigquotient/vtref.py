@@ -4,15 +4,22 @@
 import sys
 
 from vigquotient import measure, spice, squarer
-from vigquotient.loop import add_before_ends, break_net, loop_gain
+from vigquotient.loop import add_before_ends, break_net, injection_body, injection_gains, injection_sources
 from vigquotient.staircase import STEADY, levels, moved_nodeset, power_up_nodeset, trim_search
+
+VOLTAGE = "v.xdut.xvtref.vvtref_inject"
+CURRENT = "i.xdut.xvtref.ivtref_inject"
+
 
 def vtref():
     """Threshold loop gain in the whole divider, broken at the shunt gate, and the threshold error."""
     header, netlist, folder = spice.environment()
     code, _ = trim_search(header, netlist, folder)
+
+    # The amplifier's output drives the shunt's gate, so the loop is read by
+    # double injection at that gate.
     broken = break_net(netlist, {"xshunt"}, "amp_b", "shunt_gate")
-    broken = add_before_ends(broken, "vq_vtref", "vloop_inject shunt_gate amp_b dc 0 ac 1")
+    broken = add_before_ends(broken, "vq_vtref", injection_sources("amp_b", "shunt_gate", "vtref"))
 
     # One power-up at V_B = 0.5 V; the loop's two points are walked to from
     # there. The threshold error keeps a power-up of the whole netlist: from
@@ -20,18 +27,25 @@ def vtref():
     # 125 C.
     start = (0.5, 0.0, code, 0.0)
     powered = power_up_nodeset(header, broken, folder, "vtref_power_up", levels(code=code))
-    margins = []
+    phase_margins, gain_margins = [], []
     for divisor in (0.3, 0.8):
+        name = f"vtref_loop_{divisor}"
         moved = moved_nodeset(header, broken, folder, f"vtref_move_{divisor}", powered, start,
                               (divisor, 0.0, code, 0.0))
-        margin, _ = loop_gain(header, broken, folder, None, "xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate",
-                              f"vtref_loop_{divisor}.txt", levels(vb=divisor, code=code), moved)
-        margins.append(margin)
+        body = injection_body("xdut.xvtref.amp_b", "xdut.xvtref.shunt_gate", VOLTAGE, CURRENT, name)
+        deck = spice.divider_deck("threshold loop gain", header, broken, levels(vb=divisor, code=code),
+                                  moved + ".control\n" + body + ".endc\n", static=STEADY)
+        spice.run(deck, folder, name)
+        frequency, voltage_gain, current_gain = injection_gains(folder, name)
+        loop = measure.double_injection(voltage_gain, current_gain)
+        phase_margins.append(measure.phase_margin(frequency, loop)[0])
+        gain_margins.append(measure.gain_margin(frequency, loop))
     error = threshold_error(header, netlist, folder, code)
     print(f"trim_code = {code}")
-    print(f"pm_deg = {min(margins):.3f}")
-    print(f"pm_low_vb_deg = {margins[0]:.3f}")
-    print(f"pm_high_vb_deg = {margins[1]:.3f}")
+    print(f"pm_deg = {min(phase_margins):.3f}")
+    print(f"pm_low_vb_deg = {phase_margins[0]:.3f}")
+    print(f"pm_high_vb_deg = {phase_margins[1]:.3f}")
+    print(f"gm_db = {min(gain_margins):.3f}")
     print(f"error_mv = {error * 1000:.3f}")
 
 # ----------------------------------------------------------------------------
