@@ -150,7 +150,7 @@ in the table below.
 
 The model bench's other figures in the same run are listed below. The model
 error is its worst over V_B from 0.3 to 0.8 V, V_C from −0.3 to 0.3 V, 3.0
-and 3.6 V and −40 to 125 C, and it fell at 125 C and 3.0 V at every corner.
+and 3.6 V and −40 to 125 C, and it fell at 125 C, at 3.0 V at tt and slow_cold and at 3.6 V at fast_hot.
 δ, K, the pole, the bandwidth, C_N, the offset σ and the noise are the
 model's at the corner's own supply and temperature, K that of one
 degenerated squarer between 0.3 and 0.5 V of overdrive. The pole and the
@@ -160,20 +160,20 @@ its integral up to the model's bandwidth.
 ==================  ==========  ==========  ==========
 Figure              tt          slow_cold   fast_hot
 ==================  ==========  ==========  ==========
-agreement (% FS)    0.555       0.399       0.933
-model error (% FS)  1.091       0.946       2.115
+agreement (% FS)    0.477       0.348       0.831
+model error (% FS)  1.153       0.987       2.180
 δ (mV)              16.26       12.33       12.61
 K (µA/V²)           24.5        29.4        17.6
-pole (MHz)          2.88        3.14        2.24
-bandwidth (MHz)     2.80        2.98        2.23
-C_N (pF)            1.685       1.848       1.522
-offset σ (mV)       2.62        2.64        2.59
-noise (nV/√Hz)      131         115         157
-noise (µV rms)      120         100         150
+pole (MHz)          2.83        3.08        2.20
+bandwidth (MHz)     2.75        2.94        2.19
+C_N (pF)            1.716       1.879       1.553
+offset σ (mV)       2.37        2.41        2.35
+noise (nV/√Hz)      131         114         159
+noise (µV rms)      128         105         164
 ==================  ==========  ==========  ==========
 
 The offset σ counts threshold mismatch only and reads about 20% under the
-30-sample transistor figure (3.19 to 3.23 mV). The transistors' quotient error and the model's
+30-sample transistor figure (2.56 to 2.64 mV). The transistors' quotient error and the model's
 are compared in the figure of section 5.
 
 7. Layout
@@ -197,9 +197,8 @@ The drawn core passes the kit's DRC and matches its schematic in LVS
 offset bench on the extracted core reads σ = 1.56 to 1.60 mV over the three
 corners from 30 fixed-seed samples against the specification's 4 mV, and
 1.76 to 1.82 mV from 200 samples against the core's own 2 mV share of the
-budget (``signoff run signoff/vq_core.toml`` before that run, commit
-1d5a4ab). The drop chains of the cascode bias sit in the turn-around row,
-and the core measures 195.8 by 205.6 µm (40262 µm²).
+budget, in the same run. The drop chains of the cascode bias sit in the
+turn-around row, and the core measures 195.8 by 205.6 µm (40262 µm²).
 
 8. Test mode
 ============
@@ -238,7 +237,10 @@ Every feedback loop of the divider has its margin read by a bench of its
 own, at every corner and at −40 and 125 C, with its loop broken where one
 node leaves its driver and read by double injection except where noted.
 The table gives the worst figure of each over the three corners, from the
-clean-clone CI run of section 4.
+clean-clone CI run of section 4 (commit d1f6869), except the threshold
+loop, which that run still read by a single voltage injection and which is
+given here from ``signoff sim`` of the vtref bench at each corner by double
+injection.
 
 ==================  ===============================================  ===============  ===============
 Loop                Broken at                                        Phase margin     Gain margin
@@ -253,8 +255,8 @@ output buffer       its feedback input, 2 pF                         66.5°     
 observe buffers     DRIVE at each input gate, 50 pF, each tap level  94.6°            26.0 dB
 ==================  ===============================================  ===============  ===============
 
-VS's impedance reads 100 to 330 Ω at 1 and 2 MHz over the corners and the
-input range (follower bench). Every core mirror, cascode and cascode-bias
+VS's impedance reads 108 to 233 Ω at 1 MHz and 119 to 325 Ω at 2 MHz over
+the corners and the input range (follower bench, same run). Every core mirror, cascode and cascode-bias
 device stays at least 148 mV past saturation at the corners of the input
 range (transfer bench, core_saturation). The divide supply current with
 I_K and the core's drop currents in place is 0.523 mA at tt, 27 C, 3.3 V

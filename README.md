@@ -105,46 +105,51 @@ generates from its synthesised SystemVerilog. The logic rows come from the regis
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| quotient_error | ≤ 8 % FS | 0.472 to 1.26 | 0.390 to 1.11 | 0.661 to 1.31 | extracted core | met |
-| bandwidth | ≥ 2 MHz | 2.65 to 4.87 | 2.12 to 3.83 | 3.36 to 6.38 | extracted core | met |
-| loop_phase_margin | ≥ 45° | 59.2 to 68.0 | 63.7 to 71.2 | 52.8 to 64.0 | extracted core | met |
-| offset_sigma | ≤ 4 mV | 3.21 | 3.23 | 3.19 | extracted core | met |
-| startup | ≤ 5 µs | 1.86 to 2.52 | 2.10 to 3.04 | 1.49 to 2.06 | extracted core | met |
-| testmode_gain | ≤ 1 % | 0.000100 | 0 | 0.000100 | extracted core | met |
-| supply_current | ≤ 0.65 mA | 0.520 | — | — | extracted core | met |
-| quotient_error_model | ≤ 3 % FS | 1.09 | 0.946 | 2.12 | model | met (stretch) |
-| supply_sensitivity | ≤ 2 % FS | 0.0395 | 0.0230 | 0.0556 | extracted core | met (stretch) |
-| function_typ | ≤ 8 % FS | 0.438 | — | — | extracted core | met |
-| function | ≤ 8 % FS | 0.438 | 0.412 | 1.72 | extracted core | met |
+| quotient_error | ≤ 8 % FS | 0.502 to 1.30 | 0.419 to 1.10 | 0.703 to 1.54 | extracted core | met |
+| bandwidth | ≥ 2 MHz | 2.51 to 4.53 | 2.07 to 3.66 | 3.08 to 5.67 | extracted core | met |
+| loop_phase_margin | ≥ 45° | 55.2 to 65.5 | 59.3 to 68.5 | 50.4 to 62.0 | extracted core | met |
+| offset_sigma | ≤ 4 mV | 2.60 | 2.64 | 2.56 | extracted core | met |
+| startup | ≤ 5 µs | 1.91 to 2.31 | 2.27 to 2.77 | 1.65 to 2.24 | extracted core | met |
+| testmode_gain | ≤ 1 % | 0 | 0 | 0.000100 | extracted core | met |
+| supply_current | ≤ 0.65 mA | 0.523 | — | — | extracted core | met |
+| quotient_error_model | ≤ 3 % FS | 1.15 | 0.987 | 2.18 | model | met (stretch) |
+| supply_sensitivity | ≤ 2 % FS | 0.101 | 0.0683 | 0.147 | extracted core | met (stretch) |
+| function_typ | ≤ 8 % FS | 0.373 | — | — | extracted core | met |
+| function | ≤ 8 % FS | 0.373 | 0.358 | 1.88 | extracted core | met |
 | buffer_phase_margin | ≥ 45° | 72.1 to 73.0 | 74.4 to 78.4 | 66.5 to 68.3 | schematic | met |
-| pool_phase_margin | ≥ 45° | 60.2 to 61.7 | 59.9 to 61.1 | 60.2 to 62.1 | schematic | met |
-| vtref_phase_margin | ≥ 45° | 76.1 to 78.8 | 78.6 to 80.7 | 72.9 to 76.0 | extracted core | met |
+| pool_phase_margin | ≥ 45° | 60.3 to 61.8 | 59.8 to 61.3 | 60.7 to 62.2 | schematic | met |
+| vtref_phase_margin | ≥ 45° | 71.7 to 74.2 | 74.6 to 76.7 | 68.2 to 71.0 | extracted core | met |
 | vtref_error | ≤ 20 mV | 11.5 to 12.9 | 12.5 to 13.4 | 9.25 to 12.1 | extracted core | met |
-| model_agreement | ≤ 1.5 % FS | 0.555 | 0.399 | 0.933 | model against extracted core | met |
+| model_agreement | ≤ 1.5 % FS | 0.477 | 0.348 | 0.831 | model against extracted core | met |
 | logic_bench | ≤ 0 | 0 | — | — | RTL | met |
 | logic_reset | ≤ 0 | 0 | — | — | RTL | met |
 | flow_violations | ≤ 0 | 0 | — | — | routed | met |
 | flow_setup_slack | ≥ 0 | 29.1 | — | — | routed | met |
 | flow_hold_slack | ≥ 0 | 0.104 | — | — | routed | met |
-| loop_gain_margin | ≥ 10 dB | 11.7 to 16.8 | 12.6 to 18.3 | 10.3 to 15.1 | extracted core | met |
-| step_settling | ≤ 1 µs | 0.200 to 0.395 | 0.185 to 0.430 | 0.175 to 0.460 | extracted core | met |
+| loop_gain_margin | ≥ 10 dB | 13.5 to 19.0 | 14.2 to 20.4 | 12.5 to 17.3 | extracted core | met |
+| step_settling | ≤ 1 µs | 0.235 to 0.540 | 0.265 to 0.485 | 0.280 to 0.525 | extracted core | met |
+| core_saturation | ≥ 0 mV | 175 to 232 | 202 to 244 | 148 to 217 | schematic core in the divider | met |
+| follower_phase_margin | ≥ 45° | 58.3 to 60.1 | 58.9 to 61.3 | 57.7 to 58.6 | extracted core | met |
+| follower_gain_margin | ≥ 10 dB | 27.0 to 29.3 | 26.9 to 29.2 | 27.0 to 29.5 | extracted core | met |
+| observe_phase_margin | ≥ 45° | 95.7 to 98.4 | 97.6 to 101 | 94.6 to 96.7 | schematic | met |
 
 <!-- end of results table -->
 
 The figures come from one `.ci/run` on a clean clone with an empty HOME, at
-commit 648d926: `signoff run signoff/vigquotient.toml` ended in SIGNOFF PASS
-(21 of 21 spec items, with the project's own loop gain margin and V_C step
-settling, and three planted faults caught), and `signoff run
-signoff/vq_core.toml` passed DRC, LVS, extraction and the specification's
-4 mV core offset row but missed the core's own 2 mV share (2.05 to 2.16 mV
-from 30 samples; 300 samples at tt read 1.70 mV). The loop margins are read
-by double injection where N leaves the core at both temperature ends and
-both V_B ends, and the bandwidth at V_C of -0.3, 0 and 0.3 V, each at the
-code that the trim search picks (5 at tt and slow_cold, 6 at fast_hot).
-A second clean-clone run at 355a868, after the last change to code and
-benches, gave the same figures and verdicts; its divider sign-off took
-1394 s for the rows and 433 s for the planted faults, and the whole
-`.ci/run` 1911 s.
+commit d1f6869: `signoff run signoff/vigquotient.toml` ended in SIGNOFF PASS
+(25 of 25 spec items in 1415 s, three planted faults caught), and `signoff
+run signoff/vq_core.toml` in SIGNOFF PASS (DRC, LVS, extraction, the
+specification's 4 mV core offset row at 1.56 to 1.60 mV from 30 samples and
+the core's own 2 mV share at 1.76 to 1.82 mV from 200). The whole `.ci/run`
+took 1792 s and 11,097 CPU seconds of user time (101 s of system time),
+with a long mismatch run beside it at the lowest priority. The loop margins
+are read by double injection where N leaves the core, the VS follower's at
+the sink's gate and the observe buffers' at their inputs, at both
+temperature ends, each at the code that the trim search picks (5 at tt and
+slow_cold, 6 at fast_hot). The threshold loop's row in that run still came
+from a single voltage injection; read by double injection at the same break
+after that run it gives 66.1 to 74.9° with at least 36.4 dB (design notes,
+section 2.31).
 
 Rows not met and items still open are listed with their reasons in
 `signoff/pending`, which CI prints.
