@@ -777,6 +777,48 @@ CI run at 3e5a452. Read by double injection at the same break it gives
 corners and both temperature ends (``signoff sim ... vtref`` at each
 corner). The bench now reads it that way and prints the gain margin too.
 
+2.32 Run time of the sign-off
+-----------------------------
+
+The table gives what each bench of ``signoff/vigquotient.toml`` covers and
+what it cost in the clean-clone CI run at d1f6869, as the sum over its runs
+of each run folder's first to last write. Eight runs shared eight cores
+throughout the rows, so these sums stand for CPU seconds within about 5%.
+
+==========  ====  ==============================================================  =======
+Bench       Runs  Covers                                                          Seconds
+==========  ====  ==============================================================  =======
+offset      90    30 mismatch samples at each corner, one power-up each           2018
+testmode    3     serial load, forced V_B, three-point gain, every tap into       1791
+                  50 pF, at reltol 2e-6
+transfer    9     trim search, 33 static points and 8 common-mode points, the     1204
+                  saturation print, at -40, 27 and 125 C
+startup     12    four power-ups each (VDDD ramped and absent, V_C of +-0.3 V)    1016
+model       3     seven grid points of block benches, the fit, agreement, noise   940
+loop        12    divider loop at both V_B ends and both temperature ends         804
+bandwidth   6     three V_C points and the peaking at V_B = 0.8 V                 728
+vtref       6     threshold loop at two V_B points and the threshold error       694
+follower    6     follower loop at the four corners of the input range           537
+step        6     two full-scale V_C steps with 20 us holds                      447
+supply      3     idle current and four supply-sensitivity power-ups             361
+function    3     10 kHz V_B triangle                                            282
+pool        6     both pools' loops and every device's headroom                  142
+observe     6     both observe buffers at five tap levels                        81
+others      8     flow, buffer, logic                                            65
+==========  ====  ==============================================================  =======
+
+The rows took 1415 s, the three planted faults 272 s, and the whole
+``.ci/run`` 1792 s with 11,097 CPU seconds of user time, against the
+10,000 aimed at for a 2-core machine, which would then take about 95
+minutes. The static points from dc sweeps (2.27) took the transfer bench
+from about 1,860 to 1,200 s and the bandwidth bench from about 780 to
+730 s while the circuit grew, and the start-up bench's 50 ns steps took it
+from 1,520 to 1,000 s. Every power-up transient costs 13 to 25 s, and the
+benches hold about 180 of them. The offset, testmode and model benches,
+4,750 s together, are the next place to cut; a 100 ns largest step in the
+offset bench stopped one slow_cold sample with 'timestep too small', and a
+looser reltol in the power-up left its nodeset at NaN.
+
 3. Crossings
 ============
 
