@@ -268,7 +268,22 @@ each corner, whose one-sided 95% upper bound (1.28 times the reading) is
 runs 200 fixed-seed samples at each corner outside CI and records each σ
 with its bound (1.09 times the reading at 200 samples).
 
-MISMATCH_TABLE
+The long run below was made by ``make mismatch`` at commit 3e5a452 (the
+same circuits as the run of section 4), with the core extracted.
+
+================  ==========  =========  ========  ========
+Figure            Corner      Samples    σ (mV)    Bound
+================  ==========  =========  ========  ========
+divider offset    tt          200        2.97      3.24
+divider offset    slow_cold   200        2.98      3.25
+divider offset    fast_hot    200        2.97      3.24
+core alone        tt          200        1.78      1.95
+core alone        slow_cold   200        1.82      1.99
+core alone        fast_hot    200        1.77      1.93
+================  ==========  =========  ========  ========
+
+The 30-sample draw of the CI run reads about 12% under the 200-sample σ,
+and every bound lies under the 4 mV limit and the core's 2 mV share.
 
 10. Not met
 ===========

@@ -576,8 +576,9 @@ findings and the test or run that now covers each.
        records each sigma with its bound. The core's share row takes 200
        samples, whose sigma spreads by about 5%.
      - offset bench (offset_sigma); ``make mismatch`` and its record in the
-       datasheet; core bench (core_offset_sigma_share, 200 samples);
-       ``tests/test_mismatch.py``
+       datasheet (200 samples at each corner: divider 2.97 to 2.98 mV,
+       bound 3.25 mV; core 1.77 to 1.82 mV, bound 1.99 mV); core bench
+       (core_offset_sigma_share, 200 samples); ``tests/test_mismatch.py``
 
 10. Review of the bias plan
 ===========================
