@@ -689,9 +689,14 @@ I_K, 12u/3u (kept)        54.42 deg, 10.89 dB   2.114 MHz  2.81 mV
 
 I_K gave 1.9 degrees and 0.77 dB at the fast end and 0.04 to 0.05 MHz at
 the slow end, and cost 15.8 uA of supply (0.5358 mA at tt, supply bench).
-The room went to the offset as planned: pairs of 12u/3u take 0.4 mV off it
-(the long run, ``make mismatch`` at 3e5a452, reads 2.97 to 2.98 mV from 200
-samples at each corner, bound 3.25 mV, against 2.97 mV at tt before)
+The room went to the offset as planned: pairs of 12u/3u took 0.4 mV off
+the 30-sample reading at tt. The long run (``make mismatch`` at 3e5a452,
+after the cascode change of 2.30 that raised the core's own share from
+1.67 to 1.78 mV) reads 2.97 to 2.98 mV from 200 samples at each corner,
+bound 3.25 mV, the same as the 2.97 mV that 200 samples read at tt before
+both changes, so the larger pairs paid for what the cascode bias cost and
+the fixed-seed 30-sample draw now reads about 12% low where it read 8%
+high
 and keep the fast end above where it stood, where the fixed bias with
 14u/3.5u pairs already missed the 10 dB row. The 14u/3.5u pairs took only
 0.09 mV more and cost 0.06 MHz at the slow end. The slow end stays near

@@ -571,7 +571,8 @@ findings and the test or run that now covers each.
        samples where 300 read 1.70 mV.
      - minor
      - Larger pool pairs (12u/3u), paid for by the tail bias that follows K
-       (design notes 2.29). ``make mismatch`` runs 200 fixed-seed samples
+       (design notes 2.29); they offset what the cascode bias added to the
+       core's share, so 200 samples read as before. ``make mismatch`` runs 200 fixed-seed samples
        of the divider and of the core at each corner outside CI and
        records each sigma with its bound. The core's share row takes 200
        samples, whose sigma spreads by about 5%.
