@@ -86,7 +86,16 @@ ATO                         analog                 observed node, 50 pF tester l
 ==========================  =====================  ==============================================
 
 In the application TRSTN is tied low and VDDD may be left at 0 V. The level
-shifters of the test mux then hold normal mode at every point of the VDD ramp.
+shifters of the test mux then give normal mode once VDD has risen. Early in
+the VDD ramp they pass briefly through test mode, with FORCE and every tap on,
+and the start-up figures include this.
+
+Every figure of this datasheet holds with each analog input (VBP, VBN, VCP,
+VCN, VCM, VREF, ATP and ATN) driven through 1 kΩ, as in every whole-divider
+testbench. VCP and VCN are loaded by the gain-trim tap ladder and the
+common-mode sense resistors of the threshold reference, so a higher source
+resistance divides V_C before the squarers and lowers the gain, which the
+trim, set once by the tester, does not take out.
 
 3. Register map
 ===============
@@ -212,8 +221,10 @@ measured while one is on. ``make testmode`` runs the whole sequence on
 transistors (the register as kit cells), then selects each tap in turn.
 
 In the run of section 4 the test-mode gain matched the output gain within
-0.0001% at every corner against the 1% limit. The taps read the levels below at tt, each with its settling into
-1 mV after TLD (slowest of the three corners in brackets).
+0.0001% at every corner against the 1% limit. The taps read the levels below
+at tt with V_B = 0.8 V on VBP and VBN, V_C = 0.3 V, FORCE off and trim code 5,
+each with its settling into 1 mV after TLD (slowest of the three corners in
+brackets). X, GA, GB and N move with V_B and V_C.
 
 ===  ========  ==========  ==================
 TAP  Node      Level (V)   Settling (µs)
@@ -227,8 +238,8 @@ TAP  Node      Level (V)   Settling (µs)
 7    bias      2.0347      1.20 (1.48)
 ===  ========  ==========  ==================
 
-The register as kit cells is also clocked in the start-up bench, where VDDD
-ramps with VDD or stays at 0 V, and the mux holds normal mode in both.
+The register as kit cells is also in place, unclocked, in the start-up bench,
+with TRSTN low and VDDD ramped with VDD or held at 0 V.
 
 9. Local loops and mismatch
 ===========================

@@ -80,6 +80,12 @@ The pins of the top level follow.
 | TCK, TDI, TLD, TRSTN, TDO | VDDD logic | test register, see below |
 | ATP, ATN, ATO | analog | forced V_B and observed node |
 
+Every figure holds with each analog input (VBP, VBN, VCP, VCN, VCM, VREF, ATP
+and ATN) driven through 1 kΩ, as in every whole-divider testbench. VCP and VCN
+are loaded by the gain-trim tap ladder and the common-mode sense resistors of
+the threshold reference, so a higher source resistance lowers the gain, and
+the trim, set once by the tester, does not take that out.
+
 The register shifts toward bit 0 on TCK, so the first bit shifted in lands in
 bit 0 (FORCE) after four clocks, and TLD copies the word to the mux. TRSTN low
 clears both stages and gives normal mode.
