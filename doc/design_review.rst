@@ -84,9 +84,8 @@ built, and stands in ``signoff/pending``.
    * - R10
      - A latching level shifter with VDDD at 0 V turned every tap on.
      - serious
-     - Non-latching shifters that give normal mode once VDD has risen.
-       Early in the ramp they pass briefly through test mode, with FORCE
-       and every tap on (datasheet section 2).
+     - Non-latching shifters; what they give during the VDD ramp is in
+       datasheet section 2.
      - testmux bench with VDDD at 0 V, at DC (vddd0_errors); the startup
        bench's settling includes the pass but saves no enable
    * - R11
